@@ -1,0 +1,63 @@
+# One MOS finger on a fixed column pitch. Source is on the left, drain on the right, and the gate
+# contact sits above the diffusion. Source, gate and drain leave the leaf downwards on met1
+# columns 0.45 um apart, whose bottom ends are the pin boxes that strap.tcl extends to the tracks.
+source [file join [file dirname [info script]] common.tcl]
+
+proc mos_finger {name type w l} {
+    switch -- $type {
+        nmos {set diff ndiff;  set contact ndiffc;  set gate nfetlvt
+              set device sky130_fd_pr__nfet_01v8_lvt}
+        pmos {set diff pdiff;  set contact pdiffc;  set gate pfetlvt
+              set device sky130_fd_pr__pfet_01v8_lvt}
+        default {error "leaf $name: unknown type $type"}
+    }
+    leaf_begin $name
+
+    # COLUMNS
+    set gate_x0   0.5
+    set gate_x1   [expr {$gate_x0 + $l}]
+    set source_x  [expr {$gate_x0 - 0.115 - 0.085}]
+    set drain_x   [expr {$gate_x1 + 0.115 + 0.085}]
+    set gate_x    [expr {($gate_x0 + $gate_x1) / 2.0}]
+    set pitch     [expr {$drain_x + 0.3}]
+    set bottom    -0.4
+
+    # DIFFUSION AND GATE
+    rect $diff [expr {$source_x - 0.145}] 0.0 [expr {$drain_x + 0.145}] $w
+    rect poly  $gate_x0 -0.13 $gate_x1 [expr {$w + 0.485}]
+    rect $gate $gate_x0 0.0 $gate_x1 $w
+
+    # SOURCE AND DRAIN: contact, li, mcons, met1 column
+    set mcons [expr {int(($w - 0.12 - 0.17) / 0.36) + 1}]
+    foreach x [list $source_x $drain_x] {
+        rect $contact [expr {$x - 0.085}] 0.06 [expr {$x + 0.085}] [expr {$w - 0.06}]
+        rect li [expr {$x - 0.085}] -0.02 [expr {$x + 0.085}] [expr {$w + 0.02}]
+        set step [expr {$mcons > 1 ? ($w - 0.12 - 0.17) / ($mcons - 1) : 0.0}]
+        for {set i 0} {$i < $mcons} {incr i} {
+            set y [expr {0.06 + $i * $step}]
+            set y [expr {round($y * 200.0) / 200.0}]
+            if {$mcons == 1} {set y [expr {($w - 0.17) / 2.0}]}
+            rect mcon [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+        }
+        rect metal1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$w - 0.03}]
+    }
+
+    # GATE CONTACT AND COLUMN
+    set contact_y [expr {$w + 0.235}]
+    rect polycont [expr {$gate_x - 0.085}] $contact_y [expr {$gate_x + 0.085}] [expr {$contact_y + 0.17}]
+    rect li       [expr {$gate_x - 0.085}] [expr {$contact_y - 0.08}] [expr {$gate_x + 0.085}] [expr {$contact_y + 0.25}]
+    rect mcon     [expr {$gate_x - 0.085}] $contact_y [expr {$gate_x + 0.085}] [expr {$contact_y + 0.17}]
+    rect metal1   [expr {$gate_x - 0.15}] $bottom [expr {$gate_x + 0.15}] [expr {$contact_y + 0.23}]
+
+    set top [expr {$w + 0.6}]
+    if {$type eq "pmos"} {
+        rect nwell [expr {$source_x - 0.33}] -0.18 [expr {$drain_x + 0.33}] [expr {$w + 0.18}]
+    }
+
+    set pins {}
+    foreach {pin x} [list S $source_x G $gate_x D $drain_x] {
+        lappend pins $pin [list [um [expr {$x - 0.15}]] [um $bottom] [um [expr {$x + 0.15}]] [um [expr {$bottom + 0.3}]]]
+    }
+    leaf_end $name [list 0 $bottom $pitch $top] [list device $device kind $type \
+        w [um $w] l [um $l] pitch [list [um $pitch] [um [expr {$top - $bottom}]]] pins $pins]
+}

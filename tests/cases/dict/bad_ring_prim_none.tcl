@@ -1,0 +1,1 @@
+prim ring  name bad_ring_prim_none  ring none  box {20 12}

@@ -1,0 +1,3 @@
+prim ccpair  name ccp_p_quad  dev plvt_u  w 2.0  l 0.5  fingers 2  ratio {2 2}
+pattern {ABBA BAAB}  dummies 1  ring ntap
+nets {A {D DA G GA S S} B {D DB G GB S S}}

@@ -1,0 +1,1 @@
+prim ring  name ring_box  ring ptap  box {20 12}

@@ -1,0 +1,1 @@
+prim ring  name ring_small  ring ntap  box {0.005 0.005}

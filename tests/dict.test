@@ -1,0 +1,275 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tiles dict.tcl]
+set cases [file join $here cases]
+
+# LEAF STUBS
+
+proc stub_leaf {name} {
+    set path [file join $::cases leaf_stub $name.mag]
+    if {![file exists $path]} {
+        throw {TILES LEAF MISSING} "no leaf $name.mag"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set properties {}
+    set section ""
+    foreach line $lines {
+        if {[regexp {^<< (.*) >>$} $line -> section]} {
+            continue
+        }
+        if {$section eq "properties" && [regexp {^string (\S+) (.*)$} $line -> key value]} {
+            dict set properties $key $value
+        }
+    }
+    return $properties
+}
+
+proc broken_leaf {name} {
+    error "cannot open leaf file"
+}
+
+# CASE RUNNER
+
+# Loads and validates a case file under its own base name, as the builder does. A dict
+# error is passed on only when it is one line of the form "key KEY, value VALUE: RULE"
+# whose errorcode names the same key, and otherwise it comes back as a plain result, so
+# that a test expecting the error fails.
+proc build {name {leafcmd stub_leaf}} {
+    set path [file join $::cases dict $name.tcl]
+    try {
+        return [tiles::dict::validate [tiles::dict::load $path] $leafcmd $name]
+    } trap {TILES DICT} {message options} {
+        if {[string first \n $message] >= 0} {
+            return "more than one line: $message"
+        }
+        if {![regexp {^key (\S+), value (.+): (.+)$} $message -> key]} {
+            return "not of the form key, value, rule: $message"
+        }
+        set code [dict get $options -errorcode]
+        if {$code ne [list TILES DICT $key]} {
+            return "errorcode {$code} does not name key $key: $message"
+        }
+        return -code error $message
+    }
+}
+
+# GOOD DICTS
+
+test dict-good-1.0 {the plain ABBA pair gets its defaults} -body {
+    set complete [build ccp_n_abba]
+    list [dict get $complete centroid] [dict get $complete inside] [dict get $complete supply]
+} -result {yes no VSS}
+
+foreach {name supply} {
+    ccp_p_quad   VDD
+    ccp_n_r12    VSS
+    ccp_n_inside VSS
+    ccp_n_gap    VSS
+    ccp_p_l035   VDD
+    ccp_n_l015   VSS
+    ccp_n_w042   VSS
+    ring_box     VSS
+    ring_small   VDD
+} {
+    test dict-good-$name "$name passes with supply $supply" -body {
+        dict get [build $name] supply
+    } -result $supply
+}
+
+test dict-good-2.0 {whole numbers come back without leading zeros} -body {
+    set raw [tiles::dict::load [file join $cases dict ccp_n_abba.tcl]]
+    dict set raw fingers 08
+    dict set raw ratio {01 1}
+    dict set raw pattern {ABBA BAAB ABBA BAAB}
+    set complete [tiles::dict::validate $raw stub_leaf]
+    list [dict get $complete fingers] [dict get $complete ratio]
+} -result {8 {1 1}}
+
+test dict-good-2.1 {without an expected name the name is only checked for form} -body {
+    set raw [tiles::dict::load [file join $cases dict bad_name.tcl]]
+    dict get [tiles::dict::validate $raw stub_leaf] name
+} -result ccp_other
+
+test dict-good-2.2 {a given supply is kept} -body {
+    set raw [tiles::dict::load [file join $cases dict ccp_n_abba.tcl]]
+    dict set raw supply VSS_PAIR
+    tiles::dict::rail [tiles::dict::validate $raw stub_leaf]
+} -result VSS_PAIR
+
+# QUERIES
+
+test dict-query-1.0 {devices in letter order} -body {
+    tiles::dict::devices [build ccp_n_abba]
+} -result {A B}
+
+test dict-query-1.1 {a ring has no devices} -body {
+    tiles::dict::devices [build ring_box]
+} -result {}
+
+test dict-query-2.0 {dummies of an nmos pair go to VSS} -body {
+    tiles::dict::rail [build ccp_n_abba]
+} -result VSS
+
+test dict-query-2.1 {dummies of a pmos pair go to VDD} -body {
+    tiles::dict::rail [build ccp_p_quad]
+} -result VDD
+
+test dict-query-2.2 {an nmos pair without its own ring still has VSS} -body {
+    tiles::dict::rail [build ccp_n_inside]
+} -result VSS
+
+test dict-query-2.3 {a pmos pair without its own ring has VDD} -body {
+    set raw [tiles::dict::load [file join $cases dict ccp_p_quad.tcl]]
+    dict set raw ring none
+    dict set raw inside yes
+    tiles::dict::rail [tiles::dict::validate $raw stub_leaf]
+} -result VDD
+
+# BAD DICTS
+
+set pfet sky130_fd_pr__pfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8_lvt
+
+foreach {name message} [list \
+    bad_fingers0 \
+        "key fingers, value 0: must be a whole number of at least 1" \
+    bad_dummies0 \
+        "key dummies, value 0: must be a whole number of at least 1" \
+    bad_pfet_l034 \
+        "key l, value 0.34: below the PDK minimum L of 0.35 um for $pfet" \
+    bad_pfet_leaf_l034 \
+        "key l, value 0.34: below the PDK minimum L of 0.35 um for $pfet" \
+    bad_nfet_l014 \
+        "key l, value 0.14: below the PDK minimum L of 0.15 um for $nfet" \
+    bad_nfet_w041 \
+        "key w, value 0.41: below the PDK minimum W of 0.42 um for $nfet" \
+    bad_l_leaf \
+        "key l, value 0.35: must equal the unit L of leaf nlvt_u (0.5 um)" \
+    bad_w_leaf \
+        "key w, value 1.5: must equal the unit W of leaf nlvt_u (1.0 um)" \
+    bad_l_grid \
+        "key l, value 0.502: must lie on the 0.005 um grid" \
+    bad_w_text \
+        "key w, value 1.0um: must be a number in um above 0" \
+    bad_ratio_counts \
+        "key ratio, value {1 2}: device B needs ratio 2 times 2 fingers = 4 sites, and the pattern holds 2" \
+    bad_ratio_zero \
+        "key ratio, value {0 1}: must be whole numbers of at least 1" \
+    bad_ratio_length \
+        "key ratio, value {1 1 1}: must give one whole number for each of the devices A, B" \
+    bad_pattern_letter \
+        "key pattern, value ABCBA: letter C names no device in nets" \
+    bad_pattern_absent \
+        "key pattern, value ABBA: device C of nets does not appear" \
+    bad_pattern_ragged \
+        "key pattern, value {ABBA BAA}: rows differ in length (row 0 has 4 sites, row 1 has 3)" \
+    bad_pattern_char \
+        "key pattern, value AB_A: row 0 (AB_A) holds a character other than the letters A to Z and ." \
+    bad_pattern_aabb \
+        "key pattern, value AABB: centroids of A and B must coincide, and they differ by -2 sites in x and 0 in y (centroid no allows this)" \
+    bad_centroid_value \
+        "key centroid, value maybe: must be yes or no" \
+    bad_unknown_key \
+        "key colour, value red: unknown key for prim ccpair" \
+    bad_missing_key \
+        "key dummies, value (none): must be given for prim ccpair" \
+    bad_repeated_key \
+        "key fingers, value 4: key given more than once" \
+    bad_missing_leaf \
+        "key dev, value nlvt_x: names no leaf (there is no nlvt_x.mag)" \
+    bad_leaf_kind \
+        "key dev, value ring_p_s: leaf is of kind ring, and a ccpair needs nmos or pmos" \
+    bad_leaf_no_l \
+        "key dev, value nlvt_nol: leaf gives no usable l" \
+    bad_leaf_device \
+        "key dev, value phvt_u: device sky130_fd_pr__pfet_01v8_hvt of the leaf has no PDK minimum in the library" \
+    bad_prim_mirror \
+        "key prim, value mirror: primitive not built yet" \
+    bad_prim_other \
+        "key prim, value diffpair: must be one of ccpair, mirror, idac, caparray, ring" \
+    bad_name \
+        "key name, value ccp_other: must equal the file's base name bad_name" \
+    bad_ring_ntap_nmos \
+        "key ring, value ntap: an ntap ring goes around pmos, and leaf nlvt_u is nmos" \
+    bad_ring_ptap_pmos \
+        "key ring, value ptap: a ptap ring goes around nmos, and leaf plvt_u is pmos" \
+    bad_ring_none \
+        "key ring, value none: allowed only with inside yes, where a ring one level up encloses the cell" \
+    bad_ring_value \
+        "key ring, value nwell: must be ptap, ntap or none" \
+    bad_inside_value \
+        "key inside, value maybe: must be yes or no" \
+    bad_nets_lower \
+        "key nets, value {A {D DA G GA S S} B {D DB G gb S S}}: net gb on terminal G of device B must be a capital letter followed by capitals, digits or _" \
+    bad_nets_terminals \
+        "key nets, value {A {D DA G GA S S} B {D DB G GB}}: device B must give exactly the terminals D, G and S" \
+    bad_nets_order \
+        "key nets, value {B {D DB G GB S S} A {D DA G GA S S}}: devices must be named A, B, C and so on in order, and device 1 is B" \
+    bad_nets_one \
+        "key nets, value {A {D DA G GA S S}}: a ccpair needs at least devices A and B" \
+    bad_supply \
+        "key supply, value vss: must be a net name, a capital letter followed by capitals, digits or _" \
+    bad_box_zero \
+        "key box, value {20 0}: must be two numbers above 0, the inner width and height in um" \
+    bad_box_grid \
+        "key box, value {20 12.003}: must lie on the 0.005 um grid" \
+    bad_box_one \
+        "key box, value 20: must be two numbers, the inner width and height in um" \
+    bad_ring_prim_none \
+        "key ring, value none: must be ptap or ntap for prim ring" \
+    bad_ring_prim_dev \
+        "key dev, value nlvt_u: unknown key for prim ring" \
+] {
+    test dict-bad-$name "$name fails in one line" -body {
+        build $name
+    } -returnCodes error -match exact -result $message
+}
+
+# FILE FAULTS
+
+test dict-file-1.0 {an unbalanced brace fails on the file} -body {
+    build bad_unbalanced
+} -returnCodes error -match glob \
+    -result "key -, value */bad_unbalanced.tcl: file is not a well-formed Tcl list (unmatched open brace in list)"
+
+test dict-file-1.1 {an odd number of words fails on the file} -body {
+    build bad_odd_words
+} -returnCodes error -match glob \
+    -result "key -, value */bad_odd_words.tcl: file holds 21 words, and a dict needs an even number"
+
+test dict-file-1.2 {a missing file fails} -body {
+    build no_such_cell
+} -returnCodes error -match glob \
+    -result "key -, value */no_such_cell.tcl: file cannot be read (no such file or directory)"
+
+test dict-file-1.3 {a non-dict given to validate fails} -body {
+    tiles::dict::validate {prim ccpair name} stub_leaf
+} -returnCodes error -match exact -result "key -, value {prim ccpair name}: must be a Tcl dict (an even number of words)"
+
+test dict-file-1.4 {a leaf that cannot be read fails on dev} -body {
+    build ccp_n_abba broken_leaf
+} -returnCodes error -match exact -result "key dev, value nlvt_u: leaf cannot be read (cannot open leaf file)"
+
+# UNBUILT PRIMITIVES
+
+foreach prim {idac caparray} {
+    test dict-prim-$prim "$prim is not built yet" -body {
+        tiles::dict::validate [list prim $prim name x] stub_leaf
+    } -returnCodes error -match exact -result "key prim, value $prim: primitive not built yet"
+}
+
+test dict-prim-1.0 {a dict without prim fails} -body {
+    tiles::dict::validate {name ccp_n_abba} stub_leaf
+} -returnCodes error -match exact -result "key prim, value (none): must be given"
+
+set failures $::tcltest::numTests(Failed)
+cleanupTests
+if {$failures > 0 && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit 1
+}

@@ -1,0 +1,60 @@
+# Guard rings of abutted side and corner pieces around a hole on the 1.0 um piece pitch.
+namespace eval tiles::ring {
+    variable side  {ptap ring_p_side   ntap ring_n_side}
+    variable corner {ptap ring_p_corner ntap ring_n_corner}
+}
+
+# The hole that a ring needs around a content box with a given clearance: the content's lower
+# left corner is kept and the hole grows up and right to whole pieces.
+proc tiles::ring::hole {tap box clearance} {
+    variable side
+    lassign [dict get [tiles::grid::leaf [dict get $side $tap]] pitch] length
+    lassign $box x0 y0 x1 y1
+    set x0 [expr {$x0 - $clearance}]
+    set y0 [expr {$y0 - $clearance}]
+    set nx [expr {($x1 + $clearance - $x0 + $length - 1) / $length}]
+    set ny [expr {($y1 + $clearance - $y0 + $length - 1) / $length}]
+    return [list $x0 $y0 [expr {$x0 + $nx * $length}] [expr {$y0 + $ny * $length}]]
+}
+
+# Draws the ring and returns its outer box.
+proc tiles::ring::draw {tap hole} {
+    variable side
+    variable corner
+    set piece [dict get $side $tap]
+    lassign [dict get [tiles::grid::leaf $piece] pitch] length width
+    lassign $hole x0 y0 x1 y1
+
+    # SIDES
+    for {set x $x0} {$x < $x1} {incr x $length} {
+        tiles::place::leaf $piece $x [expr {$y0 - $width}]
+        tiles::place::leaf $piece $x $y1
+    }
+    for {set y $y0} {$y < $y1} {incr y $length} {
+        tiles::place::leaf $piece [expr {$x0 - $width}] $y 90
+        tiles::place::leaf $piece $x1 $y 90
+    }
+
+    # CORNERS
+    set square [dict get $corner $tap]
+    foreach x [list [expr {$x0 - $width}] $x1] {
+        foreach y [list [expr {$y0 - $width}] $y1] {
+            tiles::place::leaf $square $x $y
+        }
+    }
+
+    # An n-tap ring's well covers its whole box, so the devices inside share it.
+    if {$tap eq "ntap"} {
+        tiles::place::rect nwell [expr {$x0 - $width}] [expr {$y0 - $width}] \
+            [expr {$x1 + $width}] [expr {$y1 + $width}]
+    }
+    return [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
+}
+
+# Ties the ring to the supply track that crosses its left side at height y.
+proc tiles::ring::tie {tap hole y} {
+    variable side
+    lassign [dict get [tiles::grid::leaf [dict get $side $tap]] pitch] length width
+    lassign $hole x0
+    tiles::strap::via m2contact $tiles::strap::via1 [expr {$x0 - $width / 2}] $y
+}

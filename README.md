@@ -1,0 +1,50 @@
+# notch-tiles
+
+notch-tiles is a Tcl layout-primitive library for SkyWater SKY130 and, built from it, a tunable
+transconductor for a 1.4 V supply. It is written for the analog platform group's filter and
+front-end teams, who place its matched arrays in their own blocks and hang its transconductor
+tiles on a shared tuning loop.
+
+A parameter dict in `cells/` describes each instance. The library in `tiles/` validates the
+dict, makes or checks the placement pattern, tiles hand-drawn Magic leaf cells from `leaf/`, and
+writes four views: the tiled layout (`mag/`), the intended SPICE netlist (`spice/`, written from the
+dict by its own code path), the LEF abstract (`lef/`) and GDS (`build/gds/`, never committed).
+The views in `mag/`, `spice/` and `lef/` are generated and committed; each names its generator.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view of every cell from source and updates `mag/`, `spice/` and `lef/` |
+| `make test` | runs the library's tests, the bad-input tests and the bench selftests |
+| `make help` | lists the other targets (`leaves`, `build`, `signoff`, `clean`) |
+
+`PDK_ROOT` must name the folder that holds `sky130A`.
+
+## Tools
+
+The project needs Magic 8.3, ngspice, netgen, KLayout, Tcl 8.6 with tcltest, GNU make and
+`signoff`. `.ci/run` installs the Debian packages (tcl8.6, make, git); the others come with the
+machine.
+
+`signoff` is the project's sign-off tool. It judges DRC (Magic and KLayout decks), LVS, extraction,
+LEF, the rebuilt views and the specification's rows on the extracted netlists, and it is run by
+`make signoff` and by CI as `signoff run signoff/tiles.toml`. Only its last line `SIGNOFF PASS`
+means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`,
+which also lists every part of the specification that is not built yet.
+
+Every tool and package that the plan names is served here, so none has been replaced.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `leaf/` | leaf cells, each drawn by `leaf/draw/NAME.tcl` (`make leaves`) |
+| `tiles/` | the library (`package require tiles`) and `tiles/prim/` with the primitives |
+| `cells/` | dicts of the signed-off library instances |
+| `mag/`, `spice/`, `lef/` | generated views |
+| `benches/` | ngspice testbenches, and `benches/selftest/` with known-answer circuits |
+| `checks/` | the project's own layout checks |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | tcltest suites and their inputs in `tests/cases/` |
+| `doc/` | datasheets, CI times and the design review record |
