@@ -11,7 +11,7 @@ LIBRARY := $(wildcard tiles/*.tcl tiles/prim/*.tcl)
 BUILT   := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
 VIEWS   := $(foreach cell,$(CELLS),mag/$(cell).mag spice/$(cell).spice lef/$(cell).lef)
 
-.PHONY: all help leaves build views test signoff clean
+.PHONY: all help leaves build views test wirecell signoff clean
 all: views
 
 help:
@@ -19,6 +19,7 @@ help:
 	@echo "make leaves    redraw leaf/*.mag from leaf/draw/ (the result is committed)"
 	@echo "make build     build every view under build/ only (GDS stays there)"
 	@echo "make test      library tests, bad-input tests and bench selftests"
+	@echo "make wirecell  extraction check of the bare ring, standing in for signoff's lvs there"
 	@echo "make signoff   signoff run on each configuration in signoff/"
 	@echo "make clean     remove build/"
 
@@ -47,6 +48,9 @@ views: build
 # CHECKS
 test: build
 	$(TCLSH) tests/all.tcl
+
+wirecell: build
+	$(TCLSH) checks/wirecell.tcl ring_box VSS build/mag/ring_box.mag
 
 signoff: build
 	@status=0; for config in signoff/*.toml; do \

@@ -44,6 +44,8 @@ proc five_ports {} {
 
 # CASES
 # name, stand-in, expected figures (vos and signed in uV, gm in uS) or fails
+# Sides of 100 and 150 uS read 2 gmA gmB / (gmA + gmB) = 120 uS. A stall source divides by zero at
+# one input (the 1 mV step, or the Newton step at 50 uV), so that op fails.
 set cases [list \
     [list offset_a_plus_50 [pair 100u 100u 50u 0] {vos 50 signed 50 gm 100}] \
     [list offset_b_plus_50 [pair 100u 100u 0 50u] {vos 50 signed -50 gm 100}] \
@@ -161,6 +163,7 @@ proc judge {expected status text problem} {
 }
 
 # RUN
+# ngspice starts with the settings that signoff gives it, one thread included.
 file mkdir $work
 set channel [open [file join $work .spiceinit] w]
 puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"

@@ -1,0 +1,95 @@
+# Leaf properties, lengths on the grid, and the intended netlist.
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {dict pattern grid netlist} {
+    source [file join $root tiles $file.tcl]
+}
+
+proc cell {name} {
+    global root
+    tiles::dict::validate [tiles::dict::load [file join $root cells $name.tcl]] tiles::grid::unit $name
+}
+
+proc lines {d} {
+    return [tiles::netlist::[dict get $d prim] $d]
+}
+
+# GRID
+test grid-1.0 {lengths become 0.005 um units} -body {
+    list [tiles::grid::units 1.5] [tiles::grid::units -0.4] [tiles::grid::um 341]
+} -result {300 -80 1.705}
+
+test grid-1.1 {a length off the 0.005 um grid fails} -body {
+    tiles::grid::units 0.1234
+} -returnCodes error -result {0.1234 um is off the 0.005 um grid}
+
+test grid-1.2 {a length that is no number fails} -body {
+    tiles::grid::units 1.0um
+} -returnCodes error -result {not a length: 1.0um}
+
+test grid-2.0 {nlvt_u: pitch, box and pins from its property lines} -body {
+    set leaf [tiles::grid::leaf nlvt_u]
+    list [dict get $leaf pitch] [dict get $leaf box] [dict get $leaf pins G] [dict get $leaf device]
+} -result {{300 400} {0 -80 300 320} {120 -80 180 -20} sky130_fd_pr__nfet_01v8_lvt}
+
+test grid-2.1 {plvt_u is twice as wide and taller} -body {
+    set leaf [tiles::grid::leaf plvt_u]
+    list [dict get $leaf pitch] [dict get $leaf w] [dict get $leaf l] [dict get $leaf kind]
+} -result {{300 600} 2.000 0.500 pmos}
+
+test grid-2.2 {a missing leaf fails with its own code} -body {
+    catch {tiles::grid::leaf nokit_u} message options
+    list $message [dict get $options -errorcode]
+} -result {{no leaf leaf/nokit_u.mag} {TILES LEAF MISSING}}
+
+test grid-2.3 {a leaf without a pitch property fails} -setup {
+    set saved $tiles::grid::leafdir
+    set tiles::grid::leafdir [file join $root tests cases leaf_garbled]
+} -body {
+    catch {tiles::grid::leaf nopitch_u} message options
+    list $message [dict get $options -errorcode]
+} -cleanup {
+    set tiles::grid::leafdir $saved
+} -result {{leaf/nopitch_u.mag has no property pitch} {TILES LEAF GARBLED}}
+
+# NETLIST
+test netlist-1.0 {ports: drains, gates, sources, then the ring's supply} -body {
+    list [tiles::netlist::ports [cell ccp_n_abba]] [tiles::netlist::ports [cell ccp_p_abba]] \
+        [tiles::netlist::ports [cell ring_box]]
+} -result {{DA DB GA GB S VSS} {DA DB GA GB S VDD} VSS}
+
+test netlist-1.1 {one instance a finger, two dummies a row} -body {
+    set counts {}
+    foreach name {ccp_n_abba ccp_n_abba2} {
+        set devices [lsearch -all -inline [lines [cell $name]] X*]
+        lappend counts [llength [lsearch -all $devices XA*]] [llength [lsearch -all $devices XB*]] \
+            [llength [lsearch -all $devices XDUMMY*]]
+    }
+    set counts
+} -result {2 2 2 4 4 4}
+
+test netlist-1.2 {no instance carries m=} -body {
+    set found {}
+    foreach name {ccp_n_abba ccp_n_abba2 ccp_p_abba} {
+        foreach line [lines [cell $name]] {
+            if {[regexp {\sm\s*=} $line]} {lappend found $line}
+        }
+    }
+    set found
+} -result {}
+
+test netlist-1.3 {terminals in D G S B order, the unit size from the dict} -body {
+    lrange [lines [cell ccp_p_abba]] 0 1
+} -result {{.subckt ccp_p_abba DA DB GA GB S VDD} {XA0 DA GA S VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5}}
+
+test netlist-1.4 {dummies sit on the rail} -body {
+    lsearch -inline [lines [cell ccp_n_abba]] XDUMMY0*
+} -result {XDUMMY0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5}
+
+test netlist-1.5 {a bare ring has its supply as its only port and no device} -body {
+    lines [cell ring_box]
+} -result {{.subckt ring_box VSS} .ends}
+
+cleanupTests

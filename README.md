@@ -17,7 +17,7 @@ The views in `mag/`, `spice/` and `lef/` are generated and committed; each names
 |---|---|
 | `make` | builds every view of every cell from source and updates `mag/`, `spice/` and `lef/` |
 | `make test` | runs the library's tests, the bad-input tests and the bench selftests |
-| `make help` | lists the other targets (`leaves`, `build`, `signoff`, `clean`) |
+| `make help` | lists the other targets (`leaves`, `build`, `wirecell`, `signoff`, `clean`) |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
