@@ -27,7 +27,9 @@ if {![file isfile $magfile]} {
 }
 
 # TOOLS
-if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
+if {![info exists env(PDK_ROOT)]} {
+    finish $cell "PDK_ROOT is not set"
+}
 set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 if {![file isfile $rcfile]} {
     finish $cell "no $rcfile"

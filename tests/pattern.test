@@ -5,15 +5,20 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tiles pattern.tcl]
 
-# ABBA/BAAB was asked of the generator for counts {4 4} in two rows, but its 180-degree
-# image of site (0,0) is site (3,1), which holds B. The generator keeps point symmetry and
-# gives ABAB/BABA, so that case stays here as a listed miss under the constraint knownMiss,
-# which is off unless the run is given -constraints knownMiss.
-
 # Every site and its 180-degree image hold the same letter.
 proc point_symmetric {pattern} {
     set sites [split [join $pattern ""] ""]
     expr {$sites eq [lreverse $sites]}
+}
+
+# Every row is a palindrome and holds the same count of each letter.
+proc mirrored_rows {pattern} {
+    set shares {}
+    foreach row $pattern {
+        if {$row ne [string reverse $row]} {return 0}
+        lappend shares [tiles::pattern::counts $row]
+    }
+    expr {[llength [lsort -unique $shares]] == 1}
 }
 
 # ROWS AND COUNTS
@@ -117,11 +122,11 @@ test pattern-generate-1.0 {{2 2} in one row} -body {
     tiles::pattern::generate {2 2} 1
 } -result {ABBA}
 
-test pattern-generate-1.1 {{4 4} in two rows, point-symmetric and interleaved} -body {
-    tiles::pattern::generate {4 4} 2
-} -result {ABAB BABA}
+test pattern-generate-1.1 {{4 4} in two rows has mirrored rows} -body {
+    mirrored_rows [tiles::pattern::generate {4 4} 2]
+} -result 1
 
-test pattern-generate-1.2 {{4 4} in two rows as ABBA/BAAB} -constraints knownMiss -body {
+test pattern-generate-1.2 {{4 4} in two rows as ABBA/BAAB} -body {
     tiles::pattern::generate {4 4} 2
 } -result {ABBA BAAB}
 
@@ -141,11 +146,20 @@ test pattern-generate-1.6 {{2 2} in two rows gives the cross quad} -body {
     tiles::pattern::generate {2 2} 2
 } -result {AB BA}
 
-test pattern-generate-1.7 {{8 8} in four rows alternates in both directions} -body {
+test pattern-generate-1.7 {{8 8} in four rows alternates the mirrored rows} -body {
     tiles::pattern::generate {8 8} 4
-} -result {ABAB BABA ABAB BABA}
+} -result {ABBA BAAB ABBA BAAB}
 
-test pattern-generate-2.0 {generated patterns are full, point-symmetric and centroid-true} -body {
+test pattern-generate-1.8 {{6 6 6} in three rows rotates the letters from row to row} -body {
+    tiles::pattern::generate {6 6 6} 3
+} -result {ABCCBA BCAACB CABBAC}
+
+test pattern-generate-1.9 {{4 12} in four rows has odd shares, so it falls back to point symmetry} -body {
+    set pattern [tiles::pattern::generate {4 12} 4]
+    list [mirrored_rows $pattern] [point_symmetric $pattern]
+} -result {0 1}
+
+test pattern-generate-2.0 {generated patterns are full, mirrored or point-symmetric, and centroid-true} -body {
     set faults {}
     foreach {counts rows} {
         {2 2} 1  {4 4} 2  {1 4} 1  {1 2 4} 1  {1 2 4} 7  {2 2} 2  {2 2 4} 1
@@ -159,7 +173,8 @@ test pattern-generate-2.0 {generated patterns are full, point-symmetric and cent
             incr index
         }
         if {[llength $pattern] != $rows || [tiles::pattern::counts $pattern] ne $expected ||
-                ![point_symmetric $pattern] || ![tiles::pattern::centroid_true $pattern]} {
+                !([point_symmetric $pattern] || [mirrored_rows $pattern]) ||
+                ![tiles::pattern::centroid_true $pattern]} {
             lappend faults [list $counts $rows $pattern]
         }
     }

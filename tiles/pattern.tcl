@@ -130,19 +130,25 @@ proc tiles::pattern::Fraction {numerator denominator} {
 
 # GENERATION
 
-# Every site and its 180-degree image about the array centre get the same letter. Each
-# letter's sites are then their own image, so every centroid lies on the array centre and
-# the pattern is centroid-true. Point symmetry needs every count even, except that one
-# count is odd when the site count is odd and that letter takes the centre site. When it is
-# impossible the generator gives up. For an even site count nothing is lost, because a
-# centroid-true pattern that fills the array puts every centroid on the centre, and with
-# an even row length or row count that needs every count even. For an odd site count with
-# three or more odd counts a centroid-true pattern can still exist, e.g. counts {3 3 3} in
-# 3 rows as ABC/CAB/BCA, and the generator then says that there is none.
+# Where every count splits evenly over the rows, each row gets the same share of every letter
+# and is drawn as a palindrome, with the letters' priority rotated from row to row, so {4 4}
+# in two rows gives ABBA/BAAB. Every row is then centroid-true in x on its own, which also
+# cancels a gradient in x that changes with y, and equal shares put every y centroid on the
+# middle row.
+#
+# Otherwise every site and its 180-degree image about the array centre get the same letter.
+# Each letter's sites are then their own image, so every centroid lies on the array centre.
+# Point symmetry needs every count even, except that one count is odd when the site count is
+# odd and that letter takes the centre site. When it is impossible the generator gives up.
+# For an even site count nothing is lost, because a centroid-true pattern that fills the
+# array puts every centroid on the centre, and with an even row length or row count that
+# needs every count even. For an odd site count with three or more odd counts a
+# centroid-true pattern can still exist, e.g. counts {3 3 3} in 3 rows as ABC/CAB/BCA, and
+# the generator then says that there is none.
 #
 # Letters are spread by giving each site of the lower half, taken in serpentine order, to
-# the letter furthest behind its share, so {2 2} in one row gives ABBA and {4 4} in two
-# rows gives ABAB/BABA.
+# the letter furthest behind its share, so {2 2} in one row gives ABBA and {2 2} in two rows
+# gives AB/BA.
 proc tiles::pattern::generate {counts rows} {
     if {[catch {llength $counts} size] || $size < 1 || $size > 26} {
         throw {TILES PATTERN ARGUMENT} "counts {$counts} must be 1 to 26 whole numbers of at least 1"
@@ -159,6 +165,11 @@ proc tiles::pattern::generate {counts rows} {
     }
     set rows [Integer $rows]
     set none "no centroid-true pattern for counts {$counts} in $rows rows"
+
+    set mirrored [MirroredRows $numbers $rows]
+    if {$mirrored ne ""} {
+        return $mirrored
+    }
 
     set total [tcl::mathop::+ {*}$numbers]
     if {$total % $rows != 0} {
@@ -225,6 +236,40 @@ proc tiles::pattern::generate {counts rows} {
     set result {}
     for {set y 0} {$y < $rows} {incr y} {
         lappend result [join [lrange $sites [expr {$y * $width}] [expr {($y + 1) * $width - 1}]] ""]
+    }
+    return $result
+}
+
+# Rows of equal shares, each a one-row pattern with the letter order rotated by the row
+# number, or nothing where a share is not whole or a row has no palindrome.
+proc tiles::pattern::MirroredRows {numbers rows} {
+    if {$rows < 2} {
+        return {}
+    }
+    set shares {}
+    foreach count $numbers {
+        if {$count % $rows} {
+            return {}
+        }
+        lappend shares [expr {$count / $rows}]
+    }
+
+    set letters [llength $shares]
+    set result {}
+    for {set y 0} {$y < $rows} {incr y} {
+        set order {}
+        for {set k 0} {$k < $letters} {incr k} {
+            lappend order [expr {($k + $y) % $letters}]
+        }
+        set rotated [lmap index $order {lindex $shares $index}]
+        if {[catch {generate $rotated 1} row]} {
+            return {}
+        }
+        set map {}
+        foreach index $order k [lsearch -all $order *] {
+            lappend map [Letter $k] [Letter $index]
+        }
+        lappend result [string map $map [lindex $row 0]]
     }
     return $result
 }
