@@ -62,6 +62,7 @@ rect 210 -80 270 12
 << properties >>
 string device sky130_fd_pr__nfet_01v8_lvt
 string FIXED_BBOX 0 -80 300 320
+string generator leaf/draw/nlvt_u.tcl
 string kind nmos
 string l 0.500
 string pins S {0.150 -0.400 0.450 -0.100} G {0.600 -0.400 0.900 -0.100} D {1.050 -0.400 1.350 -0.100}

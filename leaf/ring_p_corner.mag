@@ -22,6 +22,7 @@ rect 29 12 41 29
 rect 0 0 41 12
 << properties >>
 string FIXED_BBOX 0 0 41 41
+string generator leaf/draw/ring_p_corner.tcl
 string kind ring
 string pitch 0.410 0.410
 string shape corner

@@ -23,6 +23,7 @@ rect 117 24 200 58
 rect 0 0 200 24
 << properties >>
 string FIXED_BBOX 0 0 200 82
+string generator leaf/draw/ring_p_side.tcl
 string kind ring
 string pitch 1.000 0.410
 string shape side

@@ -31,6 +31,7 @@ proc leaf_end {name bbox properties} {
     foreach {key value} $properties {
         property $key $value
     }
+    property generator "leaf/draw/$name.tcl"
     lassign $bbox x0 y0 x1 y1
     property FIXED_BBOX "[grid $x0] [grid $y0] [grid $x1] [grid $y1]"
     save $name
