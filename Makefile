@@ -9,7 +9,6 @@ CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 LEAVES  := $(sort $(basename $(notdir $(wildcard leaf/draw/*_u.tcl leaf/draw/ring_?_*.tcl))))
 LIBRARY := $(wildcard tiles/*.tcl tiles/prim/*.tcl)
 BUILT   := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
-VIEWS   := $(foreach cell,$(CELLS),mag/$(cell).mag spice/$(cell).spice lef/$(cell).lef)
 
 .PHONY: all help leaves build views test wirecell signoff clean
 all: views

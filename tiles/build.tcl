@@ -11,8 +11,8 @@ proc fail {message} {
 }
 
 # Rewrites a saved .mag: the fixed stamp, no pending-check area, subcells found by the search
-# path (Magic records its absolute path), and the generator named.
-proc clean_mag {path name} {
+# path (Magic records its absolute path).
+proc clean_mag {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -53,7 +53,7 @@ if {[catch {tiles::prim::[dict get $d prim] $d} message]} {
 property generator "tiles/build.tcl from cells/$cell.tcl"
 select top cell
 save $cell
-clean_mag $cell.mag $cell
+clean_mag $cell.mag
 
 # VIEWS
 tiles::netlist::write $d $cell.spice

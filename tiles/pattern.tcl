@@ -262,12 +262,16 @@ proc tiles::pattern::MirroredRows {numbers rows} {
             lappend order [expr {($k + $y) % $letters}]
         }
         set rotated [lmap index $order {lindex $shares $index}]
-        if {[catch {generate $rotated 1} row]} {
+        try {
+            set row [generate $rotated 1]
+        } trap {TILES PATTERN NONE} {} {
             return {}
         }
         set map {}
-        foreach index $order k [lsearch -all $order *] {
+        set k 0
+        foreach index $order {
             lappend map [Letter $k] [Letter $index]
+            incr k
         }
         lappend result [string map $map [lindex $row 0]]
     }
