@@ -41,31 +41,32 @@ rect 43 12 77 46
 rect 223 154 257 188
 rect 223 12 257 46
 << metal1 >>
-rect 120 281 180 293
-rect 120 247 133 281
-rect 167 247 180 281
-rect 30 188 90 194
+rect 30 188 90 300
 rect 30 154 43 188
 rect 77 154 90 188
 rect 30 46 90 154
 rect 30 12 43 46
 rect 77 12 90 46
-rect 30 -80 90 12
-rect 120 -80 180 247
-rect 210 188 270 194
+rect 30 -100 90 12
+rect 120 281 180 300
+rect 120 247 133 281
+rect 167 247 180 281
+rect 120 -100 180 247
+rect 210 188 270 300
 rect 210 154 223 188
 rect 257 154 270 188
 rect 210 46 270 154
 rect 210 12 223 46
 rect 257 12 270 46
-rect 210 -80 270 12
+rect 210 -100 270 12
 << properties >>
 string device sky130_fd_pr__nfet_01v8_lvt
-string FIXED_BBOX 0 -80 300 320
+string FIXED_BBOX 0 -100 300 300
 string generator leaf/draw/nlvt_u.tcl
 string kind nmos
 string l 0.500
-string pins S {0.150 -0.400 0.450 -0.100} G {0.600 -0.400 0.900 -0.100} D {1.050 -0.400 1.350 -0.100}
+string pins_top S {0.150 1.200 0.450 1.500} G {0.600 1.200 0.900 1.500} D {1.050 1.200 1.350 1.500}
+string pins S {0.150 -0.500 0.450 -0.200} G {0.600 -0.500 0.900 -0.200} D {1.050 -0.500 1.350 -0.200}
 string pitch 1.500 2.000
 string w 1.000
 << end >>

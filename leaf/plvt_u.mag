@@ -46,10 +46,7 @@ rect 223 183 257 217
 rect 223 98 257 132
 rect 223 12 257 46
 << metal1 >>
-rect 120 481 180 493
-rect 120 447 133 481
-rect 167 447 180 481
-rect 30 388 90 394
+rect 30 388 90 500
 rect 30 354 43 388
 rect 77 354 90 388
 rect 30 303 90 354
@@ -64,9 +61,12 @@ rect 77 98 90 132
 rect 30 46 90 98
 rect 30 12 43 46
 rect 77 12 90 46
-rect 30 -80 90 12
-rect 120 -80 180 447
-rect 210 388 270 394
+rect 30 -100 90 12
+rect 120 481 180 500
+rect 120 447 133 481
+rect 167 447 180 481
+rect 120 -100 180 447
+rect 210 388 270 500
 rect 210 354 223 388
 rect 257 354 270 388
 rect 210 303 270 354
@@ -81,14 +81,15 @@ rect 257 98 270 132
 rect 210 46 270 98
 rect 210 12 223 46
 rect 257 12 270 46
-rect 210 -80 270 12
+rect 210 -100 270 12
 << properties >>
 string device sky130_fd_pr__pfet_01v8_lvt
-string FIXED_BBOX 0 -80 300 520
+string FIXED_BBOX 0 -100 300 500
 string generator leaf/draw/plvt_u.tcl
 string kind pmos
 string l 0.500
-string pins S {0.150 -0.400 0.450 -0.100} G {0.600 -0.400 0.900 -0.100} D {1.050 -0.400 1.350 -0.100}
+string pins_top S {0.150 2.200 0.450 2.500} G {0.600 2.200 0.900 2.500} D {1.050 2.200 1.350 2.500}
+string pins S {0.150 -0.500 0.450 -0.200} G {0.600 -0.500 0.900 -0.200} D {1.050 -0.500 1.350 -0.200}
 string pitch 1.500 3.000
 string w 2.000
 << end >>

@@ -213,6 +213,8 @@ foreach {name message} [list \
         "key nets, value {B {D DB G GB S S} A {D DA G GA S S}}: devices must be named A, B, C and so on in order, and device 1 is B" \
     bad_nets_one \
         "key nets, value {A {D DA G GA S S}}: a ccpair needs at least devices A and B" \
+    bad_nets_three \
+        "key nets, value {A {D DA G GA S S} B {D DB G GB S S} C {D DC G GC S S}}: a ccpair has exactly the devices A and B, which are wired as mirror images" \
     bad_supply \
         "key supply, value vss: must be a net name, a capital letter followed by capitals, digits or _" \
     bad_box_zero \

@@ -3,7 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {dict pattern grid netlist} {
+foreach file {dict pattern grid netlist ring} {
     source [file join $root tiles $file.tcl]
 }
 
@@ -32,7 +32,17 @@ test grid-1.2 {a length that is no number fails} -body {
 test grid-2.0 {nlvt_u: pitch, box and pins from its property lines} -body {
     set leaf [tiles::grid::leaf nlvt_u]
     list [dict get $leaf pitch] [dict get $leaf box] [dict get $leaf pins G] [dict get $leaf device]
-} -result {{300 400} {0 -80 300 320} {120 -80 180 -20} sky130_fd_pr__nfet_01v8_lvt}
+} -result {{300 400} {0 -100 300 300} {120 -100 180 -40} sky130_fd_pr__nfet_01v8_lvt}
+
+test grid-2.0.1 {nlvt_u: the top pins are the bottom ones mirrored about the diffusion's centre} -body {
+    set leaf [tiles::grid::leaf nlvt_u]
+    set mirrored {}
+    dict for {pin box} [dict get $leaf pins] {
+        lassign $box x0 y0 x1 y1
+        lappend mirrored $pin [list $x0 [expr {200 - $y1}] $x1 [expr {200 - $y0}]]
+    }
+    expr {$mirrored eq [dict get $leaf pins_top]}
+} -result 1
 
 test grid-2.1 {plvt_u is twice as wide and taller} -body {
     set leaf [tiles::grid::leaf plvt_u]
@@ -87,6 +97,29 @@ test netlist-1.3 {terminals in D G S B order, the unit size from the dict} -body
 test netlist-1.4 {dummies sit on the rail} -body {
     lsearch -inline [lines [cell ccp_n_abba]] XDUMMY0*
 } -result {XDUMMY0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5}
+
+test netlist-1.6 {an empty site holds a dummy, like a row end} -body {
+    set d [tiles::dict::validate [tiles::dict::load [file join $root tests cases dict ccp_n_gap.tcl]] \
+        tiles::grid::unit ccp_n_gap]
+    set devices [lsearch -all -inline [lines $d] X*]
+    list [llength [lsearch -all $devices XA*]] [llength [lsearch -all $devices XB*]] \
+        [llength [lsearch -all $devices XDUMMY*]]
+} -result {2 2 3}
+
+# RING HOLE
+test ring-1.0 {a box of whole pieces keeps its place} -body {
+    tiles::ring::hole ptap {0 0 4000 2400} 0
+} -result {0 0 4000 2400}
+
+test ring-1.1 {an odd box grows evenly about its centre, the odd step to the right and top} -body {
+    tiles::ring::hole ptap {0 0 1427 674} 0
+} -result {-86 -63 1514 737}
+
+test ring-1.2 {the clearance is kept on every side and the content stays centred} -body {
+    lassign [tiles::ring::hole ntap {100 40 900 500} 80] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {100 - $x0}] [expr {$x1 - 900}] \
+        [expr {40 - $y0}] [expr {$y1 - 500}]
+} -result {1000 800 100 100 170 170}
 
 test netlist-1.5 {a bare ring has its supply as its only port and no device} -body {
     lines [cell ring_box]

@@ -191,6 +191,10 @@ proc tiles::dict::Ccpair {raw leafcmd} {
         }
     }
 
+    if {[llength $devices] != 2} {
+        Fail nets $nets "a ccpair has exactly the devices A and B, which are wired as mirror images"
+    }
+
     # ratio
     set ratio [dict get $raw ratio]
     if {[catch {llength $ratio} size] || $size != [llength $devices]} {

@@ -63,15 +63,17 @@ proc tiles::grid::leaf {name} {
     foreach value [dict get $found pitch] {lappend pitch [units $value]}
     dict set leaf pitch $pitch
     dict set leaf box [dict get $found FIXED_BBOX]
-    set pins [dict create]
-    if {[dict exists $found pins]} {
-        foreach {pin box} [dict get $found pins] {
-            set corners {}
-            foreach value $box {lappend corners [units $value]}
-            dict set pins $pin $corners
+    foreach key {pins pins_top} {
+        set pins [dict create]
+        if {[dict exists $found $key]} {
+            foreach {pin box} [dict get $found $key] {
+                set corners {}
+                foreach value $box {lappend corners [units $value]}
+                dict set pins $pin $corners
+            }
         }
+        dict set leaf $key $pins
     }
-    dict set leaf pins $pins
     dict set cache $name $leaf
     return $leaf
 }

@@ -38,7 +38,10 @@ proc tiles::netlist::ccpair {d} {
         }
     }
 
-    set dummies [expr {2 * [dict get $d dummies] * [llength [tiles::pattern::rows [dict get $d pattern]]]}]
+    # An empty site of the pattern holds a dummy, like a row end.
+    set rows [tiles::pattern::rows [dict get $d pattern]]
+    set gaps [regexp -all {\.} [join $rows ""]]
+    set dummies [expr {2 * [dict get $d dummies] * [llength $rows] + $gaps}]
     for {set i 0} {$i < $dummies} {incr i} {
         lappend lines "XDUMMY$i $rail $rail $rail $rail $model $size"
     }

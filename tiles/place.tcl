@@ -17,7 +17,7 @@ proc tiles::place::leaf {name x y {orient 0}} {
 }
 
 # Each row of the pattern with the dummies added at both ends: a list of rows, each a list of
-# site letters, "*" for a dummy and "." for an empty site.
+# site letters, "*" for an end dummy and "." for an empty site, which also holds a dummy.
 proc tiles::place::sites {d} {
     set rows {}
     set ends [lrepeat [dict get $d dummies] *]
@@ -33,10 +33,8 @@ proc tiles::place::row {dev letters y} {
     set placed {}
     set x 0
     foreach letter $letters {
-        if {$letter ne "."} {
-            leaf $dev $x $y
-            lappend placed [list $letter $x]
-        }
+        leaf $dev $x $y
+        lappend placed [list $letter $x]
         incr x $pitch
     }
     return $placed

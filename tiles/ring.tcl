@@ -4,17 +4,21 @@ namespace eval tiles::ring {
     variable corner {ptap ring_p_corner ntap ring_n_corner}
 }
 
-# The hole that a ring needs around a content box with a given clearance: the content's lower
-# left corner is kept and the hole grows up and right to whole pieces.
+# The hole that a ring needs around a content box with a given clearance, grown to whole pieces
+# evenly on both sides, so that the content stays at the hole's centre to the grid.
 proc tiles::ring::hole {tap box clearance} {
     variable side
     lassign [dict get [tiles::grid::leaf [dict get $side $tap]] pitch] length
     lassign $box x0 y0 x1 y1
-    set x0 [expr {$x0 - $clearance}]
-    set y0 [expr {$y0 - $clearance}]
-    set nx [expr {($x1 + $clearance - $x0 + $length - 1) / $length}]
-    set ny [expr {($y1 + $clearance - $y0 + $length - 1) / $length}]
-    return [list $x0 $y0 [expr {$x0 + $nx * $length}] [expr {$y0 + $ny * $length}]]
+    set edges {}
+    foreach {low high} [list $x0 $x1 $y0 $y1] {
+        set need [expr {$high - $low + 2 * $clearance}]
+        set pieces [expr {($need + $length - 1) / $length}]
+        set start [expr {$low - $clearance - ($pieces * $length - $need) / 2}]
+        lappend edges $start [expr {$start + $pieces * $length}]
+    }
+    lassign $edges x0 x1 y0 y1
+    return [list $x0 $y0 $x1 $y1]
 }
 
 # Draws the ring and returns its outer box.

@@ -1,5 +1,6 @@
-# Straps: met2 tracks under each row, met1 columns from the leaf pins down to them, met3 spines
-# that join one net's tracks across rows, and the labelled met2 pins at the cell's left edge.
+# Straps: met2 tracks in the channels between rows, met1 columns from the leaf pins up or down to
+# them, met3 spines that join one net's tracks across channels, and the labelled met2 pins at the
+# cell's left edge.
 namespace eval tiles::strap {
     variable track_width 60      ;# 0.30 um
     variable track_pitch 96      ;# 0.48 um
@@ -7,7 +8,7 @@ namespace eval tiles::strap {
     variable via2 56             ;# drawn via2, cut and enclosure
     variable spine_width 80      ;# 0.40 um met3
     variable spine_pitch 160
-    variable margin 40           ;# below the lowest track
+    variable margin 40           ;# from an outer track's edge to the content's edge
     variable clearance 90        ;# from the nearest track's centre to the leaf box
 }
 
@@ -22,28 +23,37 @@ proc tiles::strap::track {x0 x1 y} {
     tiles::place::rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
-# A leaf pin (met1 box) extended down to its track, with the via1 on the track.
+# A leaf pin (met1 box) extended up or down to its track, with the via1 on the track.
 proc tiles::strap::drop {pin x y track_y} {
     variable via1
     lassign $pin x0 y0 x1 y1
-    set bottom [expr {$track_y - $via1 / 2 - 10}]
-    tiles::place::rect metal1 [expr {$x + $x0}] $bottom [expr {$x + $x1}] [expr {$y + $y1}]
+    set reach [expr {$via1 / 2 + 10}]
+    if {$track_y < $y + $y0} {
+        set low [expr {$track_y - $reach}]
+        set high [expr {$y + $y1}]
+    } else {
+        set low [expr {$y + $y0}]
+        set high [expr {$track_y + $reach}]
+    }
+    tiles::place::rect metal1 [expr {$x + $x0}] $low [expr {$x + $x1}] $high
     via m2contact $via1 [expr {$x + ($x0 + $x1) / 2}] $track_y
 }
 
-# Track centres of one row, nearest to the leaves first, and the leaf origin above them.
-proc tiles::strap::layout {base count} {
+# Track centres of one channel, bottom to top, and the channel's upper edge. An outer channel
+# keeps the margin to the content's edge, an inner one the clearance to the leaves.
+proc tiles::strap::channel {base count outer_below outer_above} {
     variable track_pitch
     variable track_width
     variable margin
     variable clearance
-    set first [expr {$base + $margin + $track_width / 2}]
+    set first [expr {$base + ($outer_below ? $margin + $track_width / 2 : $clearance)}]
     set centres {}
-    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+    for {set k 0} {$k < $count} {incr k} {
         lappend centres [expr {$first + $k * $track_pitch}]
     }
-    set leaf_y [expr {$first + ($count - 1) * $track_pitch + $clearance}]
-    return [list $centres $leaf_y]
+    set last [expr {$first + ($count - 1) * $track_pitch}]
+    set top [expr {$last + ($outer_above ? $track_width / 2 + $margin : $clearance)}]
+    return [list $centres $top]
 }
 
 proc tiles::strap::spine {x y0 y1 tracks} {

@@ -1,6 +1,8 @@
 # One MOS finger on a fixed column pitch. Source is on the left, drain on the right, and the gate
-# contact sits above the diffusion. Source, gate and drain leave the leaf downwards on met1
-# columns 0.45 um apart, whose bottom ends are the pin boxes that strap.tcl extends to the tracks.
+# contact sits above the diffusion. Source, gate and drain run on met1 columns 0.45 um apart over
+# the whole height of the leaf, which reaches as far below the diffusion as above it, so that a
+# connection made at the top end is the mirror image of one made at the bottom end. Both ends are
+# pin boxes that strap.tcl extends to the tracks.
 source [file join [file dirname [info script]] common.tcl]
 
 proc mos_finger {name type w l} {
@@ -11,6 +13,10 @@ proc mos_finger {name type w l} {
               set device sky130_fd_pr__pfet_01v8_lvt}
         default {error "leaf $name: unknown type $type"}
     }
+    # The gate column must clear the source and drain columns by the met1 spacing of 0.14 um.
+    if {$l < 0.48} {
+        error "leaf $name: L $l um leaves the gate column closer than 0.14 um to the source column"
+    }
     leaf_begin $name
 
     # COLUMNS
@@ -20,7 +26,8 @@ proc mos_finger {name type w l} {
     set drain_x   [expr {$gate_x1 + 0.115 + 0.085}]
     set gate_x    [expr {($gate_x0 + $gate_x1) / 2.0}]
     set pitch     [expr {$drain_x + 0.3}]
-    set bottom    -0.4
+    set bottom    -0.5
+    set top       [expr {$w + 0.5}]
 
     # DIFFUSION AND GATE
     rect $diff [expr {$source_x - 0.145}] 0.0 [expr {$drain_x + 0.145}] $w
@@ -39,7 +46,7 @@ proc mos_finger {name type w l} {
             if {$mcons == 1} {set y [expr {($w - 0.17) / 2.0}]}
             rect mcon [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
         }
-        rect metal1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$w - 0.03}]
+        rect metal1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
     }
 
     # GATE CONTACT AND COLUMN
@@ -47,17 +54,21 @@ proc mos_finger {name type w l} {
     rect polycont [expr {$gate_x - 0.085}] $contact_y [expr {$gate_x + 0.085}] [expr {$contact_y + 0.17}]
     rect li       [expr {$gate_x - 0.085}] [expr {$contact_y - 0.08}] [expr {$gate_x + 0.085}] [expr {$contact_y + 0.25}]
     rect mcon     [expr {$gate_x - 0.085}] $contact_y [expr {$gate_x + 0.085}] [expr {$contact_y + 0.17}]
-    rect metal1   [expr {$gate_x - 0.15}] $bottom [expr {$gate_x + 0.15}] [expr {$contact_y + 0.23}]
+    rect metal1   [expr {$gate_x - 0.15}] $bottom [expr {$gate_x + 0.15}] $top
 
-    set top [expr {$w + 0.6}]
     if {$type eq "pmos"} {
         rect nwell [expr {$source_x - 0.33}] -0.18 [expr {$drain_x + 0.33}] [expr {$w + 0.18}]
     }
 
     set pins {}
+    set pins_top {}
     foreach {pin x} [list S $source_x G $gate_x D $drain_x] {
-        lappend pins $pin [list [um [expr {$x - 0.15}]] [um $bottom] [um [expr {$x + 0.15}]] [um [expr {$bottom + 0.3}]]]
+        set x0 [um [expr {$x - 0.15}]]
+        set x1 [um [expr {$x + 0.15}]]
+        lappend pins $pin [list $x0 [um $bottom] $x1 [um [expr {$bottom + 0.3}]]]
+        lappend pins_top $pin [list $x0 [um [expr {$top - 0.3}]] $x1 [um $top]]
     }
     leaf_end $name [list 0 $bottom $pitch $top] [list device $device kind $type \
-        w [um $w] l [um $l] pitch [list [um $pitch] [um [expr {$top - $bottom}]]] pins $pins]
+        w [um $w] l [um $l] pitch [list [um $pitch] [um [expr {$top - $bottom}]]] \
+        pins $pins pins_top $pins_top]
 }

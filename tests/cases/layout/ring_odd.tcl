@@ -1,0 +1,1 @@
+prim ring  name ring_odd  ring ptap  box {7.135 3.37}
