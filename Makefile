@@ -1,16 +1,28 @@
 # notch-tiles: every view of every cell in cells/ is built from source.
 
-PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds the sky130A PDK)
-PDK      ?= sky130A
-MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-TCLSH    ?= tclsh
+PDK   ?= sky130A
+MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+TCLSH ?= tclsh
 
 CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 LEAVES  := $(sort $(basename $(notdir $(wildcard leaf/draw/*_u.tcl leaf/draw/ring_?_*.tcl))))
+DECKS   := $(sort $(basename $(notdir $(wildcard design/review/stack_*.sp))))
 LIBRARY := $(wildcard tiles/*.tcl tiles/prim/*.tcl)
 BUILT   := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
 
-.PHONY: all help leaves build views test wirecell signoff clean
+# KIT
+# Every target but help and clean runs a tool of the kit, so the kit is checked before any of them.
+ifneq ($(filter-out help clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set. It must name the folder that holds $(PDK))
+endif
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no $(PDK)/libs.tech/magic/$(PDK).magicrc)
+endif
+endif
+export PDK_ROOT
+
+.PHONY: all help leaves build views test review wirecell signoff clean
 all: views
 
 help:
@@ -18,25 +30,40 @@ help:
 	@echo "make leaves    redraw leaf/*.mag from leaf/draw/ (the result is committed)"
 	@echo "make build     build every view under build/ only (GDS stays there)"
 	@echo "make test      library tests, bad-input tests and bench selftests"
+	@echo "make review    run the stack headroom decks of design/review in build/review"
 	@echo "make wirecell  extraction check of the bare ring, standing in for signoff's lvs there"
 	@echo "make signoff   signoff run on each configuration in signoff/"
 	@echo "make clean     remove build/"
 
 # LEAVES
+# Magic's exit status alone is not trusted. A leaf counts as drawn only when its script printed the
+# line "leaf NAME", which it does after the clean leaf has been moved into leaf/.
 leaves:
 	@mkdir -p build/log
 	@for leaf in $(LEAVES); do \
-	    $(MAGIC) leaf/draw/$$leaf.tcl > build/log/leaf-$$leaf.out 2>&1 || { grep '^leaf' build/log/leaf-$$leaf.out; exit 1; }; \
-	    echo "leaf $$leaf"; \
+	    log=build/log/leaf-$$leaf.out; \
+	    if $(MAGIC) leaf/draw/$$leaf.tcl < /dev/null > $$log 2>&1 && grep -qx "leaf $$leaf" $$log; then \
+	        echo "leaf $$leaf"; \
+	    else \
+	        grep "^leaf $$leaf:" $$log >&2 || echo "leaf $$leaf: magic stopped before the leaf was saved, see $$log" >&2; \
+	        exit 1; \
+	    fi; \
 	done
 
 # CELLS
+# As with the leaves, a cell counts as built only when tiles/build.tcl printed "built CELL" after
+# moving its views into build/.
 build: $(BUILT)
 
 build/mag/%.mag: cells/%.tcl $(LIBRARY) $(wildcard leaf/*.mag)
 	@mkdir -p build/log
-	@CELL=$* $(MAGIC) tiles/build.tcl > build/log/$*.out 2>&1 || { grep '^tiles:' build/log/$*.out || tail -5 build/log/$*.out; exit 1; }
-	@echo "built $*"
+	@log=build/log/$*.out; \
+	if CELL=$* $(MAGIC) tiles/build.tcl < /dev/null > $$log 2>&1 && grep -qx "built $*" $$log; then \
+	    grep -e '^tiles: note:' -e '^built ' $$log; \
+	else \
+	    grep '^tiles:' $$log >&2 || echo "tiles: cells/$*.tcl: magic stopped before the views were written, see $$log" >&2; \
+	    exit 1; \
+	fi
 
 views: build
 	@mkdir -p mag spice lef
@@ -47,6 +74,24 @@ views: build
 # CHECKS
 test: build
 	$(TCLSH) tests/all.tcl
+
+# The decks name the model library by its file name only. They run on copies in build/review,
+# next to a link to the kit's library and an ngspice start file that keeps one thread.
+review:
+	@rm -rf build/review
+	@mkdir -p build/review
+	@cp $(DECKS:%=design/review/%.sp) design/review/stack_headroom.cir build/review/
+	@ln -s $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice build/review/sky130.lib.spice
+	@printf '* written by make review\nset num_threads=1\n' > build/review/.spiceinit
+	@cd build/review && for deck in $(DECKS); do \
+	    if ngspice -b $$deck.sp > $$deck.out 2>&1 && grep -q '^tail_slack_mv_85 = ' $$deck.out; then \
+	        echo "review $$deck"; \
+	        grep -E '^(vgs_in_hi|stack_(avail|need|slack)|tail_(avail|slack))_mv_' $$deck.out; \
+	    else \
+	        echo "review $$deck: ngspice stopped before the last figure, see build/review/$$deck.out" >&2; \
+	        exit 1; \
+	    fi; \
+	done
 
 wirecell: build
 	$(TCLSH) checks/wirecell.tcl ring_box VSS build/mag/ring_box.mag

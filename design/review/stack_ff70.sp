@@ -1,5 +1,6 @@
 gm_core NMOS stack headroom, ff 70 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+* make review runs a copy of this deck in build/review, where sky130.lib.spice links to the kit.
+.lib sky130.lib.spice ff
 .temp 70
 .include stack_headroom.cir
 .end

@@ -1,10 +1,15 @@
 # Drawing helpers shared by the leaf scripts. Coordinates are in um and must lie on the
 # 0.005 um grid; Magic's internal unit here is 0.005 um.
 
+# A leaf is drawn and checked in build/leaf and moves into leaf/ only when it is clean, so a
+# failed draw leaves the committed leaf as it was.
+set leaf_folder [file dirname [file dirname [file normalize [info script]]]]
+set leaf_work [file join [file dirname $leaf_folder] build leaf]
+
 proc grid {value} {
     set units [expr {round($value * 200.0)}]
     if {abs($units - $value * 200.0) > 1e-6} {
-        error "leaf: $value um is off the 0.005 um grid"
+        error "$value um is off the 0.005 um grid"
     }
     return $units
 }
@@ -18,7 +23,36 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Magic goes on to its console after an error in the script it was started with, and then exits
+# with status 0. Each draw script therefore runs its drawing through leaf_draw, which exits 1 on
+# any error and prints the line "leaf NAME" only when leaf/NAME.mag was saved clean.
+proc leaf_draw {name script} {
+    set ::leaf_saved ""
+    if {[catch {uplevel #0 $script} message]} {
+        regsub "^leaf $name: " $message {} message
+        puts stderr "leaf $name: leaf/draw/$name.tcl: [string trim $script]: $message"
+        exit 1
+    }
+    if {$::leaf_saved ne $name} {
+        puts stderr "leaf $name: leaf/draw/$name.tcl: the script did not reach leaf_end, nothing saved"
+        exit 1
+    }
+    puts "leaf $name"
+    quit -noprompt
+}
+
 proc leaf_begin {name} {
+    file mkdir $::leaf_work
+    cd $::leaf_work
+    file delete $name.mag
+
+    # The committed leaf is loaded and erased before the drawing, as it always was. Erase keeps
+    # Magic's DRC error tiles (error_p), which leaf/nlvt_u.mag carries from an older run, and a
+    # fresh cell would drop them from the committed file.
+    set committed [file join $::leaf_folder $name.mag]
+    if {[file exists $committed]} {
+        file copy $committed $name.mag
+    }
     drc off
     units internal
     snap internal
@@ -43,18 +77,21 @@ proc leaf_end {name bbox properties} {
     select top cell
     drc check
     drc catchup
+    units microns
     # A leaf has no tap of its own, so the latch-up distance rules (LU.*) and the well-tap rule
     # (nwell.4) are left to the tiled cell, whose ring supplies the tap and which signoff checks.
-    set faults {}
+    set faults 0
     foreach {rule boxes} [drc listall why] {
-        if {![string match "*(LU.*" $rule] && ![string match "*(nwell.4)*" $rule]} {lappend faults $rule [lrange $boxes 0 3]}
+        if {[string match "*(LU.*" $rule] || [string match "*(nwell.4)*" $rule]} continue
+        puts stderr "leaf $name: leaf/draw/$name.tcl: DRC $rule, [llength $boxes] area(s), the first at [lindex $boxes 0] um"
+        incr faults
     }
-    if {[llength $faults]} {
-        foreach {rule boxes} $faults {puts stderr "leaf $name: $rule: $boxes"}
-        file delete $name.mag
-        quit -noprompt
-        exit 1
+    if {$faults} {
+        error "DRC found $faults rule(s) broken, so leaf/$name.mag is left as it was"
     }
+
+    file rename -force $name.mag [file join $::leaf_folder $name.mag]
+    set ::leaf_saved $name
 }
 
 # Magic writes the wall-clock time and its pending-check area into every .mag. A fixed stamp (not

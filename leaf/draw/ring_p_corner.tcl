@@ -1,4 +1,2 @@
 source [file join [file dirname [info script]] ring.tcl]
-cd [file join [file dirname [info script]] ..]
-ring_piece ring_p_corner ptap corner
-quit -noprompt
+leaf_draw ring_p_corner {ring_piece ring_p_corner ptap corner}

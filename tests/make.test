@@ -1,0 +1,247 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build test make]
+
+# HELPERS
+proc slurp {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path wb]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A copy of what make needs, in a folder of its own for each case.
+proc project {case} {
+    global root scratch
+    set dir [file join $scratch $case]
+    file delete -force $dir
+    file mkdir $dir
+    foreach item {Makefile leaf tiles cells} {
+        file copy [file join $root $item] $dir
+    }
+    return $dir
+}
+
+# Replaces the one place where old stands in a file of the copy. A breakage that no longer
+# applies fails the case rather than passing it unbroken.
+proc edit {dir path old new} {
+    set file [file join $dir $path]
+    set text [slurp $file]
+    set first [string first $old $text]
+    if {$first < 0} {
+        error "$path holds no [list $old]"
+    }
+    if {[string first $old $text [expr {$first + 1}]] >= 0} {
+        error "$path holds [list $old] more than once"
+    }
+    spill $file [string replace $text $first [expr {$first + [string length $old] - 1}] $new]
+}
+
+# The number of the first line of a file that holds text.
+proc line_of {dir path text} {
+    set number 0
+    foreach line [split [slurp [file join $dir $path]] \n] {
+        incr number
+        if {[string first $text $line] >= 0} {
+            return $number
+        }
+    }
+    error "$path holds no $text"
+}
+
+# Runs make in a folder with the given env arguments, outside the make that runs the tests.
+# Returns the exit status and the lines of stdout and of stderr.
+proc run {dir environment args} {
+    set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL {*}$environment \
+        make --no-print-directory -C $dir {*}$args]
+    return [execute $dir $command]
+}
+
+proc execute {dir command} {
+    set out [file join $dir run.out]
+    set err [file join $dir run.err]
+    set status 0
+    if {[catch {exec {*}$command < /dev/null > $out 2> $err} message options]} {
+        lassign [dict get $options -errorcode] kind - status
+        if {$kind ne "CHILDSTATUS"} {error $message}
+    }
+    set lines {}
+    foreach path [list $out $err] {
+        lappend lines [lsearch -all -inline -not [split [slurp $path] \n] {}]
+    }
+    return [list $status {*}$lines]
+}
+
+# Every committed leaf of the copy is the same file, byte for byte, as in the project.
+proc leaves_kept {dir} {
+    global root
+    set names {}
+    foreach path [lsort [glob -directory [file join $root leaf] *.mag]] {
+        set copy [file join $dir leaf [file tail $path]]
+        if {![file exists $copy] || [slurp $copy] ne [slurp $path]} {return 0}
+        lappend names [file tail $path]
+    }
+    set copies [lsort [lmap path [glob -nocomplain -directory [file join $dir leaf] *.mag] {file tail $path}]]
+    return [expr {$copies eq $names}]
+}
+
+proc views_written {dir} {
+    set views {}
+    foreach view {mag spice lef gds} {
+        lappend views {*}[glob -nocomplain -directory [file join $dir build $view] *]
+    }
+    return [llength $views]
+}
+
+# LEAVES
+test make-leaf-off-grid "an off-grid L fails make leaves on the value and keeps the leaves" -body {
+    set dir [project leaf_off_grid]
+    edit $dir leaf/draw/nlvt_u.tcl "nmos 1.0 0.5\}" "nmos 1.0 0.5025\}"
+    lassign [run $dir {} leaves] status out err
+    list [expr {$status != 0}] [lsearch -exact $out "leaf nlvt_u"] [leaves_kept $dir] [lindex $err 0]
+} -result {1 -1 1 {leaf nlvt_u: leaf/draw/nlvt_u.tcl: mos_finger nlvt_u nmos 1.0 0.5025: 1.3475 um is off the 0.005 um grid}}
+
+test make-leaf-met1-width "a met1 strip 0.1 um wide fails make leaves on met1.1 and keeps the leaves" -body {
+    set dir [project leaf_met1_width]
+    edit $dir leaf/draw/ring.tcl "    rect metal1 0 0 \$length \$width\n" \
+        "    rect metal1 0 0 \$length \$width\n    rect metal1 0 1.0 0.1 2.0\n"
+    lassign [run $dir {} leaves] status out err
+    list [expr {$status != 0}] $out [leaves_kept $dir] \
+        [lsearch -inline -glob $err "leaf ring_n_corner: *(met1.1)*"] \
+        [lsearch -inline -glob $err "leaf ring_n_corner: *: DRC found * broken, *"]
+} -match glob -result [list 1 {{leaf nlvt_u} {leaf plvt_u}} 1 \
+    {leaf ring_n_corner: leaf/draw/ring_n_corner.tcl: DRC Metal1 width < 0.14 (met1.1), 1 area(s), the first at 0.1 1 0.14 2 um} \
+    {leaf ring_n_corner: leaf/draw/ring_n_corner.tcl: ring_piece ring_n_corner ntap corner: DRC found * rule(s) broken, so leaf/ring_n_corner.mag is left as it was}]
+
+test make-leaf-quit "a draw script that quits before leaf_end fails make leaves and keeps the leaves" -body {
+    set dir [project leaf_quit]
+    edit $dir leaf/draw/nlvt_u.tcl "leaf_draw" "quit -noprompt\nleaf_draw"
+    lassign [run $dir {} leaves] status out err
+    list [expr {$status != 0}] $out [leaves_kept $dir] [lindex $err 0]
+} -result {1 {} 1 {leaf nlvt_u: magic stopped before the leaf was saved, see build/log/leaf-nlvt_u.out}}
+
+# CELLS
+test make-build-netlist "an error in tiles/netlist.tcl fails make build on its line, and no view is written" -body {
+    set dir [project build_netlist]
+    edit $dir tiles/netlist.tcl {w=[number } {w=[numbr }
+    lassign [run $dir {} build] status out err
+    list [expr {$status != 0}] $out [views_written $dir] [lindex $err 0]
+} -result [list 1 {} 0 "tiles: cells/ccp_n_abba.tcl: netlist: tiles/netlist.tcl line [line_of $root tiles/netlist.tcl {w=[number }]: invalid command name \"numbr\""]
+
+test make-build-package "an unclosed brace in tiles/netlist.tcl fails make build on the file, and no view is written" -body {
+    set dir [project build_package]
+    set path [file join $dir tiles netlist.tcl]
+    spill $path "[slurp $path]proc tiles::netlist::broken \{\} \{\n"
+    lassign [run $dir {} build] status out err
+    list [expr {$status != 0}] $out [views_written $dir] [lindex $err 0]
+} -result [list 1 {} 0 "tiles: package tiles: tiles/netlist.tcl line [llength [split [slurp [file join $root tiles netlist.tcl]] \n]]: missing close-brace"]
+
+test make-build-quit "a build that quits before its views are written fails make build" -body {
+    set dir [project build_quit]
+    edit $dir tiles/netlist.tcl "proc tiles::netlist::write \{d path\} \{\n" \
+        "proc tiles::netlist::write \{d path\} \{\n    quit -noprompt\n"
+    lassign [run $dir {} build] status out err
+    list [expr {$status != 0}] $out [views_written $dir] [lindex $err 0]
+} -result {1 {} 0 {tiles: cells/ccp_n_abba.tcl: magic stopped before the views were written, see build/log/ccp_n_abba.out}}
+
+test make-build-missing-view "a LEF writer that writes nothing fails make build on the LEF view" -body {
+    set dir [project build_missing_view]
+    set path [file join $dir tiles lef.tcl]
+    if {![regsub -line {^proc tiles::lef::write .*\{$} [slurp $path] "&\n    return" text]} {
+        error "tiles/lef.tcl holds no proc tiles::lef::write"
+    }
+    spill $path $text
+    lassign [run $dir {} build] status out err
+    list [expr {$status != 0}] $out [views_written $dir] [lindex $err 0]
+} -result {1 {} 0 {tiles: cells/ccp_n_abba.tcl: lef: no build/tmp/ccp_n_abba/ccp_n_abba.lef was written}}
+
+test make-build-note "a note of the library is shown by a build that passes" -body {
+    set dir [project build_note]
+    edit $dir tiles/prim/ring.tcl "proc tiles::prim::ring \{d\} \{\n" \
+        "proc tiles::prim::ring \{d\} \{\n    puts \"tiles: note: ring_box hole note\"\n"
+    lassign [run $dir {} build/mag/ring_box.mag] status out err
+    list $status [expr {"tiles: note: ring_box hole note" in $out}] [lindex $out end] $err \
+        [views_written $dir]
+} -result {0 1 {built ring_box} {} 4}
+
+# KIT
+set unset_line "Makefile:*: \\*\\*\\* PDK_ROOT is not set. It must name the folder that holds sky130A.  Stop."
+
+foreach target {leaves build} {
+    test make-kit-unset-$target "make $target without PDK_ROOT stops on one line and builds nothing" -body {
+        set dir [project kit_unset_$target]
+        lassign [run $dir {-u PDK_ROOT} $target] status out err
+        list $status $out $err [file exists [file join $dir build]]
+    } -match glob -result [list 2 {} [list $unset_line] 0]
+}
+
+# The other targets run long jobs when the check lets them through, so make only lists them.
+foreach target {all views test review wirecell signoff} {
+    test make-kit-unset-$target "make -n $target without PDK_ROOT stops on one line" -body {
+        set dir [project kit_unset_$target]
+        lassign [run $dir {-u PDK_ROOT} -n $target] status out err
+        list $status $out $err
+    } -match glob -result [list 2 {} [list $unset_line]]
+}
+
+test make-kit-empty "an empty PDK_ROOT stops make build like an unset one" -body {
+    set dir [project kit_empty]
+    lassign [run $dir {PDK_ROOT=} build] status out err
+    list $status $out $err
+} -match glob -result [list 2 {} [list $unset_line]]
+
+test make-kit-nokit "a PDK_ROOT without sky130A stops make build on one line naming it" -body {
+    set dir [project kit_nokit]
+    file mkdir [file join $dir nokit]
+    lassign [run $dir [list PDK_ROOT=[file join $dir nokit]] build] status out err
+    list $status $out $err [file exists [file join $dir build]]
+} -result [list 2 {} [list "Makefile:[line_of $root Makefile {holds no}]: *** PDK_ROOT=[file join $scratch kit_nokit nokit]\
+    holds no sky130A/libs.tech/magic/sky130A.magicrc.  Stop."] 0]
+
+foreach target {help clean} {
+    test make-kit-unset-$target "make $target needs no kit" -body {
+        set dir [project kit_$target]
+        lassign [run $dir {-u PDK_ROOT} $target] status out err
+        list $status [expr {[llength $out] > 0 || $target eq "clean"}] $err
+    } -result {0 1 {}}
+}
+
+# CI
+# The copy of .ci/run finds a stand-in apt-get first on PATH, which marks that it was called, so
+# that a check that lets the run through installs nothing.
+proc ci {case environment} {
+    global root scratch
+    set dir [file join $scratch $case]
+    file delete -force $dir
+    file mkdir [file join $dir .ci] [file join $dir stub]
+    file copy [file join $root .ci run] [file join $dir .ci run]
+    set stub [file join $dir stub apt-get]
+    spill $stub "#!/bin/sh\ntouch '[file join $dir apt-get.called]'\nexit 1\n"
+    file attributes $stub -permissions 0755
+    set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL {*}$environment \
+        PATH=[file join $dir stub]:$::env(PATH) bash [file join $dir .ci run]]
+    lassign [execute $dir $command] status out err
+    return [list $status $out $err [file exists [file join $dir apt-get.called]]]
+}
+
+test ci-kit-unset ".ci/run without PDK_ROOT stops on one line before installing" -body {
+    ci ci_unset {-u PDK_ROOT}
+} -result {1 {} {{ci: PDK_ROOT is not set. It must name the folder that holds sky130A.}} 0}
+
+test ci-kit-nokit ".ci/run with a PDK_ROOT without sky130A stops on one line before installing" -body {
+    set kit [file join $scratch ci_nokit_kit nokit]
+    file mkdir $kit
+    ci ci_nokit [list PDK_ROOT=$kit]
+} -result [list 1 {} [list "ci: no sky130A under PDK_ROOT=[file join $scratch ci_nokit_kit nokit]"] 0]
+
+cleanupTests

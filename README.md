@@ -17,9 +17,14 @@ The views in `mag/`, `spice/` and `lef/` are generated and committed; each names
 |---|---|
 | `make` | builds every view of every cell from source and updates `mag/`, `spice/` and `lef/` |
 | `make test` | runs the library's tests, the bad-input tests and the bench selftests |
-| `make help` | lists the other targets (`leaves`, `build`, `wirecell`, `signoff`, `clean`) |
+| `make help` | lists the other targets (`leaves`, `build`, `review`, `wirecell`, `signoff`, `clean`) |
 
-`PDK_ROOT` must name the folder that holds `sky130A`.
+`PDK_ROOT` must name the folder that holds `sky130A`. Without it, every target but `make help` and
+`make clean` stops on one line before it runs anything, and so does `.ci/run`.
+
+A leaf or a cell that fails stops make with a line that names the script and the error, and the
+committed leaf or the views built before stay as they were. The full Magic output of each step is
+kept in `build/log/`. Lines of the library that begin with `tiles: note:` are shown on success too.
 
 ## Tools
 
@@ -42,6 +47,7 @@ Every tool and package that the plan names is served here, so none has been repl
 | `leaf/` | leaf cells, each drawn by `leaf/draw/NAME.tcl` (`make leaves`) |
 | `tiles/` | the library (`package require tiles`) and `tiles/prim/` with the primitives |
 | `cells/` | dicts of the signed-off library instances |
+| `design/review/` | ngspice decks of the design review, run on the kit by `make review` |
 | `mag/`, `spice/`, `lef/` | generated views |
 | `benches/` | ngspice testbenches, and `benches/selftest/` with known-answer circuits |
 | `checks/` | the project's own layout checks |
