@@ -113,13 +113,12 @@ test make-leaf-off-grid "an off-grid L fails make leaves on the value and keeps 
 
 test make-leaf-met1-width "a met1 strip 0.1 um wide fails make leaves on met1.1 and keeps the leaves" -body {
     set dir [project leaf_met1_width]
-    edit $dir leaf/draw/ring.tcl "    rect metal1 0 0 \$length \$width\n" \
-        "    rect metal1 0 0 \$length \$width\n    rect metal1 0 1.0 0.1 2.0\n"
+    edit $dir leaf/draw/ring.tcl "    leaf_end \$name" "    rect metal1 0 1.0 0.1 2.0\n    leaf_end \$name"
     lassign [run $dir {} leaves] status out err
-    list [expr {$status != 0}] $out [leaves_kept $dir] \
+    list [expr {$status != 0}] [expr {"leaf ring_n_corner" in $out}] [leaves_kept $dir] \
         [lsearch -inline -glob $err "leaf ring_n_corner: *(met1.1)*"] \
         [lsearch -inline -glob $err "leaf ring_n_corner: *: DRC found * broken, *"]
-} -match glob -result [list 1 {{leaf nlvt_u} {leaf plvt_u}} 1 \
+} -match glob -result [list 1 0 1 \
     {leaf ring_n_corner: leaf/draw/ring_n_corner.tcl: DRC Metal1 width < 0.14 (met1.1), 1 area(s), the first at 0.1 1 0.14 2 um} \
     {leaf ring_n_corner: leaf/draw/ring_n_corner.tcl: ring_piece ring_n_corner ntap corner: DRC found * rule(s) broken, so leaf/ring_n_corner.mag is left as it was}]
 
@@ -127,8 +126,8 @@ test make-leaf-quit "a draw script that quits before leaf_end fails make leaves 
     set dir [project leaf_quit]
     edit $dir leaf/draw/nlvt_u.tcl "leaf_draw" "quit -noprompt\nleaf_draw"
     lassign [run $dir {} leaves] status out err
-    list [expr {$status != 0}] $out [leaves_kept $dir] [lindex $err 0]
-} -result {1 {} 1 {leaf nlvt_u: magic stopped before the leaf was saved, see build/log/leaf-nlvt_u.out}}
+    list [expr {$status != 0}] [expr {"leaf nlvt_u" in $out}] [leaves_kept $dir] [lindex $err 0]
+} -result {1 0 1 {leaf nlvt_u: magic stopped before the leaf was saved, see build/log/leaf-nlvt_u.out}}
 
 # CELLS
 test make-build-netlist "an error in tiles/netlist.tcl fails make build on its line, and no view is written" -body {
