@@ -49,7 +49,7 @@ test: build
 	$(TCLSH) tests/all.tcl
 
 wirecell: build
-	$(TCLSH) checks/wirecell.tcl ring_box VSS build/mag/ring_box.mag
+	$(TCLSH) checks/wirecell.tcl ring_box VSS build/mag/ring_box.mag build/spice/ring_box.spice
 
 signoff: build
 	@status=0; for config in signoff/*.toml; do \

@@ -148,6 +148,132 @@ proc extfile::parse {text} {
     return $records
 }
 
+# TECH FILE
+proc extfile::variant_in {list variant} {
+    foreach item [split $list ,] {
+        if {$item eq "*" || $item eq "($variant)"} {return 1}
+    }
+    return 0
+}
+
+# Returns the resistance classes of one extract style (NAME or NAME(VARIANT), as on the style
+# line of an .ext) in Magic's order, one {value types} pair a class. Magic makes a class for
+# each resist line that the variant reads, except a line whose value is None.
+proc extfile::classes {tech style} {
+    if {![regexp {^([^()]+)(?:\(([^()]*)\))?$} $style -> name variant]} {
+        error "extract style $style is not NAME(VARIANT)"
+    }
+    set classes {}
+    set section ""
+    set extract 0
+    set current ""
+    set found 0
+    set reads 1
+    set pending ""
+    set number 0
+    foreach raw [split $tech \n] {
+        incr number
+        set raw [string trimright $raw \r]
+        if {[string index $raw end] eq "\\"} {
+            append pending [string range $raw 0 end-1] " "
+            continue
+        }
+        set line [string trim $pending$raw]
+        set pending ""
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+
+        # Sections
+        if {$section eq ""} {
+            set section $keyword
+            if {$section eq "extract"} {incr extract}
+            continue
+        }
+        if {$keyword eq "end"} {
+            set section ""
+            continue
+        }
+        if {$section ne "extract"} continue
+
+        switch -- $keyword {
+            style {
+                set current [lindex $words 1]
+                set reads 1
+                if {$current eq $name} {incr found}
+            }
+            variants {
+                set reads [variant_in [lindex $words 1] $variant]
+            }
+            resist {
+                if {$current ne $name || !$reads} continue
+                lassign $words - types value
+                if {$value eq "None"} continue
+                if {[llength $words] < 3 || [llength $words] > 4
+                        || ![string is double -strict $value]} {
+                    error "tech file line $number: garbled resist line: $line"
+                }
+                set types [split [lindex [split $types /] 0] ,]
+                lappend classes [list $value [lmap type $types {string trim $type ()*}]]
+            }
+        }
+    }
+    if {!$extract} {
+        error "tech file has no extract section"
+    }
+    if {!$found} {
+        error "tech file has no extract style $name"
+    }
+    if {![llength $classes]} {
+        error "extract style $style of the tech file has no resistance class"
+    }
+    return $classes
+}
+
+# SCHEMATIC
+# Returns the ports on the .subckt line of cell, continuation lines joined and comment lines
+# skipped as ngspice does. Parameters end the port list.
+proc extfile::subckt {text cell} {
+    set lines {}
+    foreach raw [split $text \n] {
+        set raw [string trimright $raw \r]
+        if {[string index [string trimleft $raw] 0] eq "*"} continue
+        if {[string index $raw 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $raw 1 end]"
+        } else {
+            lappend lines $raw
+        }
+    }
+
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]
+                && [string equal -nocase [lindex $words 1] $cell]} {
+            lappend found [lrange $words 2 end]
+        }
+    }
+    if {![llength $found]} {
+        error "no .subckt line for $cell"
+    }
+    if {[llength $found] > 1} {
+        error "[llength $found] .subckt lines for $cell"
+    }
+
+    set ports {}
+    foreach word [lindex $found 0] {
+        if {[string first = $word] >= 0 || [string equal -nocase $word params:]} break
+        if {$word in $ports} {
+            error "port $word twice on the .subckt line of $cell"
+        }
+        lappend ports $word
+    }
+    if {![llength $ports]} {
+        error "the .subckt line of $cell has no port"
+    }
+    return $ports
+}
+
 # NETS
 proc extfile::root {parents name} {
     while {[dict exists $parents $name] && [dict get $parents $name] ne $name} {
@@ -156,15 +282,62 @@ proc extfile::root {parents name} {
     return $name
 }
 
+proc extfile::names {list} {
+    set list [lsort $list]
+    if {[llength $list] < 2} {return [lindex $list 0]}
+    return "[join [lrange $list 0 end-1] {, }] and [lindex $list end]"
+}
+
+proc extfile::plural {list one many} {
+    expr {[llength $list] == 1 ? $one : $many}
+}
+
 # WIRE-ONLY CELL
-# Returns quietly when the flat extraction holds no device and the substrate is exactly one net
-# that carries the port named supply, and raises an error with the reason otherwise.
-proc extfile::wirecell {text supply} {
+# Judges the flat extraction of a wire-only cell against the ports of its schematic and returns
+# the tap type, ptap or ntap, or raises an error with the reason. The tap type is whichever tap
+# diffusion class holds area, so an n-tap ring is judged by its well and not by the substrate.
+proc extfile::wirecell {text tech supply ports} {
     set records [parse $text]
 
+    # Resistance classes
+    set style ""
+    set values {}
+    foreach record $records {
+        lassign $record line kind fields
+        if {$kind eq "style"} {set style [lindex $fields 0]}
+        if {$kind eq "resistclasses"} {set values $fields}
+    }
+    if {$style eq ""} {
+        error "no style line"
+    }
+    if {![llength $values]} {
+        error "no resistclasses line"
+    }
+    set classes [classes $tech $style]
+    set same [expr {[llength $classes] == [llength $values]}]
+    foreach class $classes value $values {
+        if {$same && [lindex $class 0] != $value} {set same 0}
+    }
+    if {!$same} {
+        error "resistclasses differ from extract style $style of the tech file"
+    }
+    foreach {group types} {ptap {psd mvpsd} ntap {nsd mvnsd} well nwell} {
+        set index($group) {}
+        for {set i 0} {$i < [llength $classes]} {incr i} {
+            foreach type [lindex $classes $i 1] {
+                if {$type in $types} {lappend index($group) $i}
+            }
+        }
+        if {![llength $index($group)]} {
+            error "extract style $style has no resistance class of [join $types { or }]"
+        }
+    }
+
+    # Statements
     set parents {}
     set substrates {}
-    set ports {}
+    set portlines {}
+    set areas {}
     foreach record $records {
         lassign $record line kind fields
         switch -- $kind {
@@ -181,6 +354,16 @@ proc extfile::wirecell {text supply} {
                 set name [lindex $fields 0]
                 if {$kind eq "substrate"} {lappend substrates $name}
                 if {![dict exists $parents $name]} {dict set parents $name $name}
+                if {$kind ne "rnode"} {
+                    set pairs [lrange $fields 6 [expr {5 + 2 * [llength $classes]}]]
+                    foreach group {ptap ntap well} {
+                        set sum 0
+                        foreach i $index($group) {
+                            set sum [expr {$sum + [lindex $pairs [expr {2 * $i}]]}]
+                        }
+                        dict set areas $name $group $sum
+                    }
+                }
             }
             equiv - merge {
                 lassign $fields a b
@@ -190,12 +373,12 @@ proc extfile::wirecell {text supply} {
                 dict set parents [root $parents $a] [root $parents $b]
             }
             port {
-                lappend ports [lindex $fields 0] $line
+                dict set portlines [lindex $fields 0] $line
             }
         }
     }
 
-    # Substrate net
+    # Substrate
     if {[llength $substrates] == 0} {
         error "no substrate node"
     }
@@ -203,19 +386,116 @@ proc extfile::wirecell {text supply} {
         error "[llength $substrates] nodes carry the substrate ([join $substrates {, }])"
     }
     set substrate [lindex $substrates 0]
-    set net [root $parents $substrate]
-    if {![dict exists $parents $supply] || [root $parents $supply] ne $net} {
-        error "substrate node $substrate is not $supply"
-    }
+    set ground [root $parents $substrate]
 
-    # Ports
-    if {![dict exists $ports $supply]} {
+    # Ports against the schematic
+    set layout [lsort [dict keys $portlines]]
+    set extra [lmap name $layout {expr {$name in $ports ? [continue] : $name}}]
+    set missing [lmap name [lsort -unique $ports] {expr {$name in $layout ? [continue] : $name}}]
+    set reasons {}
+    if {[llength $extra]} {
+        lappend reasons "[plural $extra port ports] [names $extra]\
+            [plural $extra is are] in the layout and not on the .subckt line"
+    }
+    if {[llength $missing]} {
+        lappend reasons "[plural $missing port ports] [names $missing] of the .subckt line\
+            [plural $missing is are] not in the layout"
+    }
+    if {[llength $reasons]} {
+        error [join $reasons ", and "]
+    }
+    if {$supply ni $layout} {
         error "$supply is not a port"
     }
-    foreach {name line} $ports {
-        if {$name ne $supply && [dict exists $parents $name] && [root $parents $name] eq $net} {
-            error "port $name at line $line shares the substrate net with $supply"
+
+    # Nets of the ports
+    set carried {}
+    foreach name $layout {
+        if {![dict exists $parents $name]} {
+            error "port $name at line [dict get $portlines $name] names no extracted node"
+        }
+        dict lappend carried [root $parents $name] $name
+    }
+    dict for {net names} $carried {
+        if {[llength $names] > 1} {
+            error "ports [names $names] share one net"
         }
     }
-    return
+    set net [root $parents $supply]
+
+    # Nets, named by their port or their first node
+    set members {}
+    foreach name [lsort [dict keys $parents]] {
+        dict lappend members [root $parents $name] $name
+    }
+    set label {}
+    set total {}
+    dict for {root names} $members {
+        dict set label $root [expr {[dict exists $carried $root]
+            ? [dict get $carried $root] : [lindex $names 0]}]
+        foreach group {ptap ntap well} {
+            set sum 0
+            foreach name $names {
+                if {[dict exists $areas $name $group]} {
+                    set sum [expr {$sum + [dict get $areas $name $group]}]
+                }
+            }
+            dict set total $root $group $sum
+        }
+    }
+
+    # Tap type
+    foreach group {ptap ntap} {
+        set tapped($group) {}
+        dict for {root sums} $total {
+            if {[dict get $sums $group] > 0} {lappend tapped($group) $root}
+        }
+    }
+    set pnames [lmap root $tapped(ptap) {dict get $label $root}]
+    set nnames [lmap root $tapped(ntap) {dict get $label $root}]
+    if {[llength $pnames] && [llength $nnames]} {
+        error "p-tap diffusion on [names $pnames] and n-tap diffusion on [names $nnames],\
+            one tap type expected"
+    }
+    if {![llength $pnames] && ![llength $nnames]} {
+        error "no p-tap or n-tap diffusion"
+    }
+    set tap [expr {[llength $pnames] ? "ptap" : "ntap"}]
+    set astray {}
+    foreach root $tapped($tap) {
+        if {$root ne $net} {lappend astray [dict get $label $root]}
+    }
+    set nodes "[plural $astray node nodes] [names $astray] [plural $astray is are]"
+
+    # Body on the supply
+    if {$tap eq "ptap"} {
+        if {$ground ne $net} {
+            error "substrate node $substrate is not on $supply"
+        }
+        if {[llength $astray]} {
+            error "p-tap $nodes not on $supply"
+        }
+    } else {
+        if {[llength $astray]} {
+            error "n-tap $nodes not on $supply"
+        }
+        if {[dict get $total $net well] <= 0} {
+            error "$supply holds n-taps and no n-well"
+        }
+        if {[dict exists $carried $ground]} {
+            error "substrate node $substrate is on port [dict get $carried $ground]"
+        }
+    }
+
+    # Nets without a port
+    set loose {}
+    dict for {root names} $members {
+        if {$root ne $ground && ![dict exists $carried $root]} {
+            lappend loose [lindex $names 0]
+        }
+    }
+    if {[llength $loose]} {
+        error "[plural $loose node nodes] [names $loose] [plural $loose is are] on no port"
+    }
+    return $tap
 }

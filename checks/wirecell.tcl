@@ -3,27 +3,46 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks extfile.tcl]
 
 proc finish {cell reason} {
-    if {$reason eq ""} {
-        puts "wirecell $cell: pass (one net $::supply, no device)"
-        exit 0
-    }
     puts "wirecell $cell: fail: $reason"
     exit 1
 }
 
+proc slurp {path shown} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        finish $::cell "cannot read $shown: $message"
+    }
+    return $text
+}
+
 # ARGUMENTS
-if {[llength $argv] < 2 || [llength $argv] > 3} {
-    finish ? "usage: tclsh checks/wirecell.tcl CELL SUPPLY ?MAGFILE?"
+if {[llength $argv] < 2 || [llength $argv] > 4} {
+    finish ? "usage: tclsh checks/wirecell.tcl CELL SUPPLY ?MAGFILE? ?SPICEFILE?"
 }
-lassign $argv cell supply shown
-if {$shown eq ""} {
-    set shown mag/$cell.mag
-    set magfile [file join $root $shown]
-} else {
-    set magfile [file normalize $shown]
+lassign $argv cell supply layout schematic
+set files {}
+foreach {name default} [list layout mag/$cell.mag schematic spice/$cell.spice] {
+    if {[set $name] eq ""} {
+        set $name $default
+        lappend files [file join $root $default]
+    } else {
+        lappend files [file normalize [set $name]]
+    }
 }
+lassign $files magfile spicefile
 if {![file isfile $magfile]} {
-    finish $cell "no $shown"
+    finish $cell "no $layout"
+}
+if {![file exists $spicefile]} {
+    finish $cell "no $schematic"
+}
+
+# SCHEMATIC
+if {[catch {extfile::subckt [slurp $spicefile $schematic] $cell} ports]} {
+    finish $cell "$schematic: $ports"
 }
 
 # TOOLS
@@ -41,7 +60,8 @@ if {[auto_execok magic] eq ""} {
 # EXTRACTION
 # Magic makes an empty cell when the load fails and only reports a script error on stderr, so the
 # run is judged by its error lines and an end marker as well as the exit status. Magic runs in the
-# work folder and writes the .ext there, to keep leaf/ untouched.
+# work folder and writes the .ext there, to keep leaf/ untouched. It names its tech file, whose
+# extract section gives the resistance classes their layer names.
 set work [file join $root build check wirecell $cell]
 file delete -force $work
 file mkdir $work
@@ -59,6 +79,7 @@ puts $channel [format {if {[catch {
     puts stderr "Error: $message"
     exit 1
 }
+puts "wirecell: tech [tech filename]"
 puts "wirecell: extraction ended"
 quit -noprompt} \
     [list [file join $root leaf]] [list $magfile] [list $flat] [list $flat]]
@@ -75,9 +96,7 @@ set errors ""
 foreach name {magic.out magic.err} {
     set path [file join $work $name]
     if {![file exists $path]} continue
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path $name]
     append output $text
     if {$name eq "magic.err"} {set errors $text}
 }
@@ -97,16 +116,24 @@ if {$status} {
 if {[string first "wirecell: extraction ended" $output] < 0} {
     finish $cell "magic stopped before the extraction ended"
 }
+if {![regexp -line {^wirecell: tech (.+)$} $output -> techfile]} {
+    finish $cell "magic named no tech file"
+}
 
-# NETS
+# JUDGEMENT
 set ext [file join $work $flat.ext]
 if {![file isfile $ext]} {
     finish $cell "no .ext written (build/check/wirecell/$cell/$flat.ext)"
 }
-set channel [open $ext r]
-set text [read $channel]
-close $channel
-if {[catch {extfile::wirecell $text $supply} reason]} {
-    finish $cell $reason
+set techfile [file join $work $techfile]
+set tech [slurp $techfile "tech file $techfile"]
+if {[catch {extfile::wirecell [slurp $ext $flat.ext] $tech $supply $ports} tap]} {
+    finish $cell $tap
 }
-finish $cell ""
+set body [dict get {
+    ptap "p-taps and substrate on %s"
+    ntap "n-taps and their n-well on %s, substrate on no port"
+} $tap]
+puts [format "wirecell %s: pass (flat, no device, %s %s as in %s, $body, no other net)" \
+    $cell [extfile::plural $ports port ports] [join $ports {, }] $schematic $supply]
+exit 0

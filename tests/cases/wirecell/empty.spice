@@ -1,0 +1,2 @@
+.subckt empty VSS
+.ends
