@@ -2,9 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< error_p >>
-rect 31 0 100 200
-rect 200 0 269 200
 << nmoslvt >>
 rect 100 0 200 200
 << ndiff >>

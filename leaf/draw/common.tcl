@@ -45,14 +45,6 @@ proc leaf_begin {name} {
     file mkdir $::leaf_work
     cd $::leaf_work
     file delete $name.mag
-
-    # The committed leaf is loaded and erased before the drawing, as it always was. Erase keeps
-    # Magic's DRC error tiles (error_p), which leaf/nlvt_u.mag carries from an older run, and a
-    # fresh cell would drop them from the committed file.
-    set committed [file join $::leaf_folder $name.mag]
-    if {[file exists $committed]} {
-        file copy $committed $name.mag
-    }
     drc off
     units internal
     snap internal
