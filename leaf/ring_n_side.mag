@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect -36 -36 236 118
+rect -43 -43 243 125
 << nsubdiff >>
 rect 0 58 200 82
 rect 0 24 83 58

@@ -18,9 +18,13 @@ proc um {value} {
     return [format %.3f [expr {[grid $value] / 200.0}]]
 }
 
+# The extent of all paint, in internal units, which the leaf's DRC check covers.
 proc rect {layer x0 y0 x1 y1} {
     box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
     paint $layer
+    lassign $::leaf_extent left bottom right top
+    set ::leaf_extent [list [expr {min($left, [grid $x0])}] [expr {min($bottom, [grid $y0])}] \
+        [expr {max($right, [grid $x1])}] [expr {max($top, [grid $y1])}]]
 }
 
 # Magic goes on to its console after an error in the script it was started with, and then exits
@@ -45,6 +49,7 @@ proc leaf_begin {name} {
     file mkdir $::leaf_work
     cd $::leaf_work
     file delete $name.mag
+    set ::leaf_extent {Inf Inf -Inf -Inf}
     drc off
     units internal
     snap internal
@@ -63,10 +68,13 @@ proc leaf_end {name bbox properties} {
     save $name
     leaf_stamp $name
 
-    # The check runs after the save, so that its error tiles never reach the file.
+    # The check runs after the save, so that its error tiles never reach the file. It covers all
+    # paint and 1 um around it, because a check of the fixed box misses what lies beyond it, such
+    # as an n-tap piece's well.
     drc on
     drc style drc(full)
-    select top cell
+    lassign $::leaf_extent left bottom right top
+    box values [expr {$left - 200}] [expr {$bottom - 200}] [expr {$right + 200}] [expr {$top + 200}]
     drc check
     drc catchup
     units microns

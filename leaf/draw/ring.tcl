@@ -1,7 +1,7 @@
 # Guard-ring pieces: a tap band 0.41 um wide with one contact, and li and met1 over its whole
 # width, so that pieces join in any orientation. A side piece is 1.0 um long and abuts the next
-# one, and a corner piece is the 0.41 um square. The n-tap pieces carry their own n-well 0.18 um
-# beyond the tap on every side.
+# one, and a corner piece is the 0.41 um square. The n-tap pieces carry their own n-well 0.215 um
+# beyond the tap on every side, which makes it the least n-well width of 0.84 um.
 source [file join [file dirname [info script]] common.tcl]
 
 proc ring_piece {name tap shape} {
@@ -25,7 +25,7 @@ proc ring_piece {name tap shape} {
     rect metal1 0 0 $length $width
 
     if {$tap eq "ntap"} {
-        rect nwell -0.18 -0.18 [expr {$length + 0.18}] [expr {$width + 0.18}]
+        rect nwell -0.215 -0.215 [expr {$length + 0.215}] [expr {$width + 0.215}]
     }
 
     leaf_end $name [list 0 0 $length $width] [list kind ring tap $tap shape $shape \

@@ -1,19 +1,23 @@
 # Common-centroid pair: rows of unit fingers with dummies at both ends and in every empty site,
 # and the ring. A's fingers connect upwards to tracks above their row and B's downwards to tracks
 # below it, in the same order away from the leaves, so that every A connection is the mirror
-# image of a B connection. A channel between two rows holds the upper row's B tracks and the lower
-# row's A tracks about one shared rail track. All tracks span the same length, and met3 spines
-# right of the rows join each net's tracks across the channels.
+# image of a B connection about the cell's middle. A channel between two rows holds the lower
+# row's A tracks and the upper row's B tracks about one shared source track. All tracks span the
+# same length, and met3 spines right of the rows join each net's tracks across the channels.
+#
+# The source pin lies on the middle line, so that A's and B's source currents see the same
+# resistance: with an even row count it is the middle channel's shared track, with an odd one a
+# met3 feed left of the rows joins the source tracks and the pin leaves it at the middle.
 namespace eval tiles::prim {}
 
-# The nets of one device's side of a row, nearest the leaves first, and the rail last.
+# The nets of one device's side of a row, nearest the leaves first: drain, gate, the rail and
+# the source last.
 proc tiles::prim::Side {d letter rail} {
     set nets {}
-    foreach terminal {D G S} {
-        set net [dict get $d nets $letter $terminal]
+    foreach net [list [dict get $d nets $letter D] [dict get $d nets $letter G] $rail \
+            [dict get $d nets $letter S]] {
         if {$net ni $nets} {lappend nets $net}
     }
-    if {$rail ni $nets} {lappend nets $rail}
     return $nets
 }
 
@@ -42,7 +46,7 @@ proc tiles::prim::ccpair {d} {
         }
         if {$c < $count} {
             set lower [lreverse $below]
-            if {[llength $nets] && [lindex $nets end] eq $rail && [lindex $lower 0] eq $rail} {
+            if {[llength $nets] && [lindex $nets end] eq [lindex $lower 0]} {
                 lset owners end both
                 set lower [lrange $lower 1 end]
             }
@@ -123,7 +127,20 @@ proc tiles::prim::ccpair {d} {
         }
     }
     set end [expr {[llength $spines] ? [lindex $spines end] + $tiles::strap::spine_width / 2 : $right}]
-    set content [list 0 0 $end $base]
+
+    # MIDDLE FEED
+    # The source, shared by both sides and outermost on each, has its pin on the middle line.
+    set middle [expr {[lindex $above end] eq [lindex $below end] ? [lindex $above end] : ""}]
+    set axis [expr {$base / 2}]
+    set start 0
+    set feed ""
+    if {$middle ne "" && $count % 2} {
+        set start [expr {-$tiles::strap::spine_pitch}]
+        set feed [expr {$start / 2}]
+        set ys [lsort -integer [lmap {name y} $tracks {expr {$name eq $middle ? $y : [continue]}}]]
+        tiles::strap::spine $feed [lindex $ys 0] [lindex $ys end] [concat $ys [list $axis]]
+    }
+    set content [list $start 0 $end $base]
 
     # RING
     if {$ring eq "none"} {
@@ -135,18 +152,36 @@ proc tiles::prim::ccpair {d} {
     set left [lindex $outer 0]
 
     # TRACKS AND PINS
-    # Each net's pin is its highest track where only A uses the net and its lowest otherwise, so
-    # that A's pins mirror B's. Rail tracks run out to the ring, which ties them.
+    # A net that only A uses has its pin on its highest track and one that only B uses on its
+    # lowest, so that A's pins mirror B's. Rail tracks run out to the ring, which ties them.
     set index 1
     foreach net $ports {
         set ys [lsort -integer [lmap {name y} $tracks {expr {$name eq $net ? $y : [continue]}}]]
-        set pin_y [expr {$net in $above && $net ni $below ? [lindex $ys end] : [lindex $ys 0]}]
+        if {$net eq $middle} {
+            set pin_y $axis
+            if {$feed eq "" && $axis ni $ys} {
+                error "the middle channel has no $net track on the middle line at [tiles::grid::um $axis] um"
+            }
+        } elseif {$net in $above && $net ni $below} {
+            set pin_y [lindex $ys end]
+        } else {
+            set pin_y [lindex $ys 0]
+        }
         foreach y $ys {
-            set x0 [expr {$y == $pin_y || $net eq $rail ? $left : 0}]
+            if {$y == $pin_y || $net eq $rail} {
+                set x0 $left
+            } elseif {$net eq $middle} {
+                set x0 $start
+            } else {
+                set x0 0
+            }
             tiles::strap::track $x0 $end $y
             if {$net eq $rail && $ring ne "none"} {
                 tiles::ring::tie $ring $hole $y
             }
+        }
+        if {$net eq $middle && $feed ne ""} {
+            tiles::strap::track $left [expr {$feed + $tiles::strap::spine_width / 2}] $pin_y
         }
         tiles::strap::pin $net $index $left $pin_y
         incr index
