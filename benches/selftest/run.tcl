@@ -1,80 +1,240 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set bench [file join $root benches pair_offset.sp]
 set work [file join $root build selftest]
-set limit 100.0 ;# uV, max of the pair_offset row
-set tolerance 1.0 ;# uV
+set cells {ccp_n_abba ccp_n_abba2 ccp_p_abba}
+set rails {ccp_n_abba VSS ccp_n_abba2 VSS ccp_p_abba VDD}
+
+# Readings of the stand-ins are exact but for the solver, so a reading that is off by more than
+# its tolerance is a wrong figure. A cap_pct of 2.0 and one of 2.1 are ten tolerances apart.
+set tolerances {
+    vos 1.0 signed 1.0 gm 1.0 vgs 0.001
+    pct 0.01 cda 0.001 cdb 0.001 cga 0.001 cgb 0.001
+}
+set printed {
+    pair_offset {vos vos_uv signed vid_uv gm gm_us vgs vgs_v}
+    pair_balance {pct cap_pct cda cda_ff cdb cdb_ff cga cga_ff cgb cgb_ff}
+}
 
 # STAND-INS
-# Each side draws I(D) = 10 uA + gm * (V(G) - V(S) - 0.1 V - offset), so both sides carry 10 uA
-# at balance whatever their gm. The offset source sits in the gate, so a positive offset on side A
-# must be met by raising GA.
-proc pair {gmA gmB offsetA offsetB {drains {DA DB}} {extra {}}} {
+proc subckt {cell lines} {
+    set rail [dict get $::rails $cell]
+    return [join [concat [list ".subckt $cell DA DB GA GB S $rail"] $lines [list ".ends"]] \n]
+}
+
+# Each side draws I(D) = I0 + gm * (V(G) - V(S) - 0.1 V - offset) from drain to source in an
+# nfet stand-in and I0 + gm * (V(S) - V(G) - 0.1 V + offset) from source to drain in the pfet
+# one. I0 is half the bench's tail current, so both sides carry I0 at balance whatever their gm.
+# The offset source sits in the gate, so a positive offset on side A must be met by raising GA.
+proc core {cell gmA gmB offsetA offsetB {drains {DA DB}}} {
     lassign $drains drainA drainB
-    set lines [list \
-        ".subckt ccp_n_abba DA DB GA GB S VSS" \
-        "VOFFA GA GAO $offsetA" \
-        "VTHA GAO GAT 0.1" \
-        "GDA $drainA S GAT S $gmA" \
-        "IDA $drainA S 10u" \
-        "VOFFB GB GBO $offsetB" \
-        "VTHB GBO GBT 0.1" \
-        "GDB $drainB S GBT S $gmB" \
-        "IDB $drainB S 10u"]
-    return [join [concat $lines $extra [list ".ends"]] \n]
+    set standing [expr {$cell eq "ccp_n_abba2" ? "20u" : "10u"}]
+    if {$cell eq "ccp_p_abba"} {
+        return [list \
+            "VOFFA GA GAO $offsetA" "VTHA GAT GAO 0.1" \
+            "GDA S $drainA S GAT $gmA" "IDA S $drainA $standing" \
+            "VOFFB GB GBO $offsetB" "VTHB GBT GBO 0.1" \
+            "GDB S $drainB S GBT $gmB" "IDB S $drainB $standing"]
+    }
+    return [list \
+        "VOFFA GA GAO $offsetA" "VTHA GAO GAT 0.1" \
+        "GDA $drainA S GAT S $gmA" "IDA $drainA S $standing" \
+        "VOFFB GB GBO $offsetB" "VTHB GBO GBT 0.1" \
+        "GDB $drainB S GBT S $gmB" "IDB $drainB S $standing"]
+}
+
+proc pair {cell gmA gmB offsetA offsetB {drains {DA DB}} {extra {}}} {
+    return [subckt $cell [concat [core $cell $gmA $gmB $offsetA $offsetB $drains] $extra]]
 }
 
 # Square law with 1 mA/V2, so each side runs at 0.1 V of overdrive and 200 uS at balance
-proc square_pair {offsetA offsetB} {
-    return [join [list \
-        ".subckt ccp_n_abba DA DB GA GB S VSS" \
+proc square_pair {cell offsetA offsetB} {
+    if {$cell eq "ccp_p_abba"} {
+        return [subckt $cell [list \
+            "BDA S DA I = 1m * pow(max(V(S,GA) - 0.5 + $offsetA, 0), 2)" \
+            "BDB S DB I = 1m * pow(max(V(S,GB) - 0.5 + $offsetB, 0), 2)"]]
+    }
+    return [subckt $cell [list \
         "BDA DA S I = 1m * pow(max(V(GA,S) - 0.5 - $offsetA, 0), 2)" \
-        "BDB DB S I = 1m * pow(max(V(GB,S) - 0.5 - $offsetB, 0), 2)" \
-        ".ends"] \n]
+        "BDB DB S I = 1m * pow(max(V(GB,S) - 0.5 - $offsetB, 0), 2)"]]
 }
 
-proc five_ports {} {
+proc five_ports {cell} {
     return [join [list \
-        ".subckt ccp_n_abba DA DB GA GB S" \
+        ".subckt $cell DA DB GA GB S" \
         "GDA DA S GA S 100u" \
         "GDB DB S GB S 100u" \
         ".ends"] \n]
 }
 
+# A balanced core with known total capacitances (fF) on DA, DB, GA and GB. Part of each total is
+# coupling to another driven port and part goes to S, so every ac ground has to count.
+proc balanced {cell cda cdb cga cgb {extra {}}} {
+    set rail [dict get $::rails $cell]
+    set lines [core $cell 100u 100u 0 0]
+    lappend lines "CDADB DA DB 1f" "CGAGB GA GB 1f" "CDAGA DA GA 0.5f" "CDBGB DB GB 0.5f"
+    foreach port {DA DB GA GB} total [list $cda $cdb $cga $cgb] {
+        set half [expr {($total - 1.5)/2}]
+        lappend lines "C${port}R $port $rail ${half}f" "C${port}S $port S ${half}f"
+    }
+    return [subckt $cell [concat $lines $extra]]
+}
+
 # CASES
-# name, stand-in, expected figures (vos and signed in uV, gm in uS) or fails
-# Sides of 100 and 150 uS read 2 gmA gmB / (gmA + gmB) = 120 uS. A stall source divides by zero at
-# one input (the 1 mV step, or the Newton step at 50 uV), so that op fails.
+# bench, name, stand-ins by cell, and the expected figures by cell or the failure with a piece of
+# its message. A cell left out gets the clean stand-in and the clean figures, and an empty
+# stand-in leaves its subcircuit out. Offsets and vos are in uV, gm in uS and capacitances in fF.
+# Sides of 100 and 150 uS read 2 gmA gmB / (gmA + gmB) = 120 uS. A stall source divides by zero
+# at one input (the 1 mV step, or the Newton step at 50 uV), so that op fails. A capacitor of
+# 1e305 F draws an infinite current at 1 MHz.
+set clean {
+    pair_offset {vos 0 signed 0 gm 100 vgs 0.1}
+    pair_balance {pct 0 cda 10 cdb 10 cga 10 cgb 10}
+}
+proc standard {bench cell} {
+    if {$bench eq "pair_offset"} {
+        return [pair $cell 100u 100u 0 0]
+    }
+    return [balanced $cell 10 10 10 10]
+}
+
 set cases [list \
-    [list offset_a_plus_50 [pair 100u 100u 50u 0] {vos 50 signed 50 gm 100}] \
-    [list offset_b_plus_50 [pair 100u 100u 0 50u] {vos 50 signed -50 gm 100}] \
-    [list offset_a_minus_50 [pair 100u 100u -50u 0] {vos 50 signed -50 gm 100}] \
-    [list offset_a_101_past_limit [pair 100u 100u 101u 0] {vos 101 signed 101 over 1}] \
-    [list offset_b_99_within_limit [pair 100u 100u 0 99u] {vos 99 signed -99 over 0}] \
-    [list unequal_gm_zero_offset [pair 100u 150u 0 0] {vos 0 signed 0 gm 120}] \
-    [list unequal_gm_zero_offset_swapped [pair 150u 100u 0 0] {vos 0 signed 0 gm 120}] \
-    [list unequal_gm_offset_a_50 [pair 100u 150u 50u 0] {vos 50 signed 50 gm 120}] \
-    [list unequal_gm_offset_b_50_swapped [pair 150u 100u 0 50u] {vos 50 signed -50 gm 120}] \
-    [list square_law_offset_a_5_mv [square_pair 5m 0] {vos 5000 signed 5000}] \
-    [list square_law_offset_b_5_mv [square_pair 0 5m] {vos 5000 signed -5000}] \
-    [list crossed_drains [pair 100u 100u 50u 0 {DB DA}] {fails 1}] \
-    [list op_fails_at_step [pair 100u 100u 0 0 {DA DB} {"BSTALL S VSS I = V(GA,GB) > 0.5m ? 1/0 : 0"}] {fails 1}] \
-    [list op_fails_at_newton [pair 100u 100u 50u 0 {DA DB} {"BSTALL S VSS I = abs(V(GA,GB) - 50u) < 1u ? 1/0 : 0"}] {fails 1}] \
-    [list five_port_subckt [five_ports] {fails 1}] \
-    [list missing_subckt "" {fails 1}] \
+    [list pair_offset offset_50_a_nfet_b_pfet \
+        [list ccp_n_abba [pair ccp_n_abba 100u 100u 50u 0] \
+            ccp_n_abba2 [pair ccp_n_abba2 100u 100u 0 50u] \
+            ccp_p_abba [pair ccp_p_abba 100u 100u 0 50u]] \
+        {ccp_n_abba {vos 50 signed 50} ccp_n_abba2 {vos 50 signed -50} ccp_p_abba {vos 50 signed -50}}] \
+    [list pair_offset offset_50_b_nfet_a_pfet \
+        [list ccp_n_abba [pair ccp_n_abba 100u 100u 0 50u] \
+            ccp_n_abba2 [pair ccp_n_abba2 100u 100u 50u 0] \
+            ccp_p_abba [pair ccp_p_abba 100u 100u 50u 0]] \
+        {ccp_n_abba {vos 50 signed -50} ccp_n_abba2 {vos 50 signed 50} ccp_p_abba {vos 50 signed 50}}] \
+    [list pair_offset offset_a_minus_50 \
+        [list ccp_n_abba [pair ccp_n_abba 100u 100u -50u 0] \
+            ccp_p_abba [pair ccp_p_abba 100u 100u -50u 0]] \
+        {ccp_n_abba {vos 50 signed -50} ccp_p_abba {vos 50 signed -50}}] \
+    [list pair_offset unequal_gm_zero_offset \
+        [list ccp_n_abba [pair ccp_n_abba 100u 150u 0 0] \
+            ccp_p_abba [pair ccp_p_abba 100u 150u 0 0]] \
+        {ccp_n_abba {vos 0 signed 0 gm 120} ccp_p_abba {vos 0 signed 0 gm 120}}] \
+    [list pair_offset unequal_gm_zero_offset_swapped \
+        [list ccp_n_abba [pair ccp_n_abba 150u 100u 0 0] \
+            ccp_p_abba [pair ccp_p_abba 150u 100u 0 0]] \
+        {ccp_n_abba {vos 0 signed 0 gm 120} ccp_p_abba {vos 0 signed 0 gm 120}}] \
+    [list pair_offset unequal_gm_offset_a_50 \
+        [list ccp_n_abba [pair ccp_n_abba 100u 150u 50u 0] \
+            ccp_p_abba [pair ccp_p_abba 100u 150u 50u 0]] \
+        {ccp_n_abba {vos 50 signed 50 gm 120} ccp_p_abba {vos 50 signed 50 gm 120}}] \
+    [list pair_offset unequal_gm_offset_b_50_swapped \
+        [list ccp_n_abba [pair ccp_n_abba 150u 100u 0 50u] \
+            ccp_p_abba [pair ccp_p_abba 150u 100u 0 50u]] \
+        {ccp_n_abba {vos 50 signed -50 gm 120} ccp_p_abba {vos 50 signed -50 gm 120}}] \
+    [list pair_offset square_law_offset_a_5_mv \
+        [list ccp_n_abba [square_pair ccp_n_abba 5m 0] \
+            ccp_p_abba [square_pair ccp_p_abba 5m 0]] \
+        {ccp_n_abba {vos 5000 signed 5000 gm 200 vgs 0.6025}
+         ccp_p_abba {vos 5000 signed 5000 gm 200 vgs 0.5975}}] \
+    [list pair_offset square_law_offset_b_5_mv \
+        [list ccp_n_abba [square_pair ccp_n_abba 0 5m] \
+            ccp_p_abba [square_pair ccp_p_abba 0 5m]] \
+        {ccp_n_abba {vos 5000 signed -5000 gm 200 vgs 0.6025}
+         ccp_p_abba {vos 5000 signed -5000 gm 200 vgs 0.5975}}] \
+    [list pair_offset crossed_drains \
+        [list ccp_n_abba [pair ccp_n_abba 100u 100u 50u 0 {DB DA}]] \
+        {fails {differential gm of ccp_n_abba is not positive}}] \
+    [list pair_offset crossed_drains_pfet \
+        [list ccp_p_abba [pair ccp_p_abba 100u 100u 50u 0 {DB DA}]] \
+        {fails {differential gm of ccp_p_abba is not positive}}] \
+    [list pair_offset op_fails_at_step \
+        [list ccp_n_abba [pair ccp_n_abba 100u 100u 0 0 {DA DB} {"BSTALL S VSS I = V(GA,GB) > 0.5m ? 1/0 : 0"}]] \
+        {fails {operating point could not be simulated}}] \
+    [list pair_offset op_fails_at_newton \
+        [list ccp_n_abba [pair ccp_n_abba 100u 100u 50u 0 {DA DB} {"BSTALL S VSS I = abs(V(GA,GB) - 50u) < 1u ? 1/0 : 0"}]] \
+        {fails {operating point could not be simulated}}] \
+    [list pair_offset five_port_subckt [list ccp_n_abba [five_ports ccp_n_abba]] \
+        {fails {Too many parameters for subcircuit type "ccp_n_abba"}}] \
+    [list pair_offset missing_subckt {ccp_n_abba ""} {fails {unknown subckt: xccp_n_abba}}] \
+    [list pair_offset missing_subckt_pfet {ccp_p_abba ""} {fails {unknown subckt: xccp_p_abba}}] \
+    \
+    [list pair_balance balance_equal_sides {} {}] \
+    [list pair_balance balance_drains_2_0_larger_on_a \
+        [list ccp_n_abba [balanced ccp_n_abba 10.1 9.9 10 10] \
+            ccp_n_abba2 [balanced ccp_n_abba2 10.1 9.9 10 10] \
+            ccp_p_abba [balanced ccp_p_abba 10.1 9.9 10 10]] \
+        {ccp_n_abba {pct 2.0 cda 10.1 cdb 9.9} ccp_n_abba2 {pct 2.0 cda 10.1 cdb 9.9}
+         ccp_p_abba {pct 2.0 cda 10.1 cdb 9.9}}] \
+    [list pair_balance balance_drains_2_0_larger_on_b \
+        [list ccp_n_abba [balanced ccp_n_abba 9.9 10.1 10 10] \
+            ccp_n_abba2 [balanced ccp_n_abba2 9.9 10.1 10 10] \
+            ccp_p_abba [balanced ccp_p_abba 9.9 10.1 10 10]] \
+        {ccp_n_abba {pct 2.0 cda 9.9 cdb 10.1} ccp_n_abba2 {pct 2.0 cda 9.9 cdb 10.1}
+         ccp_p_abba {pct 2.0 cda 9.9 cdb 10.1}}] \
+    [list pair_balance balance_gates_2_1_larger_on_a \
+        [list ccp_n_abba [balanced ccp_n_abba 10 10 10.105 9.895] \
+            ccp_n_abba2 [balanced ccp_n_abba2 10 10 10.105 9.895] \
+            ccp_p_abba [balanced ccp_p_abba 10 10 10.105 9.895]] \
+        {ccp_n_abba {pct 2.1 cga 10.105 cgb 9.895} ccp_n_abba2 {pct 2.1 cga 10.105 cgb 9.895}
+         ccp_p_abba {pct 2.1 cga 10.105 cgb 9.895}}] \
+    [list pair_balance balance_gates_2_1_larger_on_b \
+        [list ccp_n_abba [balanced ccp_n_abba 10 10 9.895 10.105] \
+            ccp_n_abba2 [balanced ccp_n_abba2 10 10 9.895 10.105] \
+            ccp_p_abba [balanced ccp_p_abba 10 10 9.895 10.105]] \
+        {ccp_n_abba {pct 2.1 cga 9.895 cgb 10.105} ccp_n_abba2 {pct 2.1 cga 9.895 cgb 10.105}
+         ccp_p_abba {pct 2.1 cga 9.895 cgb 10.105}}] \
+    [list pair_balance balance_gates_greater \
+        [list ccp_n_abba [balanced ccp_n_abba 10.05 9.95 10.15 9.85] \
+            ccp_p_abba [balanced ccp_p_abba 9.95 10.05 9.85 10.15]] \
+        {ccp_n_abba {pct 3.0 cda 10.05 cdb 9.95 cga 10.15 cgb 9.85}
+         ccp_p_abba {pct 3.0 cda 9.95 cdb 10.05 cga 9.85 cgb 10.15}}] \
+    [list pair_balance balance_drains_greater \
+        [list ccp_n_abba [balanced ccp_n_abba 10.15 9.85 10.05 9.95] \
+            ccp_p_abba [balanced ccp_p_abba 9.85 10.15 9.95 10.05]] \
+        {ccp_n_abba {pct 3.0 cda 10.15 cdb 9.85 cga 10.05 cgb 9.95}
+         ccp_p_abba {pct 3.0 cda 9.85 cdb 10.15 cga 9.95 cgb 10.05}}] \
+    [list pair_balance balance_cells_apart \
+        [list ccp_n_abba [balanced ccp_n_abba 10.1 9.9 10 10] \
+            ccp_p_abba [balanced ccp_p_abba 10 10 10.15 9.85]] \
+        {ccp_n_abba {pct 2.0 cda 10.1 cdb 9.9} ccp_p_abba {pct 3.0 cga 10.15 cgb 9.85}}] \
+    [list pair_balance balance_negative_drain_a \
+        [list ccp_n_abba [balanced ccp_n_abba -1 10 10 10]] \
+        {fails {capacitance of da in ccp_n_abba is not positive and finite}}] \
+    [list pair_balance balance_drain_a_not_finite \
+        [list ccp_p_abba [balanced ccp_p_abba 10 10 10 10 {"CHUGE DA VDD 1e305"}]] \
+        {fails {capacitance of da in ccp_p_abba is not positive and finite}}] \
+    [list pair_balance balance_gate_b_open \
+        [list ccp_n_abba [subckt ccp_n_abba [concat [core ccp_n_abba 100u 100u 0 0] \
+            {"CDA DA VSS 10f" "CDB DB VSS 10f" "CGA GA VSS 10f"}]]] \
+        {fails {capacitance of gb in ccp_n_abba is not positive and finite}}] \
+    [list pair_balance balance_gate_b_tied_to_source \
+        [list ccp_n_abba [balanced ccp_n_abba 10 10 10 10 {"VTIE GB S 0"}]] \
+        {fails {gb of ccp_n_abba is not driven alone}}] \
+    [list pair_balance balance_five_port_subckt [list ccp_n_abba [five_ports ccp_n_abba]] \
+        {fails {Too many parameters for subcircuit type "ccp_n_abba"}}] \
+    [list pair_balance balance_missing_subckt {ccp_p_abba ""} {fails {unknown subckt: xccp_p_abba}}] \
 ]
 
 # SIMULATION
 # The wrapper stands where signoff puts its header and cells, ahead of the bench less its title.
-proc simulate {name standin} {
-    global bench work
-    set channel [open $bench]
+proc simulate {bench name standins} {
+    global root work cells
+    set path [file join $root benches $bench.sp]
+    if {![file readable $path]} {
+        return [list none "" "cannot read $path"]
+    }
+    set channel [open $path]
     set body [split [read $channel] \n]
     close $channel
+
     set deck [file join $work $name.sp]
     set channel [open $deck w]
-    puts $channel "* selftest $name\n.param vdd=1.4\n$standin"
+    puts $channel "* selftest $name\n.param vdd=1.4"
+    foreach cell $cells {
+        if {[dict exists $standins $cell]} {
+            puts $channel [dict get $standins $cell]
+        } else {
+            puts $channel [standard $bench $cell]
+        }
+    }
     puts $channel [join [lrange $body 1 end] \n]
     close $channel
 
@@ -94,14 +254,22 @@ proc simulate {name standin} {
     return [list $status $text ""]
 }
 
-proc figures {text} {
-    set found {}
+# Figures by cell in the order printed. Those ahead of the first cell's label go under "run".
+proc figures {bench text} {
+    set found [dict create run {}]
+    set order {}
+    set cell run
     foreach line [split $text \n] {
-        if {[regexp {^\s*(vos_uv|vos_signed_uv|gm_us)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict lappend found $name $value
+        if {[regexp "^${bench}: (\\S+)\\s*$" $line -> cell]} {
+            lappend order $cell
+            dict set found $cell {}
+        } elseif {[regexp {^\s*([a-z_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            set values [dict get $found $cell]
+            dict lappend values $name $value
+            dict set found $cell $values
         }
     }
-    return $found
+    return [list $order $found]
 }
 
 proc first_error {text} {
@@ -113,51 +281,81 @@ proc first_error {text} {
     return "no error line"
 }
 
+# One number under a name, or an error.
+proc one {values name where} {
+    if {![dict exists $values $name]} {
+        error "no line '$name = number' for $where"
+    }
+    set list [dict get $values $name]
+    if {[llength $list] != 1 || ![string is double -strict [lindex $list 0]]} {
+        error "$name of $where was printed as '[join $list {, }]', not one number"
+    }
+    return [lindex $list 0]
+}
+
+proc near {key got want where} {
+    set tolerance [dict get $::tolerances $key]
+    if {abs($got - $want) > $tolerance} {
+        error "$key of $where reads $got, expected $want within $tolerance"
+    }
+}
+
 # JUDGEMENT
 # Returns "" for a pass, else the reason.
-proc judge {expected status text problem} {
-    global limit tolerance
+proc judge {bench expected status text problem} {
+    global cells clean printed
     if {$problem ne ""} {
         return $problem
     }
-    set found [figures $text]
-    if {[dict exists $expected fails]} {
+    lassign [figures $bench $text] order found
+    set judged [expr {$bench eq "pair_offset" ? {vos_uv vos_signed_uv} : {cap_pct}}]
+    if {[lindex $expected 0] eq "fails"} {
         if {$status == 0} {
             return "ngspice exited with 0"
         }
-        if {[dict exists $found vos_uv]} {
-            return "exited with $status but printed vos_uv = [dict get $found vos_uv]"
+        if {[string first [lindex $expected 1] $text] < 0} {
+            return "exited with $status without '[lindex $expected 1]': [first_error $text]"
+        }
+        dict for {cell values} $found {
+            foreach name $judged {
+                if {[dict exists $values $name]} {
+                    return "exited with $status but printed $name = [dict get $values $name]"
+                }
+            }
         }
         return ""
     }
     if {$status != 0} {
         return "ngspice exited with $status: [first_error $text]"
     }
-    set read {}
-    foreach {key name} {vos vos_uv signed vos_signed_uv gm gm_us} {
-        if {![dict exists $found $name]} {
-            return "no line '$name = number'"
-        }
-        set values [dict get $found $name]
-        if {[llength $values] != 1 || ![string is double -strict [lindex $values 0]]} {
-            return "$name was printed as '[join $values {, }]', not one number"
-        }
-        dict set read $key [lindex $values 0]
+    if {$order ne $cells} {
+        return "cells printed as '$order', expected '$cells'"
     }
-    foreach key {vos signed gm} {
-        if {[dict exists $expected $key]} {
-            set want [dict get $expected $key]
-            set got [dict get $read $key]
-            if {abs($got - $want) > $tolerance} {
-                return "$key reads $got, expected $want within $tolerance"
+    if {[catch {
+        foreach cell $cells {
+            set want [dict get $clean $bench]
+            if {[dict exists $expected $cell]} {
+                set want [dict merge $want [dict get $expected $cell]]
+            }
+            dict for {key name} [dict get $printed $bench] {
+                set got [one [dict get $found $cell] $name $cell]
+                near $key $got [dict get $want $key] $cell
             }
         }
-    }
-    if {[dict exists $expected over]} {
-        set over [expr {[dict get $read vos] > $limit}]
-        if {$over != [dict get $expected over]} {
-            return "vos_uv [dict get $read vos] is [expr {$over ? {above} : {not above}}] the $limit uV limit"
+        set extra [dict get $found run]
+        if {$bench eq "pair_offset"} {
+            set first [one $extra vos_signed_uv "the run"]
+            set own [one [dict get $found ccp_n_abba] vid_uv ccp_n_abba]
+            if {$first != $own} {
+                error "vos_signed_uv $first is not ccp_n_abba's signed offset $own"
+            }
+            dict unset extra vos_signed_uv
         }
+        if {[dict size $extra] > 0} {
+            error "figures ahead of the first cell: [dict keys $extra]"
+        }
+    } why]} {
+        return $why
     }
     return ""
 }
@@ -173,20 +371,15 @@ cd $work
 
 set passed 0
 set failed 0
-if {![file readable $bench]} {
-    puts "FAIL bench: cannot read $bench"
-    incr failed
-    set cases {}
-}
 foreach case $cases {
-    lassign $case name standin expected
-    lassign [simulate $name $standin] status text problem
-    set why [judge $expected $status $text $problem]
+    lassign $case bench name standins expected
+    lassign [simulate $bench $name $standins] status text problem
+    set why [judge $bench $expected $status $text $problem]
     if {$why eq ""} {
-        puts "ok $name"
+        puts "ok $bench $name"
         incr passed
     } else {
-        puts "FAIL $name: $why"
+        puts "FAIL $bench $name: $why"
         incr failed
     }
 }
