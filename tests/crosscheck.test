@@ -47,13 +47,9 @@ proc net_capacitance {path net} {
     return $total
 }
 
-# signoff sim exits with 1 when a row misses, and the present layouts miss pair_balance. That miss
-# is let through, any other failure is not.
 proc simulate {bench args} {
     if {[catch {exec signoff sim signoff/tiles.toml $bench {*}$args 2>@1} output]} {
-        if {![regexp -line "^row \\S+, missed: " $output]} {
-            error "signoff sim $bench failed: $output"
-        }
+        error "signoff sim $bench failed: $output"
     }
 }
 
@@ -99,19 +95,62 @@ test crosscheck-1.2 {a net without capacitors fails} -body {
 } -returnCodes error -match glob -result {*no capacitor on GA}
 
 # PAIR_BALANCE
-# Device capacitance is the same on both sides, so C(DB) - C(DA) of the bench is the difference of
-# the extracted wiring alone. The bench must read it within 0.01 fF and 1 %.
-test crosscheck-2.0 {pair_balance: C(DB) - C(DA) of ccp_n_abba at tt against its extraction} -body {
-    exec signoff extract signoff/tiles.toml ccp_n_abba 2>@1
-    simulate pair_balance --corner tt
-    set figures [dict get [cell_figures pair_balance] ccp_n_abba]
-    set bench [expr {[dict get $figures cdb_ff] - [dict get $figures cda_ff]}]
+# A second simulation of the same deck outside signoff, once on the extracted cells and once on
+# copies with every capacitor taken out. The difference of a port's readings is its wiring
+# capacitance, which must match the sum of the extracted capacitors on that net within 2 %.
+proc balance_run {name strip} {
+    global root scratch vdd env
+    set dir [file join $scratch $name]
+    file delete -force $dir
+    file mkdir $dir
+    set lines [list "* pair_balance on the extracted cells, written by tests/crosscheck.test" \
+        ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".temp 27" ".param vdd=$vdd"]
+    foreach cell {ccp_n_abba ccp_n_abba2 ccp_p_abba} {
+        set text [slurp [file join $root build extracted $cell.spice]]
+        if {$strip} {
+            set text [join [lsearch -all -inline -not -regexp [split $text \n] {^[Cc]}] \n]
+        }
+        lappend lines $text
+    }
+    lappend lines {*}[lrange [split [slurp [file join $root benches pair_balance.sp]] \n] 1 end]
+    set deck [file join $dir balance.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    cd $dir
+    set status [catch {exec ngspice -b $deck > balance.log 2>@1} message]
+    cd $root
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    set found {}
+    set cell ""
+    foreach line [split [slurp [file join $dir balance.log]] \n] {
+        if {[regexp {^pair_balance: (\S+)\s*$} $line -> cell]} continue
+        if {$cell ne "" && [regexp {^\s*(c[dg][ab]_ff)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set found $cell $key $value
+        }
+    }
+    return $found
+}
+
+test crosscheck-2.0 {pair_balance: wiring capacitance of each port of ccp_n_abba at tt against its extraction} -body {
+    exec signoff extract signoff/tiles.toml ccp_n_abba ccp_n_abba2 ccp_p_abba 2>@1
+    set full [dict get [balance_run full 0] ccp_n_abba]
+    set bare [dict get [balance_run bare 1] ccp_n_abba]
     set path [file join build extracted ccp_n_abba.spice]
-    set extracted [expr {([net_capacitance $path DB] - [net_capacitance $path DA])*1e15}]
-    puts [format "ccp_n_abba, tt: C(DB) - C(DA) reads %.4f fF in pair_balance and %.4f fF in the extraction" \
-        $bench $extracted]
-    expr {abs($bench - $extracted) <= 0.01 + 0.01*abs($extracted)}
-} -result 1
+    set within {}
+    foreach net {DA DB GA GB} {
+        set key c[string tolower $net]_ff
+        set wiring [expr {[dict get $full $key] - [dict get $bare $key]}]
+        set extracted [expr {[net_capacitance $path $net]*1e15}]
+        puts [format "ccp_n_abba, tt: %s carries %.4f fF of wiring in pair_balance and %.4f fF in the extraction" \
+            $net $wiring $extracted]
+        lappend within [expr {abs($wiring - $extracted) <= 0.02*$extracted}]
+    }
+    set within
+} -result {1 1 1 1}
 
 # PAIR_OFFSET, PFET
 # The hand estimate is the square law, gm = 2 ID / (VSG - |VT|), with the pair's VSG from the
