@@ -29,7 +29,7 @@ help:
 	@echo "make           build every view of every cell and update mag/, spice/ and lef/"
 	@echo "make leaves    redraw leaf/*.mag from leaf/draw/ (the result is committed)"
 	@echo "make build     build every view under build/ only (GDS stays there)"
-	@echo "make test      library tests, bad-input tests and bench selftests"
+	@echo "make test      library, build and layout tests, bench selftests and second-path comparisons"
 	@echo "make review    run the stack headroom decks of design/review in build/review"
 	@echo "make wirecell  extraction check of the bare ring, standing in for signoff's lvs there"
 	@echo "make signoff   signoff run on each configuration in signoff/"

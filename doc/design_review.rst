@@ -207,3 +207,103 @@ Vgs is also about 0.1 V above the 0.48 V that the plan's headroom row gives for 
 
 Not run: P = 0, mismatch, the input signal swing, an nvt cascode, a folded branch and a resized
 tail.
+
+Review of the foundation (issue 10)
+-----------------------------------
+
+The foundation was tried as a new user would, on a scratch copy, with dicts and broken inputs of
+our own, and its checks were run on broken copies. Nine cases did not hold. Each is fixed at its
+cause and kept as a test or a bench row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A build that fails still passes. Magic exits 0 after a script error, so an off-grid L in
+       ``leaf/draw/nlvt_u.tcl``, a met1 width fault in ``leaf/draw/ring.tcl`` (which also deleted
+       the leaves) and an error in ``tiles/netlist.tcl`` all gave make exit 0.
+     - Each draw script runs through ``leaf_draw``, which exits 1 on any error. A leaf is drawn
+       and checked under ``build/leaf`` and moves into ``leaf/`` only when it is saved and clean.
+       ``tiles/build.tcl`` runs every step under a catch, names the library file and line of an
+       unexpected error, and requires every view before any is moved. Make requires the end line
+       of each step (``leaf NAME``, ``built CELL``) and prints the failure line. The leaf DRC now
+       covers all paint and 1 um around it, not the fixed box alone. That found the n-tap ring
+       pieces' n-well 0.77 um wide against the 0.84 um of nwell.1, and the pieces now carry
+       0.215 um of well around the tap.
+     - ``tests/make.test``: the three breakages, an unclosed brace, a script that quits early, a
+       LEF writer that writes nothing, each failing with a line that names the cause and keeping
+       the committed leaves.
+   * - 2
+     - The ring's stand-in for lvs passed a ring_box with a floating labelled ``OUT`` wire and
+       said "one net", and refused a correct n-tap ring.
+     - ``checks/wirecell.tcl`` compares the extracted ports with the ``.subckt`` line of the
+       intended netlist, requires each port on a net of its own and no net without a port but the
+       substrate, and finds the ring's body on the supply net, the p-taps and substrate for a
+       p-tap ring and the n-taps and n-well for an n-tap ring. It learns the tap type from the
+       extraction's resistance classes. Its messages name only these checks.
+     - ``tests/wirecell.test``, with Magic runs on edited copies of ``mag/ring_box.mag`` and an
+       n-tap ring built at test time. The ``.ext`` texts in ``tests/cases/wirecell`` are
+       fragments written by hand; the two that were Magic's output are gone.
+   * - 3
+     - A and B were wired unequally: DB carried about 25 % more wiring capacitance than DA, and
+       GA coupled to DB about 12 times as much as GB to DA.
+     - A connects upwards and B downwards to tracks in the same order away from the leaves, the
+       leaf columns run the whole leaf height with pin boxes at both ends, every track spans the
+       same length, and the source pin lies on the middle line. A ccpair has exactly the devices
+       A and B. A first try with the source pin on the lowest track met pair_balance but read
+       134 uV on pair_offset, because A's source current took the spine and B's did not.
+     - ``tests/layout.test``: DA and DB, GA and GB have equal resistance and equal area and
+       perimeter on every layer in the flat extraction of nine patterns (one to three rows, empty
+       sites, two end dummies, B outermost, rows of one letter, no ring, a pfet pair). Row
+       pair_balance on every ccpair cell, 0.25 % at worst. Row pair_offset, 4.0 uV at worst.
+   * - 4
+     - Pattern ``{ABB.AAB}`` built with nothing in the empty site.
+     - An empty site holds a dummy, like a row end, and the intended netlist holds it too.
+     - ``tests/layout.test`` (a device on every site of every pattern, and as many dummies in
+       the layout as in the intended netlist), ``tests/library.test`` netlist-1.6.
+   * - 5
+     - A 7.135 x 3.37 um box became an 8 x 4 um hole, with all the growth to the right and top,
+       and nothing said so.
+     - The hole grows to whole pieces evenly about the box's centre to the grid, and the build
+       prints one note line with the size drawn. Make shows such lines on success.
+     - ``tests/library.test`` ring-1.0 to ring-1.2, ``tests/layout.test`` layout-ring-note,
+       ``tests/make.test`` (a note shown on success).
+   * - 6
+     - ``.ci/run`` fell back to a fixed kit folder and set a fixed TMPDIR, and the stack decks
+       named the kit's model file by its installed path.
+     - ``.ci/run`` and make stop on one line when PDK_ROOT is unset or holds no sky130A. The
+       decks name ``sky130.lib.spice`` only, and ``make review`` runs them in ``build/review``
+       beside a link to the kit's file under PDK_ROOT.
+     - ``tests/make.test`` (PDK_ROOT unset, empty, or a folder with no kit, for make and for
+       ``.ci/run``). ``make review`` was run once and gave the figures of case 4 above.
+   * - 7
+     - No bench measured ``ccp_n_abba2`` and ``ccp_p_abba``.
+     - ``pair_offset`` and ``pair_balance`` measure all three pairs in one run, the pfet pair at
+       its own bias.
+     - Rows pair_offset and pair_balance in ``signoff run signoff/tiles.toml``; the bench
+       selftests in ``benches/selftest/run.tcl``.
+   * - 8
+     - ``as_printed`` turned off a guard on ``vos_uv``, and the selftest held its own copy of the
+       100 uV limit.
+     - Both are gone.
+     - ``signoff run signoff/tiles.toml`` judges ``vos_uv`` with the guard on.
+   * - 9
+     - The spread row read the magnitude's sigma, about 0.60 of the signed one, and the datasheet
+       gave a wrong band for 30 samples.
+     - The locked row reads the sigma of ``vos_signed_uv``, which the bench prints once a run for
+       ``ccp_n_abba``. The datasheet gives 5.7 to 9.7 mV around a true 7.7 mV.
+     - Row pair_sigma (stretch).
+
+Two weaknesses were found along the way and are not closed here. The leaf DRC of a ring piece
+cannot judge the rules that only the tiled ring settles (latch-up distance and well taps), which
+signoff's drc judges on each cell. The wiring test holds lengths equal but not neighbours: in
+``ccp_n_abba`` each A finger sits beside an end dummy and each B finger beside another finger, so
+DA couples 0.61 fF to S and 0.94 fF to VSS while DB couples 0.86 and 0.69 fF (``signoff extract``
+of the layout of commit 8aecd08). The totals agree within 0.2 %, which is what pair_balance
+judges, and the coupling between A's and B's nets is equal (GA to DB 0.037 fF, GB to DA
+0.038 fF).

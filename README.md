@@ -16,7 +16,7 @@ The views in `mag/`, `spice/` and `lef/` are generated and committed; each names
 | command | what it does |
 |---|---|
 | `make` | builds every view of every cell from source and updates `mag/`, `spice/` and `lef/` |
-| `make test` | runs the library's tests, the bad-input tests and the bench selftests |
+| `make test` | runs the library's tests, the build and layout tests, the bench selftests and the second-path comparisons |
 | `make help` | lists the other targets (`leaves`, `build`, `review`, `wirecell`, `signoff`, `clean`) |
 
 `PDK_ROOT` must name the folder that holds `sky130A`. Without it, every target but `make help` and

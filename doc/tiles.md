@@ -2,13 +2,22 @@
 
 The library tiles hand-drawn leaf cells on a fixed site grid. Every MOS leaf is one finger with its
 source on the left, its drain on the right and its gate contact above the diffusion. Source, gate
-and drain leave the leaf downwards on met1 columns 0.45 um apart. Under each row of leaves the
-library draws one horizontal met2 track for every net that the row uses, and drops a via1 from each
-column onto its own net's track. Nets that more than one row uses are joined by vertical met3 spines
-at the right of the rows. The lowest track of each net runs out across the ring to the cell's left
-edge, where it is labelled as the port. The guard ring is built from 1.0 um side pieces and corner
-pieces around the content, with 0.4 um of clearance, and is tied to its supply by a via1 where the
-supply track crosses the ring's left side.
+and drain run on met1 columns 0.45 um apart over the whole height of the leaf, which reaches 0.5 um
+beyond the diffusion at the bottom and at the top, so that both ends of each column are pin boxes.
+
+A pair is wired as two mirror images. A's fingers connect upwards to horizontal met2 tracks in the
+channel above their row, and B's fingers connect downwards to tracks in the channel below it, in
+the same order away from the leaves: drain, gate, rail, source. A channel between two rows holds
+the lower row's A tracks and the upper row's B tracks about one shared source track. Dummies connect
+to the rail tracks on both sides. Every track spans the same length, and nets with more than one
+track are joined by vertical met3 spines right of the rows, with A's nets on the left, B's on the
+right and the source between them. The pins are met2 stubs at the cell's left edge: an A net leaves
+from its highest track, a B net from its lowest, and the source from the cell's middle line (the
+middle channel's source track for an even row count, otherwise a met3 feed left of the rows). A's
+and B's source currents therefore see the same resistance. The guard ring is built from 1.0 um side
+pieces and corner pieces around the content, with at least 0.4 um of clearance, and grows to whole
+pieces evenly on both sides, so that the content stays at the ring's centre. Every rail track is
+tied to the ring by a via1 where it crosses the ring's left side.
 
 ## Leaf cells
 
@@ -17,16 +26,19 @@ supply track crosses the ring's left side.
 | `nlvt_u` | sky130_fd_pr__nfet_01v8_lvt, one finger | W 1.0, L 0.5 um | 1.50 x 2.00 |
 | `plvt_u` | sky130_fd_pr__pfet_01v8_lvt, one finger, in n-well | W 2.0, L 0.5 um | 1.50 x 3.00 |
 | `ring_p_side`, `ring_p_corner` | p-tap band with li and met1, to VSS | 0.41 um wide | 1.00 and 0.41 long |
-| `ring_n_side`, `ring_n_corner` | n-tap band in n-well, with li and met1, to VDD | 0.41 um wide | 1.00 and 0.41 long |
+| `ring_n_side`, `ring_n_corner` | n-tap band in n-well, with li and met1, to VDD | 0.41 um wide, well 0.84 um | 1.00 and 0.41 long |
 
-The leaves pass Magic's full DRC on their own, except the latch-up and well-tap rules, which need
-the ring of the tiled cell. Box, pitch and pin boxes are Magic property lines of each leaf.
+Each leaf passes Magic's full DRC on its own over all of its paint, except the latch-up and
+well-tap rules, which need the ring of the tiled cell. Box, pitch and both sets of pin boxes are
+Magic property lines of each leaf. The MOS leaf script refuses an L below 0.48 um, where the gate
+column would come closer than 0.14 um to the source column.
 
 ## ccpair: common-centroid pair
 
 Devices A and B are placed in the dict's pattern (rows bottom to top), with the dict's dummy count
-at both ends of every row. Dummies have gate, source and drain on the ring's supply. The intended
-netlist holds one instance a finger, dummies included.
+at both ends of every row. An empty site (`.`) holds a dummy too. Dummies have gate, source and
+drain on the ring's supply. The intended netlist holds one instance a finger, dummies included. A
+ccpair has exactly the devices A and B.
 
 | port | function |
 |---|---|
@@ -37,13 +49,14 @@ netlist holds one instance a finger, dummies included.
 
 | cell | device | pattern | fingers a side | dummies | ring | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|---|---|---|
-| `ccp_n_abba` | nlvt_u | ABBA | 2 | 1 a row end | p-tap | 10.82 x 6.82 | 78.3 | 14.5 |
-| `ccp_n_abba2` | nlvt_u | ABBA over BAAB | 4 | 1 a row end | p-tap | 15.82 x 12.82 | 210.0 | 34.6 |
-| `ccp_p_abba` | plvt_u | ABBA | 2 | 1 a row end | n-tap | 11.18 x 8.18 | 91.5 | 30.4 |
+| `ccp_n_abba` | nlvt_u | ABBA | 2 | 1 a row end | p-tap | 12.82 x 8.82 | 118.5 | 19.4 |
+| `ccp_n_abba2` | nlvt_u | ABBA over BAAB | 4 | 1 a row end | p-tap | 14.82 x 14.82 | 227.1 | 41.8 |
+| `ccp_p_abba` | plvt_u | ABBA | 2 | 1 a row end | n-tap | 13.25 x 10.25 | 135.8 | 41.4 |
 
-The size is the LEF size (the ring's outer edge). The area is signoff's figure, which also counts
-the tap implant 0.125 um beyond the ring: for `ccp_n_abba`, 11.07 um x 7.07 um gives the 78.3 um2
-that signoff reports.
+The size is the LEF size. For the p-tap rings it is the ring's outer edge, and signoff's area also
+counts the tap implant 0.125 um beyond it: for `ccp_n_abba`, 13.07 um x 9.07 um gives the 118.5 um2
+that signoff reports. For the n-tap ring the well already reaches 0.215 um beyond the taps, and the
+area is the LEF size.
 
 ## ring: guard ring around a box
 
@@ -51,28 +64,59 @@ that signoff reports.
 |---|---|
 | `VSS` (p-tap) or `VDD` (n-tap) | the ring, tied by a via1 to a labelled met2 stub at the left side |
 
-`ring_box` is a p-tap ring around an empty 20 x 12 um hole. Its size is 20.82 x 12.82 um and its
-area 275.4 um2.
+The hole is the dict's box grown to whole 1.0 um pieces, evenly about the box's centre to the
+0.005 um grid, and the build prints one line with the size drawn (a box of 7.135 x 3.37 um gets a
+hole of 8 x 4 um, 0.43 um more on the left and 0.435 um more on the right). `ring_box` is a p-tap
+ring around an empty 20 x 12 um hole. Its size is 20.82 x 12.82 um and its area 275.4 um2.
 
 ## Figures
 
 The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on the layouts of
-commit a19a601, and the mismatch spread from `signoff sim signoff/tiles.toml pair_offset
---samples 30` on the same layouts.
+commit 8aecd08, unless a row names another run. `pair_offset` and `pair_balance` measure all three
+pairs in one run per corner and temperature.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| pair_offset, systematic input offset of `ccp_n_abba`, "rc" extraction | at most 100 uV | 3.70 uV | worst of tt, ss, ff at 0 and 70 C (ss, 70 C) | met |
-| pair_sigma, offset spread, 30 samples (stretch) | none | 4.69 mV | tt | measured |
+| row | limit | cell | figure | where | status |
+|---|---|---|---|---|---|
+| pair_offset, systematic input offset, "rc" extraction | at most 100 uV | `ccp_n_abba` | 3.69 uV | worst of tt, ss, ff at 0 and 70 C (ss, 70 C) | met |
+| | | `ccp_n_abba2` | 0.071 uV | ff, 70 C | met |
+| | | `ccp_p_abba` | 4.01 uV | ff, 70 C | met |
+| pair_balance, greater of the DA/DB and GA/GB total-capacitance differences over their mean | at most 2 % | `ccp_n_abba` | 0.25 % | worst of tt, ss, ff (ss) | met |
+| | | `ccp_n_abba2` | 0.079 % | ff | met |
+| | | `ccp_p_abba` | 0.22 % | ss | met |
+| pair_sigma, sigma of the signed offset, 30 samples (stretch) | none | `ccp_n_abba` | 5.45 mV | tt | measured |
 
-drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2` and `ccp_p_abba`. On `ring_box`, drc,
-pex and lef pass, and signoff's lvs refuses the cell because its schematic holds no device. A bare
-ring is wire only, so that item stays open as a tool row, and `checks/wirecell.tcl` stands in for it
-(one extracted net, the port VSS, and no device).
+At tt, `ccp_n_abba` reads 5.19 and 5.20 fF on DA and DB, and 10.71 and 10.68 fF on GA and GB. The
+gates set the figure. On the layouts before the mirror-image wiring the drains differed by 16 %.
 
 The offset spread is the kit's mismatch. With the nfet_01v8_lvt matching constant of 5.456 mV um,
 one finger of 1.0 x 0.5 um has a threshold sigma of 7.7 mV, two fingers a side give 5.5 mV, and the
-difference of the two sides 7.7 mV. The 30 samples gave a signed sigma of 8.5 mV, inside the
-6.1 to 10.4 mV that 30 samples allow at 95 %. The row judges the magnitude of the offset, whose
-sigma is about 0.60 of the signed one, so it reads 4.69 mV. A pair that must match to 1 mV needs
-about 60 times the gate area of this one.
+difference of the two sides 7.7 mV. Thirty samples put the sigma of a true 7.7 mV between 5.7 and
+9.7 mV at 95 % (chi-square with 29 degrees of freedom). The 30 samples of the sign-off run gave
+5.45 mV, just below that band. `signoff sim signoff/tiles.toml pair_offset --samples 120 --corner
+tt` on the same layouts gave 7.24 mV for `ccp_n_abba`, 5.43 mV for `ccp_n_abba2` (hand estimate
+5.45 mV) and 9.82 mV for `ccp_p_abba` (hand estimate 10.9 mV from the pfet_01v8_lvt constant of
+10.89 mV um), so the low 30-sample figure is a draw of the fixed seeds. The draws change with the
+order of the devices in the extracted netlist. The same 30 seeds gave 8.46 mV on the layouts before
+the mirror-image wiring. A pair that must match to 1 mV needs about 60 times the gate area of
+`ccp_n_abba`.
+
+drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2` and `ccp_p_abba`. On `ring_box`, drc,
+pex and lef pass, and signoff's lvs refuses the cell because its schematic holds no device. A bare
+ring is wire only, so that item stays open as a tool row, and `checks/wirecell.tcl` stands in for
+it. The stand-in checks Magic's flat extraction for no device and no subcell, the ports of the
+intended netlist and no others, each on a net of its own, no net without a port but the substrate,
+and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring, every
+n-tap and n-well for an n-tap ring). Ring closure is not part of it.
+
+## Second paths
+
+`tests/crosscheck.test` runs in `make test` and compares two kinds of figure with a second path on
+`ccp_n_abba` and `ccp_p_abba` at tt.
+
+| figure | bench | second path |
+|---|---|---|
+| wiring capacitance of DA, DB, GA, GB of `ccp_n_abba` | 3.790, 3.796, 5.092, 5.066 fF (pair_balance on the extracted cell, less the same run with every extracted capacitor removed) | 3.783, 3.789, 5.090, 5.063 fF (sum of the extracted capacitors on the net) |
+| gm of `ccp_p_abba` at 27 C | 83.3 uS | 103.3 uS by the square law from the bench's VSG and the kit's threshold of one finger |
+
+The square law reads high in moderate inversion, so the test allows 30 % there. The capacitance
+comparison must agree within 2 %.
