@@ -21,6 +21,11 @@ proc tiles::prim::Side {d letter rail} {
     return $nets
 }
 
+# The centres of one net's tracks, bottom to top, from a list of net and centre pairs.
+proc tiles::prim::Centres {tracks net} {
+    lsort -integer [lmap {name y} $tracks {expr {$name eq $net ? $y : [continue]}}]
+}
+
 proc tiles::prim::ccpair {d} {
     set dev [dict get $d dev]
     set leaf [tiles::grid::leaf $dev]
@@ -119,7 +124,7 @@ proc tiles::prim::ccpair {d} {
     set spine_x [expr {$right + $tiles::strap::spine_pitch / 2}]
     set spines {}
     foreach net $order {
-        set ys [lsort -integer [lmap {name y} $tracks {expr {$name eq $net ? $y : [continue]}}]]
+        set ys [Centres $tracks $net]
         if {[llength $ys] > 1} {
             tiles::strap::spine $spine_x [lindex $ys 0] [lindex $ys end] $ys
             lappend spines $spine_x
@@ -137,7 +142,7 @@ proc tiles::prim::ccpair {d} {
     if {$middle ne "" && $count % 2} {
         set start [expr {-$tiles::strap::spine_pitch}]
         set feed [expr {$start / 2}]
-        set ys [lsort -integer [lmap {name y} $tracks {expr {$name eq $middle ? $y : [continue]}}]]
+        set ys [Centres $tracks $middle]
         tiles::strap::spine $feed [lindex $ys 0] [lindex $ys end] [concat $ys [list $axis]]
     }
     set content [list $start 0 $end $base]
@@ -156,7 +161,7 @@ proc tiles::prim::ccpair {d} {
     # lowest, so that A's pins mirror B's. Rail tracks run out to the ring, which ties them.
     set index 1
     foreach net $ports {
-        set ys [lsort -integer [lmap {name y} $tracks {expr {$name eq $net ? $y : [continue]}}]]
+        set ys [Centres $tracks $net]
         if {$net eq $middle} {
             set pin_y $axis
             if {$feed eq "" && $axis ni $ys} {
