@@ -22,7 +22,7 @@ endif
 endif
 export PDK_ROOT
 
-.PHONY: all help leaves build views test review wirecell signoff clean
+.PHONY: all help leaves build views test check fuzz review wirecell signoff clean
 all: views
 
 help:
@@ -30,6 +30,8 @@ help:
 	@echo "make leaves    redraw leaf/*.mag from leaf/draw/ (the result is committed)"
 	@echo "make build     build every view under build/ only (GDS stays there)"
 	@echo "make test      library, build and layout tests, bench selftests and second-path comparisons"
+	@echo "make check    centroid, dummy and ring checks of every built cell, read from its GDS"
+	@echo "make fuzz     SEED=n COUNT=m random valid dicts through the checks and signoff drc and lvs"
 	@echo "make review    run the stack headroom decks of design/review in build/review"
 	@echo "make wirecell  extraction check of the bare ring, standing in for signoff's lvs there"
 	@echo "make signoff   signoff run on each configuration in signoff/"
@@ -74,6 +76,18 @@ views: build
 # CHECKS
 test: build
 	$(TCLSH) tests/all.tcl
+
+# Every cell is checked before make stops, and each violation is printed.
+check: build
+	@status=0; for cell in $(CELLS); do \
+	    $(TCLSH) checks/invariant.tcl $$cell build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+# A score for reviews, not a gate: random valid dicts built and run through the checks, drc and lvs.
+SEED  ?= 1
+COUNT ?= 10
+fuzz:
+	$(TCLSH) checks/fuzz.tcl $(SEED) $(COUNT)
 
 # The decks name the model library by its file name only. They run on copies in build/review,
 # next to a link to the kit's library and an ngspice start file that keeps one thread.

@@ -499,3 +499,56 @@ proc extfile::wirecell {text tech supply ports} {
     }
     return $tap
 }
+
+# DEVICES
+# Returns one dict a device line of a flat extraction: line, class, model, the box (x0 y0 x1 y1,
+# Magic's units) inside the device, its parameters, and the nets of substrate and terminals, each
+# net named by the root of its equiv lines.
+proc extfile::devices {records} {
+    set parents {}
+    foreach record $records {
+        lassign $record line kind fields
+        switch -- $kind {
+            fet {
+                error "line $line: fet line of an old format"
+            }
+            use {
+                error "line $line: use of [lindex $fields 0] (not flat)"
+            }
+            equiv - merge {
+                lassign $fields a b
+                foreach name [list $a $b] {
+                    if {![dict exists $parents $name]} {dict set parents $name $name}
+                }
+                dict set parents [root $parents $a] [root $parents $b]
+            }
+        }
+    }
+
+    set devices {}
+    foreach record $records {
+        lassign $record line kind fields
+        if {$kind ne "device"} continue
+        set rest [lassign $fields class model x0 y0 x1 y1]
+        set parameters {}
+        while {[llength $rest] && [string first = [lindex $rest 0]] > 0} {
+            set rest [lassign $rest pair]
+            regexp {^([^=]+)=(.*)$} $pair -> key value
+            dict set parameters $key $value
+        }
+        if {[llength $rest] < 4 || ([llength $rest] - 1) % 3} {
+            error "line $line: garbled device line: [lrange $fields 0 1] with\
+                [llength $rest] fields after its parameters"
+        }
+        set nets [lmap {net length attributes} [lrange $rest 1 end] {root $parents $net}]
+        foreach {net length attributes} [lrange $rest 1 end] {
+            if {![string is integer -strict $length]} {
+                error "line $line: garbled device line: terminal length $length"
+            }
+        }
+        lappend devices [dict create line $line class $class model $model \
+            box [list $x0 $y0 $x1 $y1] parameters $parameters \
+            substrate [root $parents [lindex $rest 0]] terminals $nets]
+    }
+    return $devices
+}

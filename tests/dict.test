@@ -217,6 +217,10 @@ foreach {name message} [list \
         "key nets, value {A {D DA G GA S S} B {D DB G GB S S} C {D DC G GC S S}}: a ccpair has exactly the devices A and B, which are wired as mirror images" \
     bad_supply \
         "key supply, value vss: must be a net name, a capital letter followed by capitals, digits or _" \
+    bad_supply_prefix \
+        "key supply, value AGND: the supply of this ring must begin with VSS" \
+    bad_supply_ntap \
+        "key supply, value VSS_PAIR: the supply of this ring must begin with VDD" \
     bad_box_zero \
         "key box, value {20 0}: must be two numbers above 0, the inner width and height in um" \
     bad_box_grid \

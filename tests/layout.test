@@ -177,4 +177,27 @@ test layout-ring-note "an odd box gives one note line with the size drawn" -body
     lsearch -all -inline [split [lindex [dict get $built ring_odd] 1] \n] "tiles: note:*"
 } -result {{tiles: note: ring_odd: ring hole drawn 8.000 x 4.000 um about the centre of the box of 7.135 x 3.37 um}}
 
+# INVARIANT CHECKS
+# Every pattern passes the centroid, dummy and ring checks but inside_aabb_n, which has no ring of
+# its own and is drawn AABB with centroid no. mirror_nets_p has its sources on the rail VDD.
+proc invariant {cell} {
+    global root scratch
+    set status [catch {
+        exec [info nameofexecutable] [file join $root checks invariant.tcl] $cell \
+            [file join $scratch build gds $cell.gds] -work [file join $scratch check $cell] 2>@1
+    } output]
+    return [list $status [lindex [split [string trim $output] \n] end]]
+}
+
+foreach cell {abba_n abba_baab_n ab_ba_n gap_abb_aab_n gap_ab_ba_n three_rows_n rows_aa_bb_n
+        baab_p mirror_nets_p ring_odd} {
+    test layout-check-$cell "$cell passes the invariant checks" -body {
+        invariant $cell
+    } -result [list 0 "check $cell: pass"]
+}
+
+test layout-check-inside_aabb_n "inside_aabb_n fails the ring and centroid checks" -body {
+    invariant inside_aabb_n
+} -result {1 {check inside_aabb_n: fail: 8 violations, the worst centroid offset 3.0000 um (DA and DB)}}
+
 cleanupTests

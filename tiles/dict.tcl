@@ -373,6 +373,11 @@ proc tiles::dict::Supply {raw default} {
     if {![regexp {^[A-Z][A-Z0-9_]*$} $supply]} {
         Fail supply $supply "must be a net name, a capital letter followed by capitals, digits or _"
     }
+
+    # The layout checks know a ring's supply by its name alone.
+    if {![string match $default* $supply]} {
+        Fail supply $supply "the supply of this ring must begin with $default"
+    }
     return $supply
 }
 

@@ -1,0 +1,528 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks extfile.tcl]
+
+set cell ?
+set violations {}
+set worst {}
+
+proc say {rule message} {
+    puts "check $::cell: $rule: $message"
+}
+
+# Ends the check on an input that cannot be judged.
+proc finish {reason} {
+    puts "check $::cell: fail: $reason"
+    exit 1
+}
+
+proc violation {rule message} {
+    lappend ::violations $rule
+    say $rule $message
+}
+
+proc slurp {path shown} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        finish "cannot read $shown: $message"
+    }
+    return $text
+}
+
+proc um {value} {
+    format %.4f [expr {$value * $::dbu}]
+}
+
+proc place {x y} {
+    return "([um $x], [um $y]) um"
+}
+
+proc short {model} {
+    regsub {^sky130_fd_pr__} $model {}
+}
+
+# ARGUMENTS
+set usage "usage: tclsh checks/invariant.tcl CELL GDS ?-work DIR? ?-ext FILE -scale UM?"
+if {[llength $argv] < 2 || [llength $argv] % 2} {
+    finish $usage
+}
+set options [lassign $argv cell gds]
+set work [file join $root build check invariant $cell]
+set extfile ""
+set scale ""
+foreach {option value} $options {
+    switch -- $option {
+        -work {set work [file normalize $value]}
+        -ext {set extfile [file normalize $value]}
+        -scale {set scale $value}
+        default {finish $usage}
+    }
+}
+if {($extfile eq "") != ($scale eq "")} {
+    finish "-ext and -scale go together"
+}
+if {$scale ne "" && !([string is double -strict $scale] && $scale > 0)} {
+    finish "-scale $scale is not a length in um"
+}
+if {![file isfile $gds]} {
+    finish "no GDS at $gds"
+}
+set gds [file normalize $gds]
+file delete -force $work
+file mkdir $work
+
+# SHAPES
+# Gates, tap rings and port labels of the flattened GDS, from checks/shapes.py.
+set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
+if {[auto_execok $python] eq ""} {
+    finish "$python is not on PATH"
+}
+set status [catch {
+    exec $python [file join $root checks shapes.py] $gds $cell > [file join $work shapes.txt] 2>@1
+} message]
+if {![file exists [file join $work shapes.txt]]} {
+    finish "checks/shapes.py did not run: [lindex [split $message \n] 0]"
+}
+set text [slurp [file join $work shapes.txt] "the output of checks/shapes.py"]
+if {[regexp -line {^error: (.*)$} $text -> reason]} {
+    finish "shapes: $reason"
+}
+if {$status} {
+    finish "checks/shapes.py did not finish: [lindex [split $message \n] 0]"
+}
+
+set layers {}
+set ports {}
+set gates {}
+set rings {}
+set ended 0
+set number 0
+foreach line [split [string trimright $text \n] \n] {
+    incr number
+    if {$ended} {
+        finish "shapes: line $number after the end: $line"
+    }
+    if {[catch {llength $line}] || ![llength $line]} {
+        finish "shapes: line $number unparsed: $line"
+    }
+    set fields [lassign $line kind]
+    set ok 1
+    switch -- $kind {
+        shapes {
+            set ok [expr {[llength $fields] == 3 && [string is double -strict [lindex $fields 2]]}]
+            if {$ok} {set dbu [lindex $fields 2]}
+        }
+        layer {
+            lassign $fields name layer count
+            set ok [expr {[llength $fields] == 3 && [string is integer -strict $count]}]
+            if {$ok} {dict set layers $name [list $layer $count]}
+        }
+        port - label {
+            lassign $fields name metal x y
+            set ok [expr {[llength $fields] == 4 && [string is integer -strict $x]
+                && [string is integer -strict $y]}]
+            if {$ok && $kind eq "port"} {lappend ports $name}
+        }
+        gate {
+            set ok [expr {[llength $fields] && [llength $fields] % 4 == 0}]
+            foreach value $fields {
+                if {![string is integer -strict $value]} {set ok 0}
+            }
+            if {$ok} {lappend gates $fields}
+        }
+        ring {
+            lassign $fields id type holes x y on labels
+            set ok [expr {[llength $fields] == 7 && $type in {ptap ntap}
+                && [string is integer -strict $holes] && [string is integer -strict $x]
+                && [string is integer -strict $y]}]
+            if {$ok} {dict set rings $id [dict create type $type holes $holes x $x y $y \
+                on $on labels $labels hole {}]}
+        }
+        hole {
+            set boxes [lassign $fields id]
+            set ok [expr {[dict exists $rings $id] && [llength $boxes] && [llength $boxes] % 4 == 0}]
+            foreach value $boxes {
+                if {![string is integer -strict $value]} {set ok 0}
+            }
+            if {$ok} {dict set rings $id hole [concat [dict get $rings $id hole] $boxes]}
+        }
+        end {
+            set ended 1
+        }
+        default {
+            set ok 0
+        }
+    }
+    if {!$ok} {
+        finish "shapes: line $number unparsed: $line"
+    }
+}
+if {!$ended} {
+    finish "shapes: the output of checks/shapes.py stops before its end line"
+}
+
+# 5 nm grid in database units
+set grid [expr {0.005 / $dbu}]
+if {abs($grid - round($grid)) > 1e-9} {
+    finish "the GDS database unit of $dbu um does not divide the 5 nm grid"
+}
+set grid [expr {round($grid)}]
+foreach boxes $gates {
+    foreach value $boxes {
+        if {$value % $grid} {
+            lassign $boxes x y
+            violation centroid "the gate at [place $x $y] is off the 5 nm grid"
+            break
+        }
+    }
+}
+
+# EXTRACTION
+# Magic reads the GDS and extracts its flattened copy. Its exit status is not trusted alone: the
+# run must print its grid and end marker, and no error line.
+if {$extfile eq ""} {
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        finish "PDK_ROOT is not set"
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file isfile $rcfile]} {
+        finish "no $rcfile"
+    }
+    if {[auto_execok magic] eq ""} {
+        finish "magic is not on PATH"
+    }
+    set script [file join $work extract.tcl]
+    set channel [open $script w]
+    puts $channel [format {if {[catch {
+    gds read %s
+    load %s
+    flatten %s_flat
+    load %s_flat
+    extract path .
+    extract all
+} message]} {
+    puts stderr "Error: $message"
+    exit 1
+}
+puts "check: grid [cif scale out]"
+puts "check: extraction ended"
+quit -noprompt} [list $gds] [list $cell] [list $cell] [list $cell]]
+    close $channel
+
+    cd $work
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > magic.out 2> magic.err
+    } message]
+    cd $root
+    set output [slurp [file join $work magic.out] "Magic's output"]
+    foreach line [split [slurp [file join $work magic.err] "Magic's errors"] \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            finish "magic: [string trim $line]"
+        }
+    }
+    if {$status} {
+        finish "magic did not finish: [lindex [split $message \n] 0]"
+    }
+    if {[string first "check: extraction ended" $output] < 0} {
+        finish "magic stopped before the extraction ended"
+    }
+    if {![regexp -line {^check: grid (\S+)$} $output -> scale] || ![string is double -strict $scale]} {
+        finish "magic printed no grid"
+    }
+    set extfile [file join $work ${cell}_flat.ext]
+}
+if {![file isfile $extfile]} {
+    finish "no extraction at $extfile"
+}
+if {[catch {extfile::devices [extfile::parse [slurp $extfile "the extraction"]]} devices]} {
+    finish "extraction: $devices"
+}
+
+# Magic's units in database units
+set step [expr {$scale / $dbu}]
+if {abs($step - round($step)) > 1e-6} {
+    finish "Magic's grid of $scale um is no whole number of database units ($dbu um)"
+}
+set step [expr {round($step)}]
+
+# LAYERS
+if {[lindex [dict get $layers tap] 1] == 0} {
+    violation ring "the GDS has no shape on the tap layer ([lindex [dict get $layers tap] 0])"
+}
+if {[llength $devices]} {
+    foreach name {poly diff} {
+        if {[lindex [dict get $layers $name] 1] == 0} {
+            violation gates "Magic finds [llength $devices] devices and the GDS has no shape on\
+                the $name layer ([lindex [dict get $layers $name] 0])"
+        }
+    }
+}
+
+# DEVICES AND GATES
+# Each MOS device of the extraction is matched to the gate that holds Magic's box inside it.
+proc inside {box boxes} {
+    lassign $box x0 y0 x1 y1
+    foreach {a b c d} $boxes {
+        if {$a <= $x0 && $b <= $y0 && $x1 <= $c && $y1 <= $d} {return 1}
+    }
+    return 0
+}
+
+proc bounds {boxes} {
+    set xs {}
+    set ys {}
+    foreach {a b c d} $boxes {
+        lappend xs $a $c
+        lappend ys $b $d
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+
+set mos {}
+set others {}
+set owner {}
+foreach device $devices {
+    set box [lmap value [dict get $device box] {expr {$value * $step}}]
+    dict set device at $box
+    set model [dict get $device model]
+    if {![regexp {_(n|p)fet_} $model -> polarity]} {
+        lappend others $device
+        continue
+    }
+    if {[llength [dict get $device terminals]] != 3} {
+        finish "extraction: line [dict get $device line]: [short $model] has\
+            [llength [dict get $device terminals]] terminals, not gate, source and drain"
+    }
+    set found {}
+    set index 0
+    foreach boxes $gates {
+        if {[inside $box $boxes]} {lappend found $index}
+        incr index
+    }
+    if {[llength $found] != 1} {
+        lassign $box x y
+        violation gates "[short $model] at [place $x $y] lies on [llength $found] gates of the GDS"
+        continue
+    }
+    set gate [lindex $found 0]
+    if {[dict exists $owner $gate]} {
+        lassign [bounds [lindex $gates $gate]] x y
+        violation gates "the gate at [place $x $y] holds more than one device"
+        continue
+    }
+    dict set owner $gate 1
+    dict set device polarity $polarity
+    dict set device gate [lindex $gates $gate]
+    dict set device bounds [bounds [lindex $gates $gate]]
+    lappend mos $device
+}
+
+proc where {device} {
+    lassign [dict get $device bounds] x0 y0 x1 y1
+    return "[short [dict get $device model]] at [place [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]"
+}
+
+proc dummy {device} {
+    lassign [dict get $device terminals] gate first second
+    expr {$first eq $second || $gate eq [dict get $device substrate]}
+}
+
+# RINGS
+# A closed ring is one tap polygon with one hole. A device belongs to each closed ring whose hole
+# holds its box.
+set supplies {ptap VSS ntap VDD}
+set names {ptap p-tap ntap n-tap}
+set closed {}
+dict for {id ring} $rings {
+    set type [dict get $ring type]
+    set corner [place [dict get $ring x] [dict get $ring y]]
+    set holes [dict get $ring holes]
+    if {$holes != 1} {
+        violation ring "the [dict get $names $type] region with its lower left corner at $corner is\
+            not a closed ring ([expr {$holes ? "$holes holes" : "no hole"}])"
+        continue
+    }
+    lappend closed $id
+    set on [dict get $ring on]
+    set supply [dict get $supplies $type]
+    set tied [lmap port $on {expr {[string match $supply* $port] ? $port : [continue]}}]
+    if {![llength $on]} {
+        set labels [dict get $ring labels]
+        violation ring "the [dict get $names $type] ring at $corner reaches no labelled port[expr {
+            [llength $labels] ? " (only the labels [extfile::names $labels])" : ""}]"
+    } elseif {![llength $tied]} {
+        violation ring "the [dict get $names $type] ring at $corner is tied to [extfile::names $on],\
+            not to a $supply port"
+    }
+}
+
+set devices_in 0
+foreach device [concat $mos $others] {
+    set kind [expr {[dict exists $device polarity] && [dict get $device polarity] eq "p" ? "ntap" : "ptap"}]
+    set matching {}
+    set wrong {}
+    foreach id $closed {
+        if {![inside [dict get $device at] [dict get $rings $id hole]]} continue
+        if {[dict get $rings $id type] eq $kind} {
+            lappend matching $id
+        } else {
+            lappend wrong $id
+        }
+    }
+    set label [expr {[dict exists $device bounds] ? [where $device]
+        : "[short [dict get $device model]] at [place {*}[lrange [dict get $device at] 0 1]]"}]
+    if {[llength $matching] == 1} {
+        incr devices_in
+        continue
+    }
+    if {[llength $matching]} {
+        violation ring "$label lies inside [llength $matching] [dict get $names $kind] rings"
+    } else {
+        set other [expr {$kind eq "ptap" ? "an n-tap" : "a p-tap"}]
+        violation ring "$label lies inside no [dict get $names $kind] ring[expr {
+            [llength $wrong] ? " (it lies inside $other ring)" : ""}]"
+    }
+}
+
+# ROWS
+# A row is the gates of one placement row, one y span inside the same rings, sorted by x. Its
+# first and last device must be dummies: both diffusions on one net, or the gate on the body.
+proc rings_of {device} {
+    lmap id $::closed {expr {[inside [dict get $device at] [dict get $::rings $id hole]] ? $id : [continue]}}
+}
+
+set rows {}
+foreach device $mos {
+    lassign [dict get $device bounds] x0 y0 x1 y1
+    dict lappend rows [list [rings_of $device] $y0 $y1] [list $x0 $device]
+}
+set ended 0
+dict for {key members} $rows {
+    set members [lsort -integer -index 0 $members]
+    set y [um [expr {([lindex $key 1] + [lindex $key 2]) / 2.0}]]
+    set ok 1
+    foreach {end member} [list begins [lindex $members 0] ends [lindex $members end]] {
+        set device [lindex $member 1]
+        if {![dummy $device]} {
+            lassign [dict get $device terminals] g d1 d2
+            violation dummies "the row at y $y um $end with an active device, [where $device]\
+                (gate $g, diffusions $d1 and $d2)"
+            set ok 0
+        }
+    }
+    incr ended $ok
+}
+
+# CENTROIDS
+# Active fingers are grouped by model, size, gate net and diffusion nets. Two groups inside the
+# same rings are matched when they share a net. Their area-weighted centroids must coincide on
+# the 5 nm grid: sum(area * 2x) of one times the other's area, in whole grid steps.
+set groups {}
+foreach device $mos {
+    if {[dummy $device]} continue
+    lassign [dict get $device terminals] g d1 d2
+    set key [list [rings_of $device] [dict get $device model] [dict get $device parameters] $g \
+        [lsort [list $d1 $d2]]]
+    set area 0
+    set mx 0
+    set my 0
+    foreach {a b c d} [dict get $device gate] {
+        set a [expr {$a / $grid}]
+        set b [expr {$b / $grid}]
+        set c [expr {$c / $grid}]
+        set d [expr {$d / $grid}]
+        set piece [expr {($c - $a) * ($d - $b)}]
+        incr area $piece
+        incr mx [expr {$piece * ($a + $c)}]
+        incr my [expr {$piece * ($b + $d)}]
+    }
+    if {![dict exists $groups $key]} {
+        dict set groups $key [dict create area 0 mx 0 my 0 count 0]
+    }
+    foreach {name value} [list area $area mx $mx my $my count 1] {
+        dict set groups $key $name [expr {[dict get $groups $key $name] + $value}]
+    }
+}
+
+proc nets_of {key} {
+    concat [lindex $key 3] [lindex $key 4]
+}
+
+# Names a group by the diffusion nets that the other group lacks, else its gate.
+proc label {key other} {
+    set own [lmap net [lindex $key 4] {expr {$net in [nets_of $other] ? [continue] : $net}}]
+    if {[llength $own]} {return [join $own /]}
+    return "gate [lindex $key 3]"
+}
+
+set keys [lsort [dict keys $groups]]
+set pairs 0
+set partnered {}
+for {set i 0} {$i < [llength $keys]} {incr i} {
+    for {set j [expr {$i + 1}]} {$j < [llength $keys]} {incr j} {
+        set a [lindex $keys $i]
+        set b [lindex $keys $j]
+        if {[lrange $a 0 2] ne [lrange $b 0 2]} continue
+        set shared 0
+        foreach net [nets_of $a] {
+            if {$net in [nets_of $b]} {set shared 1}
+        }
+        if {!$shared} continue
+        incr pairs
+        dict set partnered $a 1
+        dict set partnered $b 1
+        set ga [dict get $groups $a]
+        set gb [dict get $groups $b]
+        set ex [expr {[dict get $ga mx] * [dict get $gb area] - [dict get $gb mx] * [dict get $ga area]}]
+        set ey [expr {[dict get $ga my] * [dict get $gb area] - [dict get $gb my] * [dict get $ga area]}]
+        if {$ex == 0 && $ey == 0} continue
+        foreach name {ga gb} {
+            set g [set $name]
+            set cx($name) [expr {[dict get $g mx] * $grid / (2.0 * [dict get $g area])}]
+            set cy($name) [expr {[dict get $g my] * $grid / (2.0 * [dict get $g area])}]
+        }
+        set dx [expr {$cx(gb) - $cx(ga)}]
+        set dy [expr {$cy(gb) - $cy(ga)}]
+        set distance [expr {hypot($dx, $dy)}]
+        set first [label $a $b]
+        set second [label $b $a]
+        violation centroid "the centroids of $first and $second lie [um $distance] um apart\
+            ($first at [place $cx(ga) $cy(ga)], $second at [place $cx(gb) $cy(gb)])"
+        if {![llength $worst] || $distance > [lindex $worst 0]} {
+            set worst [list $distance "$first and $second"]
+        }
+    }
+}
+foreach key $keys {
+    if {![dict exists $partnered $key]} {
+        set count [dict get $groups $key count]
+        violation centroid "the $count active [short [lindex $key 1]]\
+            [extfile::plural [lrepeat $count x] finger fingers] on gate [lindex $key 3] and diffusions\
+            [join [lindex $key 4] { and }] [extfile::plural [lrepeat $count x] has have] no matched\
+            group to compare"
+    }
+}
+
+# VERDICT
+if {![llength $violations]} {
+    say centroid [expr {$pairs ? "pass ($pairs matched [extfile::plural [lrepeat $pairs x] pair pairs]\
+        of active devices, centroids equal on the 5 nm grid)" : "pass (no active device)"}]
+    say dummies [expr {[dict size $rows] ? "pass ([dict size $rows] [extfile::plural \
+        [dict keys $rows] row rows], a dummy at both ends of each)" : "pass (no MOS device)"}]
+    say ring "pass ([llength $closed] closed [extfile::plural $closed ring rings] on\
+        [extfile::names [lsort -unique [concat {*}[lmap id $closed {dict get $rings $id on}]]]],\
+        $devices_in [extfile::plural [lrepeat $devices_in x] device devices] inside)"
+    puts "check $cell: pass"
+    exit 0
+}
+set count [llength $violations]
+set summary "$count [extfile::plural $violations violation violations]"
+if {[llength $worst]} {
+    append summary ", the worst centroid offset [um [lindex $worst 0]] um ([lindex $worst 1])"
+}
+puts "check $cell: fail: $summary"
+exit 1

@@ -1,0 +1,217 @@
+# The centroid, dummy and ring checks on built cells and on copies of their GDS edited by the
+# recipes in tests/cases/checks.
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases checks]
+set scratch [file join $root build test checks]
+cd $root
+
+# HELPERS
+# Runs the check with environment variables changed for the run; an empty value unsets one.
+# Returns the exit status and the output.
+proc check_with {changes args} {
+    global root env
+    set saved {}
+    dict for {name value} $changes {
+        if {[info exists env($name)]} {dict set saved $name $env($name)}
+        if {$value eq ""} {unset -nocomplain env($name)} else {set env($name) $value}
+    }
+    set status 0
+    if {[catch {
+        exec [info nameofexecutable] [file join $root checks invariant.tcl] {*}$args 2>@1
+    } output options]} {
+        lassign [dict get $options -errorcode] kind - status
+        if {$kind ne "CHILDSTATUS"} {set status $kind}
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    dict for {name value} $changes {
+        unset -nocomplain env($name)
+        if {[dict exists $saved $name]} {set env($name) [dict get $saved $name]}
+    }
+    return [list $status [string trim $output]]
+}
+
+proc python {} {
+    expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}
+}
+
+# Writes the GDS of one recipe and checks CELL in it, in a work folder of its own.
+proc edited {recipe cell} {
+    global root cases scratch
+    file mkdir $scratch
+    set gds [file join $scratch $recipe.gds]
+    exec [python] [file join $root tests gdsedit.py] $root [file join $cases $recipe.edit] $gds
+    check_with {} $cell $gds -work [file join $scratch work $recipe]
+}
+
+# The lines of an output that name a rule, without the cell.
+proc lines {output rule} {
+    lmap line [split $output \n] {
+        expr {[regexp "^check \\S+: $rule: (.*)$" $line -> rest] ? $rest : [continue]}
+    }
+}
+
+proc verdict {output} {
+    lindex [split $output \n] end
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# CELLS OF cells/
+foreach path [lsort [glob -directory [file join $root cells] *.tcl]] {
+    set cell [file rootname [file tail $path]]
+    test checks-cell-$cell "$cell as built passes every check" -body {
+        lassign [check_with {} $cell build/gds/$cell.gds -work [file join $scratch work $cell]] \
+            status output
+        list $status [verdict $output]
+    } -result [list 0 "check $cell: pass"]
+}
+
+# ccp_n_abba's ends are signal nets: its outer fingers have diffusions S and DA, and the dummies
+# beside them share no diffusion with them.
+test checks-dummies-signal-ends "a pair whose row ends are signal nets passes the dummy check" -body {
+    lassign [check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work ends]] \
+        status output
+    lines $output dummies
+} -result {{pass (1 row, a dummy at both ends of each)}}
+
+# CENTROID
+test checks-centroid-step "a B unit moved by one 5 nm step fails by half a step" -body {
+    lassign [edited b_moved ccp_n_abba] status output
+    list $status [lines $output centroid] [verdict $output]
+} -result {1 {{the centroids of DA and DB lie 0.0025 um apart (DA at (4.5000, 3.2400) um, DB at (4.5025, 3.2400) um)}} {check ccp_n_abba: fail: 1 violation, the worst centroid offset 0.0025 um (DA and DB)}}
+
+test checks-centroid-off-grid "a B unit moved by 1 nm is off the 5 nm grid" -body {
+    lassign [edited b_off_grid ccp_n_abba] status output
+    list $status [lindex [lines $output centroid] 0]
+} -result {1 {the gate at (3.5010, 2.7400) um is off the 5 nm grid}}
+
+test checks-centroid-worst-lower "two rows, the lower one worse: the lower is the worst" -body {
+    lassign [edited two_rows_lower two_rows] status output
+    list $status [llength [lines $output centroid]] [verdict $output]
+} -result {1 2 {check two_rows: fail: 2 violations, the worst centroid offset 0.0050 um (ccp_n_abba_0.DA and ccp_n_abba_0.DB)}}
+
+test checks-centroid-worst-upper "two rows, the upper one worse: the upper is the worst" -body {
+    lassign [edited two_rows_upper two_rows] status output
+    list $status [llength [lines $output centroid]] [verdict $output]
+} -result {1 2 {check two_rows: fail: 2 violations, the worst centroid offset 0.0050 um (upper_0.DA2 and upper_0.DB2)}}
+
+test checks-centroid-alone "a device with no matched group fails" -body {
+    lassign [edited outside ccp_n_abba] status output
+    list $status [lines $output centroid]
+} -match glob -result {1 {{the 1 active nfet_01v8_lvt finger on gate * has no matched group to compare}}}
+
+# DUMMIES
+test checks-dummies-end "a row without its right end dummy fails" -body {
+    lassign [edited end_dummy ccp_n_abba] status output
+    list $status [lines $output dummies]
+} -result {1 {{the row at y 3.2400 um ends with an active device, nfet_01v8_lvt at (6.7500, 3.2400) um (gate GA, diffusions S and DA)}}}
+
+# RINGS
+test checks-ring-gap "a ring with one piece missing fails" -body {
+    lassign [edited ring_gap ccp_n_abba] status output
+    set ring [lines $output ring]
+    list $status [lindex $ring 0] [llength $ring]
+} -result {1 {the p-tap region with its lower left corner at (-2.0100, -1.1700) um is not a closed ring (no hole)} 7}
+
+test checks-ring-untied "a ring whose tie is cut fails" -body {
+    lassign [edited ring_untied ccp_n_abba] status output
+    list $status [lines $output ring]
+} -result {1 {{the p-tap ring at (-2.0100, -1.1700) um reaches no labelled port}}}
+
+test checks-ring-outside "a device outside every ring fails" -body {
+    lassign [edited outside ccp_n_abba] status output
+    list $status [lines $output ring]
+} -result {1 {{nfet_01v8_lvt at (-7.2500, 2.5000) um lies inside no p-tap ring}}}
+
+test checks-ring-wrong-type "a pfet inside a p-tap ring fails" -body {
+    lassign [edited wrong_type ring_box] status output
+    list $status [lines $output ring]
+} -result {1 {{pfet_01v8_lvt at (9.7500, 6.0000) um lies inside no n-tap ring (it lies inside a p-tap ring)}}}
+
+test checks-ring-wrong-supply "a p-tap ring tied to VDD fails" -body {
+    lassign [edited wrong_supply ccp_n_abba] status output
+    list $status [lines $output ring]
+} -result {1 {{the p-tap ring at (-2.0100, -1.1700) um is tied to VDD, not to a VSS port}}}
+
+# INPUTS
+test checks-input-no-gds "a missing GDS fails" -body {
+    check_with {} ccp_n_abba build/gds/nokit.gds -work [file join $scratch work none]
+} -result {1 {check ccp_n_abba: fail: no GDS at build/gds/nokit.gds}}
+
+test checks-input-no-cell "a GDS without the cell fails" -body {
+    check_with {} nokit build/gds/ccp_n_abba.gds -work [file join $scratch work nocell]
+} -result [list 1 "check nokit: fail: shapes: [file join $root build gds ccp_n_abba.gds] holds no cell nokit"]
+
+test checks-input-no-tap "a GDS without the tap layer fails" -body {
+    lassign [edited no_tap ccp_n_abba] status output
+    list $status [lindex [lines $output ring] 0]
+} -result {1 {the GDS has no shape on the tap layer (65/44)}}
+
+test checks-input-unlabelled "a supply without its label fails" -body {
+    lassign [edited unlabelled ccp_n_abba] status output
+    list $status [lines $output ring]
+} -result {1 {{the p-tap ring at (-2.0100, -1.1700) um reaches no labelled port}}}
+
+test checks-input-garbled-ext "a garbled device line of the extraction fails" -body {
+    set work [file join $scratch work garbled]
+    check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work $work
+    set text [slurp [file join $work ccp_n_abba_flat.ext]]
+    regsub {(?n)^(device msubckt \S+ 1300 .*) \S+$} $text {\1} text
+    spill [file join $scratch garbled.ext] $text
+    check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work garbled2] \
+        -ext [file join $scratch garbled.ext] -scale 0.005
+} -match glob -result {1 {check ccp_n_abba: fail: extraction: line * garbled device line: msubckt sky130_fd_pr__nfet_01v8_lvt with 9 fields after its parameters}}
+
+test checks-input-ext-scale "-ext without -scale fails" -body {
+    check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -ext [file join $scratch garbled.ext]
+} -result {1 {check ccp_n_abba: fail: -ext and -scale go together}}
+
+test checks-input-no-kit "without PDK_ROOT the check fails" -body {
+    check_with {PDK_ROOT {}} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work nokit]
+} -result {1 {check ccp_n_abba: fail: PDK_ROOT is not set}}
+
+test checks-input-no-python "without the Python that reads the GDS the check fails" -body {
+    check_with {PYTHON_EXE nokit-python3} ccp_n_abba build/gds/ccp_n_abba.gds \
+        -work [file join $scratch work nopython]
+} -result {1 {check ccp_n_abba: fail: nokit-python3 is not on PATH}}
+
+# HAND CALCULATION
+# abba_to_aabb draws ABBA as AABB. On the 1.5 um site pitch of nlvt_u, A's fingers then sit on
+# sites 1 and 2 and B's on sites 3 and 4, so the centroids lie 2 x 1.5 = 3.000 um apart in x.
+test checks-hand-aabb "the offset of abba_to_aabb agrees with the hand figure of 3.000 um" -body {
+    set dir [file join $scratch aabb]
+    file delete -force $dir
+    file mkdir [file join $dir cells]
+    foreach folder {tiles leaf} {
+        file copy [file join $root $folder] [file join $dir $folder]
+    }
+    file copy [file join $root cells ccp_n_abba.tcl] [file join $dir cells]
+    exec patch -s -p1 -d $dir -i [file join $root tests faults abba_to_aabb.patch]
+    set env(CELL) ccp_n_abba
+    exec magic -dnull -noconsole \
+        -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        [file join $dir tiles build.tcl] < /dev/null > [file join $dir build.out] 2>@1
+    unset env(CELL)
+    lassign [check_with {} ccp_n_abba [file join $dir build gds ccp_n_abba.gds] \
+        -work [file join $scratch work aabb]] status output
+    regexp {worst centroid offset (\S+) um} $output -> offset
+    list $status [expr {abs($offset - 2 * 1.5) <= 0.005}]
+} -result {1 1}
+
+cleanupTests
