@@ -186,6 +186,7 @@ proc invariant {cell} {
         exec [info nameofexecutable] [file join $root checks invariant.tcl] $cell \
             [file join $scratch build gds $cell.gds] -work [file join $scratch check $cell] 2>@1
     } output]
+    regsub {\n?child process exited abnormally$} $output {} output
     return [list $status [lindex [split [string trim $output] \n] end]]
 }
 

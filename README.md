@@ -17,6 +17,8 @@ The views in `mag/`, `spice/` and `lef/` are generated and committed; each names
 |---|---|
 | `make` | builds every view of every cell from source and updates `mag/`, `spice/` and `lef/` |
 | `make test` | runs the library's tests, the build and layout tests, the bench selftests and the second-path comparisons |
+| `make check` | runs the centroid, dummy and ring checks on the GDS of every cell |
+| `make fuzz SEED=n COUNT=m` | builds m random valid dicts and counts those that pass the checks, drc and lvs |
 | `make help` | lists the other targets (`leaves`, `build`, `review`, `wirecell`, `signoff`, `clean`) |
 
 `PDK_ROOT` must name the folder that holds `sky130A`. Without it, every target but `make help` and
@@ -28,9 +30,10 @@ kept in `build/log/`. Lines of the library that begin with `tiles: note:` are sh
 
 ## Tools
 
-The project needs Magic 8.3, ngspice, netgen, KLayout, Tcl 8.6 with tcltest, GNU make and
-`signoff`. `.ci/run` installs the Debian packages (tcl8.6, make, git); the others come with the
-machine.
+The project needs Magic 8.3, ngspice, netgen, KLayout, Python 3 with KLayout's `klayout` module,
+Tcl 8.6 with tcltest and tcllib, GNU make and `signoff`. `.ci/run` installs the Debian packages
+(tcl8.6, tcllib, make, git) and the `klayout` module from PyPI where it is missing. The others
+come with the machine. The checks run `$PYTHON_EXE` where it is set, else `python3`.
 
 `signoff` is the project's sign-off tool. It judges DRC (Magic and KLayout decks), LVS, extraction,
 LEF, the rebuilt views and the specification's rows on the extracted netlists, and it is run by
@@ -50,7 +53,7 @@ Every tool and package that the plan names is served here, so none has been repl
 | `design/review/` | ngspice decks of the design review, run on the kit by `make review` |
 | `mag/`, `spice/`, `lef/` | generated views |
 | `benches/` | ngspice testbenches, and `benches/selftest/` with known-answer circuits |
-| `checks/` | the project's own layout checks |
+| `checks/` | the project's own layout checks and `make fuzz` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `tests/` | tcltest suites and their inputs in `tests/cases/` |
+| `tests/` | tcltest suites, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheets, CI times and the design review record |

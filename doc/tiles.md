@@ -47,6 +47,9 @@ ccpair has exactly the devices A and B.
 | `S` | common source |
 | `VSS` (nfet) or `VDD` (pfet) | ring, bodies and dummies |
 
+The dict's `supply` key renames the supply port. Its name must begin with VSS for a p-tap ring
+and with VDD for an n-tap ring, because the layout checks know a supply by its name.
+
 | cell | device | pattern | fingers a side | dummies | ring | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|---|---|---|
 | `ccp_n_abba` | nlvt_u | ABBA | 2 | 1 a row end | p-tap | 12.82 x 8.82 | 118.5 | 19.4 |
@@ -68,6 +71,58 @@ The hole is the dict's box grown to whole 1.0 um pieces, evenly about the box's 
 0.005 um grid, and the build prints one line with the size drawn (a box of 7.135 x 3.37 um gets a
 hole of 8 x 4 um, 0.43 um more on the left and 0.435 um more on the right). `ring_box` is a p-tap
 ring around an empty 20 x 12 um hole. Its size is 20.82 x 12.82 um and its area 275.4 um2.
+
+## Layout checks
+
+`make check` runs `checks/invariant.tcl` on the GDS of every cell that make built. The check never
+reads the dict. KLayout's Python module (`checks/shapes.py`) reads the flattened GDS for the gates
+(poly over diffusion), the merged p-tap and n-tap regions with their holes, the port labels (a
+text on a metal's label layer over a shape of its pin layer) and the net that joins each ring to
+the labels through tap, li and the metals. Magic reads the same GDS and extracts its flattened
+copy for each device's model, size and terminal nets. Each MOS device is matched to the one gate
+that holds the box that Magic gives for it.
+
+| rule | passes when |
+|---|---|
+| centroid | Active fingers are grouped by model, W, L, gate net and diffusion nets. Two groups inside the same rings that share a net are matched, and their area-weighted centroids coincide. The comparison is done in integers on the 5 nm grid (the sum of area times twice the x of one group times the other group's area), so a single step of one unit fails. A group with no matched group fails, and so does a gate off the 5 nm grid. |
+| dummies | A row is the MOS gates of one placement row (one y span inside the same rings), sorted by x. Its first and last device are dummies, a device that cannot conduct between two nets: both diffusions on one net, or the gate on the device's body. |
+| ring | Every merged tap region is a closed ring, one polygon with one hole. Each ring's net reaches a port whose name begins with VSS (p-tap) or VDD (n-tap). Every device lies inside the hole of exactly one ring of its type, an n-tap ring for a pfet and a p-tap ring for every other device. |
+
+Each violation is printed as `check CELL: RULE: ...` with its place in um, and the last line is
+`check CELL: pass` or `check CELL: fail: N violations`, with the worst centroid offset and its
+groups where there is one. A missing GDS, cell, tool or kit, a garbled line of the extraction or of
+the shape listing, or a GDS without the tap layer fails with its reason. `tests/checks.test` runs
+the check on the built cells and on copies of their GDS edited by the recipes in
+`tests/cases/checks/`, and `tests/layout.test` runs it on the ten test patterns. Every pattern
+passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with `centroid no`.
+
+The check's offset was compared with a hand calculation. The planted fault `abba_to_aabb` draws
+`ccp_n_abba` as AABB, so A's fingers sit on sites 1 and 2 and B's on sites 3 and 4 of the 1.50 um
+pitch of `nlvt_u`. The centroids are then 2 x 1.50 = 3.00 um apart, and the check reports 3.0000 um
+(tests/checks.test, checks-hand-aabb).
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` applies to a copy of
+the project. The copy is rebuilt with `make -B build`, and `make check` must fail with the line
+given.
+
+| fault | the patch | `make check` reports |
+|---|---|---|
+| `abba_to_aabb` | sorts the letters of each validated row in `tiles/place.tcl` | the centroids of DA and DB of `ccp_n_abba` 3.0000 um apart |
+| `ring_gap` | leaves out the first piece of the ring's bottom side in `tiles/ring.tcl` | the p-tap region of `ring_box` is not a closed ring |
+| `ring_untied` | leaves out the via1 that ties the ring to its supply track | the p-tap ring of `ring_box` reaches no labelled port |
+| `no_end_dummy` | drops the dummy at the right end of every row | the row of `ccp_n_abba` ends with an active device |
+
+### Random dicts
+
+`make fuzz SEED=n COUNT=m` draws m random valid dicts from the seed (ccpairs of either polarity
+with 1 to 3 rows, 1 to 3 fingers, ratio 1 or 2, 1 or 2 dummies and three kinds of wiring, and bare
+rings of random size), builds them in a copy of the library under `build/fuzz`, and runs each
+through `make check`'s check and `signoff run --only drc,lvs` on a configuration written for the
+draw. A bare ring takes `checks/wirecell.tcl` in place of signoff's lvs. The last line counts the
+survivors. It is a score for reviews and not a CI gate. Seed 3 with six dicts gave 6 built, 6
+passed the check, 6 passed drc and lvs.
 
 ## Figures
 
@@ -106,7 +161,7 @@ ring is wire only, so that item stays open as a tool row, and `checks/wirecell.t
 it. The stand-in checks Magic's flat extraction for no device and no subcell, the ports of the
 intended netlist and no others, each on a net of its own, no net without a port but the substrate,
 and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring, every
-n-tap and n-well for an n-tap ring). Ring closure is not part of it.
+n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (below).
 
 ## Second paths
 
