@@ -144,6 +144,11 @@ test checks-ring-wrong-type "a pfet inside a p-tap ring fails" -body {
     list $status [lines $output ring]
 } -result {1 {{pfet_01v8_lvt at (9.7500, 6.0000) um lies inside no n-tap ring (it lies inside a p-tap ring)}}}
 
+test checks-ring-nested "devices inside two p-tap rings fail" -body {
+    lassign [edited nested nested] status output
+    list $status [llength [lines $output ring]] [lindex [lines $output ring] 0]
+} -result {1 6 {nfet_01v8_lvt at (12.2500, 5.2400) um lies inside 2 p-tap rings}}
+
 test checks-ring-wrong-supply "a p-tap ring tied to VDD fails" -body {
     lassign [edited wrong_supply ccp_n_abba] status output
     list $status [lines $output ring]
@@ -190,6 +195,15 @@ test checks-input-no-python "without the Python that reads the GDS the check fai
     check_with {PYTHON_EXE nokit-python3} ccp_n_abba build/gds/ccp_n_abba.gds \
         -work [file join $scratch work nopython]
 } -result {1 {check ccp_n_abba: fail: nokit-python3 is not on PATH}}
+
+# echo prints its arguments, and true prints nothing, in place of the shape listing.
+test checks-input-garbled-shapes "a shape listing with an unparsed line fails" -body {
+    check_with {PYTHON_EXE echo} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work echo]
+} -match glob -result {1 {check ccp_n_abba: fail: shapes: line 1 unparsed: */checks/shapes.py */build/gds/ccp_n_abba.gds ccp_n_abba}}
+
+test checks-input-empty-shapes "an empty shape listing fails" -body {
+    check_with {PYTHON_EXE true} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work true]
+} -result {1 {check ccp_n_abba: fail: shapes: the output of checks/shapes.py stops before its end line}}
 
 # HAND CALCULATION
 # abba_to_aabb draws ABBA as AABB. On the 1.5 um site pitch of nlvt_u, A's fingers then sit on
