@@ -6,6 +6,269 @@ Each finding gives the failing case, the rule that the part must keep, and the i
 that covers it. The findings of the first review, with their fixes and covering tests, are in
 "Design review of the plan".
 
+Findings of the plan's review
+-----------------------------
+
+"Design review of the plan" gives 29 findings. Findings 1 to 9 are in its section "Circuit", 10 to
+15 in "Benches and flow", 16 in "Budgets", 17 in "After the review: a study of finding 6", 18 to 23
+in "Second review of the plan, with the foundation's runs", 24 to 28 in "Review of the folded plan"
+and 29 in "After the review: a study of findings 21 and 25". The table gives each finding's failing
+case, its severity, the fix that the plan now carries and what covers it today. Finding 9 names a
+part that the review did not look at, so it has no failing case and no severity. Most findings
+wait for the transconductor. Issue 11 builds the folded core (``sizing.tcl``, the gm_core
+schematic, gm_thd, gm_integ, gm_op and gm_prog with their self-tests), issue 12 the tuning cell
+(gds servo, chopped master, trim and program DACs, bias distribution, gm_supply and gm_loops) and
+issue 13 gm_trim, gm_cm, gm_start, gm_pair and the trim calibration. The block's layout has no
+issue filed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 5 31 30
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At P = 0 the output-side steering device carries about 2 uA and sees only the dump
+       device's 1/gm at its source, so it does not act as a cascode. Rout was 1.1 to 2.0 MOhm
+       against the 4 MOhm needed, a lead of 2.2 to 3.8 degrees.
+     - S
+     - An nfet lvt cascode sits between each output-side steering drain and OUTP or OUTM. A
+       longer steering device was not taken, because it moves the steering-node pole down and
+       breaks P = 15.
+     - Not covered yet: issue 11 (gm_integ at P = 0 and 15 on the schematic), and after
+       extraction the block's layout (no issue filed yet).
+   * - 2
+     - Each output carries a(P) I_B, from 2 uA at P = 0 to 18 uA at P = 15. A CMFB pair that
+       supplies the whole 9:1 span is unbalanced enough to lose about 77 mV of output common mode.
+     - S
+     - The PMOS loads are biased by feed-forward from a replica steering pair on VTP and VTM fed
+       by a copy of I_B, and the CMFB only trims.
+     - Not covered yet: issue 12 (bias) and issue 13 (gm_cm at P = 0, 7 and 15).
+   * - 3
+     - The stage formula G = gds / (1 + 2 gds / gm) leaves out body effect and read 10 to 15 %
+       above ac, while G = 1 / (2 / gm + (1 + gmb / gm) / gds) agreed within 1.7 %.
+     - S
+     - ``sizing.tcl`` and the operating-point check use the form with body effect.
+     - Not covered yet: issue 11 (``sizing.tcl``, gm_op, row gm_vs_op).
+   * - 4
+     - The input device's Vgs at 20 uA is 0.475 to 0.575 V rather than 0.45 V. With VCM at
+       0.70 V and the input 100 mV low, the tail keeps 25 to 80 mV at ss 0 C and loses 15 to
+       40 % of its current.
+     - S
+     - The review moved VCM to 0.75 to 0.85 V. Case 4 of the second review then showed that no
+       VCM closes the stack, and the folded output branch of finding 18 replaced this fix.
+     - The decks ``design/review/stack_*.sp``, run by ``make review`` (case 4 of "Second review
+       of the plan (issue 8)" below). Not covered yet for the folded core: issue 11 (headroom
+       table of ``sizing.tcl``, rows ocm).
+   * - 5
+     - The steering node's conductance is about I_B / (n UT), near 0.5 mS at any width, so its
+       pole sits near 11 x f_u instead of 30 x. Steering devices of 200/0.5 um lag 5.2 degrees
+       at 10 MHz.
+     - S
+     - Short steering devices (L 0.15 um) in moderate inversion, and a phase budget of lag less
+       lead at both extreme codes with extracted capacitance.
+     - Not covered yet: issue 11 (phase budget, gm_integ).
+   * - 6
+     - The steering offset between master and core moves the split by 2.4 % per mV at a = 0.1.
+       With the quarter-area master's 1.2 mV of sigma, gm at P = 0 has a sigma of about 2.5 %
+       after the trim at P = 15, and ten samples all pass only about 7 % of the time.
+     - S
+     - Coarse programming switches whole gm tiles with the same code in master and core, and
+       one shared analog split near a = 0.85 does only the fine part. The master's steering
+       devices have the core's area and sit interleaved with them.
+     - Not covered yet: issues 12 and 13 (gm_trim_mc).
+   * - 7
+     - With IREF 15 % low the trim must add 17.6 %, and its range ended at +18.75 %, which left
+       1.1 % of margin.
+     - M
+     - The trim gain is 1 + (T - 14) x 1.25 %, from -17.5 % to +21.25 %.
+     - Not covered yet: issue 13 (gm_trim at iref_tol -0.15 and +0.15).
+   * - 8
+     - The signal-current rule used the output current. The pair carries 6.3 uA / a, so I_B is
+       at least 22 uA, and the supply budget still closes.
+     - M
+     - The rule takes the pair's current.
+     - Not covered yet: issue 12 (gm_supply, row idd).
+   * - 9
+     - None. The plan showed no topology detail from which a latch state could be found, so
+       start-up and loop stability were not reviewed.
+     - None
+     - A power-up bench gm_start and loop-gain probes of the master loop and the gds servo in
+       gm_loops were added, each with a binding row.
+     - Not covered yet: issue 12 (gm_loops) and issue 13 (gm_start).
+   * - 10
+     - gm_cm and gm_integ leave the differential output free. With 2 pF per output, an offset
+       near 4 mV times a DC gain of 60 drives one output to a rail in a third of the samples, and
+       the CMFB gain collapses.
+     - S
+     - A DC servo of the differential mode, in the benches only, drives the input difference
+       through a low-pass at f_u / 1000 or below and adds under 0.06 degrees at f_u. Its
+       correction is printed as the offset.
+     - Not covered yet: issue 11 (gm_integ) and issue 13 (gm_cm).
+   * - 11
+     - Devices are renumbered in the extracted netlist, so the operating-point gm check worked
+       only on the schematic. One ngspice error in it would also void range in the same deck.
+     - S
+     - A separate command bench gm_op finds the fingers of each device in the extracted netlist
+       by their terminal nets, sums their small-signal parameters and prints dev_pct.
+     - Not covered yet: issue 11 (gm_op and a test of its finger finder).
+   * - 12
+     - The dict validation rejects AABB, so the planted fault abba_to_aabb stopped make before
+       the centroid check ran, and a crash is not a catch. ring_gap had the same flaw.
+     - S
+     - Both patches change the library after validation. abba_to_aabb makes the placement code
+       draw a validated ABBA as AABB, ring_gap makes the ring code leave a piece out, and each
+       entry runs ``make check`` and names the message it expects.
+     - The planted faults abba_to_aabb and ring_gap in ``signoff/tiles.toml``, with their
+       patches in ``tests/faults/``. ``signoff run signoff/tiles.toml`` printed "faults 4 of 4
+       items passed". ``tests/checks.test`` checks-hand-aabb, where the patched ccp_n_abba reads
+       3.0000 um against the hand figure of 2 x 1.5 um.
+   * - 13
+     - A pair's end terminal is a signal net, so its dummy cannot share that diffusion, and a row
+       taken as one diffusion strip then starts with an active gate. The dummy check failed
+       correct pairs.
+     - S
+     - A row is the gates of one placement row sorted by x. A dummy has both diffusions on one
+       net or its gate on its body, and each row needs one at both ends.
+     - ``tests/checks.test`` checks-dummies-signal-ends (ccp_n_abba, whose row ends are signal
+       nets, passes) and checks-dummies-end (a row without its end dummy fails).
+       ``tests/layout.test`` layout-check-mirror_nets_p (sources on the rail VDD, passes).
+   * - 14
+     - With bit 0 or 1 of the trim DAC stuck, the trim search still found a code within 1.25 %,
+       so trim_bit_short escaped. A bench source shorted to a rail crashed on a singular matrix.
+     - M
+     - The patch ties a switch gate of bit 4 to its on-level rail inside the DAC. That moves gm
+       by 20 %, beyond the trim range, and the patch's notes give the arithmetic.
+     - Not covered yet: issue 12 (trim DAC), and for the lvs entry the block's layout (no issue
+       filed yet).
+   * - 15
+     - The rule that every device lies inside the hole rejected the block wherever PMOS and NMOS
+       have rings of their own.
+     - M
+     - Every device lies inside the hole of exactly one ring of the matching type, a p-tap ring
+       around an nfet and an n-tap ring around a pfet.
+     - The rule is in ``checks/invariant.tcl``, with ``tests/checks.test`` checks-ring-wrong-type
+       and checks-ring-outside. Not covered yet: ``make check`` on gm_top, with the block's
+       layout (no issue filed yet).
+   * - 16
+     - CI simulation came to about 150 core-minutes against 60. It held 240 ngspice runs on a
+       block of about 1,600 MOS, each loading in 6 s plus 12.5 ms per MOS.
+     - S
+     - Leaves of W 4 to 5 um for the wide devices, the trim code found by bisection, THD records
+       of at most 2,048 points and "c" parasitics for the block. Each issue that adds a bench
+       records its runs and their time at tt.
+     - ``doc/ci-time.md`` and the ``.ci/run`` time of each landing, 1 min 55 s at the last
+       landing.
+   * - 17
+     - A schematic Monte Carlo at tt showed that a plain DC master's own offset dominates at
+       P = 0. After the trim at P = 15, sigma was 6.4 to 7.6 % for all three coarse schemes.
+     - S
+     - The plan takes switched tiles with one shared split and a chopped master as its
+       reference (sigma 0.88 % and worst -1.9 % at P = 0), and requires a master that cancels
+       its own offset.
+     - Not covered yet: issues 12 and 13 (gm_trim_mc).
+   * - 18
+     - Input and output common mode are both VCM, so the NMOS stack has Vgs - 0.15 V at any VCM.
+       It was 28 to 36 mV short at ff 70 C for VCM 0.75 to 0.85 V, and the tail was short at
+       ss 0 C.
+     - S
+     - The output branch is folded, with an nfet steering pair at the input drain, a pfet fold
+       source and cascode, and a cascoded nfet sink. The study kept every device 50 mV above
+       vdsat for VCM 0.84 to 0.94 V at the three corners, for 13 to 16 uA more.
+     - Not covered yet: issue 11 (headroom table) and issue 12 (gm_supply).
+   * - 19
+     - The trim corrected I_SET alone. With IREF 15 % high at ff 70 C the block drew about
+       161 uA, and with IREF 15 % low the master needed a split of 1.0.
+     - S
+     - Every bias current is taken from the trim DAC's output.
+     - Not covered yet: issue 12 (gm_supply with IREF 15 % low, nominal and 15 % high).
+   * - 20
+     - With the clock frozen, an operating point sees the master's whole offset (-4.77 % with
+       5 mV). A chopper that swaps VREF but not the outputs reads the same in an op, while in a
+       transient it runs to a rail.
+     - S
+     - The master swaps its outputs in step with VREF. gm_trim settles the clocked loop in a
+       transient and averages whole chop periods, and it takes the trim code from one settle
+       and confirms it with its neighbours to stay near six settles a run.
+     - Not covered yet: issue 13 (gm_trim, and its self-test with unswapped outputs, which must
+       fail).
+   * - 21
+     - The folded study measured 0.77 % differential THD at I_B 22 uA and 0.49 % at 30 uA at tt,
+       against a row of 0.4 %. The plan had estimated 0.1 to 0.26 %.
+     - S
+     - The hand analysis splits THD by mechanism and sizes for 0.2 % on the schematic. Where
+       I_B cannot rise within 150 uA, the input tile changes.
+     - Not covered yet: issue 11 (gm_thd at every corner).
+   * - 22
+     - A signed error held by a maximum passes a low gm, since 5 % low reads -5 against a
+       maximum of 3. The faults master_mr_wide and cmfb_open escape when their error is
+       negative.
+     - S
+     - Every error held by a maximum is the greatest magnitude over the run.
+     - Not covered yet: issue 11 (self-tests with a known negative error, and with two unequal
+       errors in both orders) and issue 13.
+   * - 23
+     - With program bits 0 and 1 exchanged, codes 0, 7 and 15 do not change while P = 1 reads
+       +33 % and P = 2 -25 %, so every row passes.
+     - M
+     - gm_prog compares each code with (P + 2) / 17 of its value at P = 15 and prints the
+       greatest magnitude.
+     - Not covered yet: issue 11 (gm_prog, and a self-test with bits 0 and 1 exchanged).
+   * - 24
+     - Chopping leaves the gain spread of the master's P + 2 selected tiles. At a quarter of the
+       core's gate area, that spread and a small steering pair's offset come to about 4.6 % at
+       3 sigma at P = 0.
+     - S
+     - The master keeps the core's gate area at a quarter of its current (half W, twice L, MR
+       at four times L), and the chopped Monte Carlo is rerun at that scale.
+     - Not covered yet: issue 12 (``sizing.tcl``, chopped Monte Carlo at that scale) and
+       issue 13 (gm_trim_mc at P = 0).
+   * - 25
+     - THD falls about as I_B^-1.46, so 0.4 % needs about 35 uA a side and 0.2 % about 55 uA.
+       The servo row was understated, as a quarter-scale stage draws 11 to 15 uA rather than 6,
+       and a flipped-voltage-follower tile left at most 11 mV of common-mode window at ss 0 C
+       and ff 70 C.
+     - S
+     - The servo is one input tile of 3 to 4 uA. The hand analysis chooses the linearisation
+       with the headroom table and the phase row as constraints.
+     - Not covered yet: issue 11.
+   * - 26
+     - The netlist is about 900 MOS, not 400. A run loads in 17 s, about 140 runs cost
+       40 core-minutes before any analysis, and gm_trim as a transient adds about 25 more.
+     - S
+     - The hand analysis counts the MOS and the budget bench by bench, and the trim DAC's fixed
+       part is one leg of wide fingers. Only gm_trim, gm_start and gm_thd run the clocked master
+       in a transient.
+     - Not covered yet: issue 11 (``sizing.tcl``), with its runs recorded in
+       ``doc/ci-time.md``.
+   * - 27
+     - Swapping the outputs loses about 2 tau at each chop edge, a gm error of 4 tau f_c. With
+       tau about 2.5 ns at P = 0, 0.5 % remains at 570 kHz and 2.3 % at 2.5 MHz after the trim
+       at P = 15.
+     - M
+     - The error amplifier is blanked after each edge or integrates over whole periods, and f_c
+       keeps the residue under 0.3 % at P = 0.
+     - Not covered yet: issue 12.
+   * - 28
+     - With its crossover at f_c / 10 at P = 15, the master loop crosses near 13 kHz at P = 0
+       and settles to 1 % in about 56 us, against 30 us in the start-up row.
+     - M
+     - The error amplifier's gain scales with 17 / (P + 2), and gm_start runs at P = 0 and 15.
+     - Not covered yet: issue 12 (gm_loops) and issue 13 (gm_start at P = 0).
+   * - 29
+     - Making one part linear at a time at tt and 30 uA left 0.135 % with the fold linear and
+       0.42 to 0.49 % with any other part linear, from 0.484 % all real. The fold cascode's
+       current swings by +-63 % of I_F, and the fold source's output conductance turns that into
+       lost current.
+     - S
+     - I_B of 30 uA, a longer fold source and a wider fold cascode give 0.30 to 0.31 % over tt,
+       ss 0 C and ff 70 C with 95 mV of slack. A gain-boosted fold cascode aims at 0.2 %, and an
+       ideal booster gave 0.15 to 0.17 %.
+     - Not covered yet: issue 11 (THD split, gm_thd at every corner).
+
 Second review of the plan (issue 8)
 -----------------------------------
 
@@ -43,7 +306,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
        in a transient and takes gm as the mean over whole chop periods. No gm accuracy figure is
        taken from an op of the chopped master. The run count and time of gm_trim at tt are
        recorded against the 60 core-minute simulation budget.
-     - Not covered yet: issue 4 (master schematic), issue 6 (gm_trim).
+     - Not covered yet: issue 12 (master schematic), issue 13 (gm_trim).
    * - 2
      - Program bits exchanged among bits 0 to 2 pass every row, because gm is checked only at
        P = 0, 7 and 15 (0000, 0111, 1111) and gm_prog prints only the greatest over the least.
@@ -53,7 +316,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
      - gm_prog compares gm at each of the 16 program codes with (P + 2) / 17 of its value at
        P = 15, prints the greatest magnitude of that error and fails when it exceeds 3 %. A
        self-test with bits 0 and 1 exchanged must fail.
-     - Not covered yet: issue 4 (gm_prog).
+     - Not covered yet: issue 11 (gm_prog).
    * - 3
      - The trim corrects only I_SET. Tails, the gds-servo reference and the bias can follow the
        untrimmed IREF, which the trim is meant to absorb up to 15 % off.
@@ -65,7 +328,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
        feed-forward and master) is taken from the trim DAC output, ahead of the program DAC.
        gm_supply runs at P = 15 after trimming with IREF 15 % low, nominal and 15 % high, and
        each stays at most 150 uA.
-     - Not covered yet: issue 4 (bias distribution, gm_supply).
+     - Not covered yet: issue 12 (bias distribution, gm_supply).
    * - 4
      - Input and output common mode are both VCM, so the NMOS stack between the input device's
        source and the output has Vgs - 0.15 V at input common mode +100 mV and output -50 mV,
@@ -80,7 +343,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
        with the input 100 mV low, at ss 0 C and ff 70 C. The stack is closed by topology or
        sizing (a folded output branch, a device fewer in the stack, or a cascode of lower
        vdsat), never by the choice of VCM. A fold is costed in supply current and phase.
-     - Not covered yet: issue 4 (gm sizing and schematic). Study decks ``stack_*.sp``.
+     - Not covered yet: issue 11 (gm sizing and schematic). Study decks ``stack_*.sp``.
    * - 5
      - err_pct and ocm_err_mv are held only by a maximum. If they are signed, a gm that is low
        or an output common mode that is low passes.
@@ -93,7 +356,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
        all input common modes and codes, and settle_err_pct the greatest over its nets.
        Self-tests with a known negative error (gm 3.5 % low, output common mode 12 mV low) must
        fail, and errors of opposite sign and unequal size give the same figure in both orders.
-     - Not covered yet: issue 6 (gm_trim, gm_cm, gm_start).
+     - Not covered yet: issue 13 (gm_trim, gm_cm, gm_start).
 
 Case 1, behavioural chopped master
 ----------------------------------
