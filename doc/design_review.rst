@@ -160,8 +160,8 @@ issue filed yet.
      - Leaves of W 4 to 5 um for the wide devices, the trim code found by bisection, THD records
        of at most 2,048 points and "c" parasitics for the block. Each issue that adds a bench
        records its runs and their time at tt.
-     - ``doc/ci-time.md`` and the ``.ci/run`` time of each landing, 1 min 55 s at the last
-       landing.
+     - ``doc/ci-time.md`` and the ``.ci/run`` time of each landing, 2 min 50 s on two cores
+       with the layout checks of issue 3.
    * - 17
      - A schematic Monte Carlo at tt showed that a plain DC master's own offset dominates at
        P = 0. After the trim at P = 15, sigma was 6.4 to 7.6 % for all three coarse schemes.

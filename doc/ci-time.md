@@ -1,21 +1,25 @@
 # CI time
 
-We measured `.ci/run` on a fresh clone of main (the repaired foundation, issue 10) with an empty
-HOME and PDK_ROOT set, pinned to two cores with `taskset -c 0,1` on the development machine. The
-whole run took 1 min 53 s, against the budget of 60 minutes on a 2-core machine.
+We measured `.ci/run` on a fresh clone of main (the layout checks of issue 3) with an empty HOME and
+PDK_ROOT set, pinned to two cores with `taskset -c 0,1` on the development machine. The whole run
+took 2 min 50 s, against the budget of 60 minutes on a 2-core machine.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
-| packages | apt-get update and install of tcl8.6, make and git | 3 s |
+| packages | apt-get update and install of tcl8.6, tcllib, make and git | 4 s |
 | leaves | `make leaves`, six leaves redrawn and compared with leaf/ | 7 s |
 | build | `make build`, four cells through Magic | 2 s |
-| test | `make test`, 327 tests and bench selftests | 79 s |
-| wirecell | `make wirecell` on ring_box | 0 s |
-| signoff-tiles | `signoff run signoff/tiles.toml` | 22 s |
+| test | `make test`, 370 tests and bench selftests | 115 s |
+| check | `make check` on the four cells | 3 s |
+| wirecell | `make wirecell` on ring_box | 1 s |
+| signoff-tiles | `signoff run signoff/tiles.toml`, the four planted faults included (21 s) | 39 s |
 
 Of the test step, `tests/crosscheck.test` takes about 35 s (two `signoff sim` runs, two ngspice runs
-of pair_balance that load the kit's models, and one threshold run), `tests/layout.test` about 14 s
-(eleven cells built and extracted in a scratch copy) and `tests/wirecell.test` about 8 s.
+of pair_balance that load the kit's models, and one threshold run), `tests/layout.test` about 21 s
+(eleven cells built, extracted and checked in a scratch copy), `tests/checks.test` about 17 s
+(about 25 runs of the layout check, each a KLayout read and a Magic extraction of under a second),
+`tests/fuzz.test` about 11 s (four random dicts through the check and signoff's drc and lvs) and
+`tests/wirecell.test` about 8 s.
 
 ## Simulation runs
 
