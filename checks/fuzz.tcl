@@ -73,20 +73,23 @@ for {set i 1} {$i <= $count} {incr i} {
         set ratio [pick {1 2}]
         set rows [between 1 3]
         # The drawn row count is taken when the generator finds a centroid-true pattern for it,
-        # else the first of 1 to 3 rows where it finds one. For one finger of ratio 1 the
-        # generator finds none, so that draw becomes two fingers as AB/BA.
-        set sites [expr {$ratio * $fingers}]
+        # else the first of 1 to 3 rows where it finds one, else the next finger count. For one
+        # finger of ratio 1 it finds none, so that draw becomes two fingers as AB/BA.
         set pattern ""
-        if {$sites == 1} {
+        if {$ratio * $fingers == 1} {
             set fingers 2
             set pattern "AB BA"
         }
-        foreach tried [expr {$sites == 1 ? {} : [list $rows 1 2 3]}] {
-            if {![catch {tiles::pattern::generate [list $sites $sites] $tried} pattern]} break
-            set pattern ""
+        while {$pattern eq "" && $fingers <= 6} {
+            set sites [expr {$ratio * $fingers}]
+            foreach tried [list $rows 1 2 3] {
+                if {![catch {tiles::pattern::generate [list $sites $sites] $tried} pattern]} break
+                set pattern ""
+            }
+            if {$pattern eq ""} {incr fingers}
         }
         if {$pattern eq ""} {
-            stop "no centroid-true pattern for {$sites $sites} in 1 to 3 rows"
+            stop "no centroid-true pattern for ratio {$ratio $ratio} up to 6 fingers"
         }
         set nets [pick [list \
             {A {D DA G GA S S} B {D DB G GB S S}} \

@@ -121,8 +121,9 @@ with 1 to 3 rows, 1 to 3 fingers, ratio 1 or 2, 1 or 2 dummies and three kinds o
 rings of random size), builds them in a copy of the library under `build/fuzz`, and runs each
 through `make check`'s check and `signoff run --only drc,lvs` on a configuration written for the
 draw. A bare ring takes `checks/wirecell.tcl` in place of signoff's lvs. The last line counts the
-survivors. It is a score for reviews and not a CI gate. Seed 3 with six dicts gave 6 built, 6
-passed the check, 6 passed drc and lvs.
+survivors. It is a score for reviews and not a CI gate. `make fuzz SEED=1 COUNT=20` gave 20
+built, 20 passed the check and 20 passed drc and lvs. Where the pattern generator finds no
+centroid-true pattern for a draw (one finger of ratio 1, or three), the draw takes one finger more.
 
 ## Figures
 
