@@ -552,3 +552,60 @@ proc extfile::devices {records} {
     }
     return $devices
 }
+
+proc extfile::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# MAGIC
+# Runs a script in Magic in a work folder, where the .ext lands, and returns Magic's output. Magic
+# makes an empty cell when a load fails and only reports a script error on stderr, so the run is
+# judged by its error lines and the end marker as well as the exit status.
+proc extfile::magic {rcfile work body marker} {
+    set script [file join $work extract.tcl]
+    set channel [open $script w]
+    puts $channel [format {if {[catch {%s} message]} {
+    puts stderr "Error: $message"
+    exit 1
+}
+puts %s
+quit -noprompt} $body [list $marker]]
+    close $channel
+
+    set here [pwd]
+    cd $work
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > magic.out 2> magic.err
+    } message]
+    cd $here
+
+    set output ""
+    set errors ""
+    foreach name {magic.out magic.err} {
+        set path [file join $work $name]
+        if {![file exists $path]} continue
+        set text [slurp $path]
+        append output $text
+        if {$name eq "magic.err"} {set errors $text}
+    }
+    foreach line [split $errors \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "magic: [string trim $line]"
+        }
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {fatal error} $line]} {
+            error "magic: [string trim $line]"
+        }
+    }
+    if {$status} {
+        error "magic did not finish: [lindex [split $message \n] 0]"
+    }
+    if {[string first $marker $output] < 0} {
+        error "magic stopped before the extraction ended"
+    }
+    return $output
+}

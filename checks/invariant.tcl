@@ -22,12 +22,8 @@ proc violation {rule message} {
 }
 
 proc slurp {path shown} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        finish "cannot read $shown: $message"
+    if {[catch {extfile::slurp $path} text]} {
+        finish "cannot read $shown: $text"
     }
     return $text
 }
@@ -181,8 +177,7 @@ foreach boxes $gates {
 }
 
 # EXTRACTION
-# Magic reads the GDS and extracts its flattened copy. Its exit status is not trusted alone: the
-# run must print its grid and end marker, and no error line.
+# Magic reads the GDS and extracts its flattened copy.
 if {$extfile eq ""} {
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         finish "PDK_ROOT is not set"
@@ -194,40 +189,17 @@ if {$extfile eq ""} {
     if {[auto_execok magic] eq ""} {
         finish "magic is not on PATH"
     }
-    set script [file join $work extract.tcl]
-    set channel [open $script w]
-    puts $channel [format {if {[catch {
+    set body [format {
     gds read %s
     load %s
     flatten %s_flat
     load %s_flat
     extract path .
     extract all
-} message]} {
-    puts stderr "Error: $message"
-    exit 1
-}
-puts "check: grid [cif scale out]"
-puts "check: extraction ended"
-quit -noprompt} [list $gds] [list $cell] [list $cell] [list $cell]]
-    close $channel
-
-    cd $work
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > magic.out 2> magic.err
-    } message]
-    cd $root
-    set output [slurp [file join $work magic.out] "Magic's output"]
-    foreach line [split [slurp [file join $work magic.err] "Magic's errors"] \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            finish "magic: [string trim $line]"
-        }
-    }
-    if {$status} {
-        finish "magic did not finish: [lindex [split $message \n] 0]"
-    }
-    if {[string first "check: extraction ended" $output] < 0} {
-        finish "magic stopped before the extraction ended"
+    puts "check: grid [cif scale out]"
+} [list $gds] [list $cell] [list $cell] [list $cell]]
+    if {[catch {extfile::magic $rcfile $work $body "check: extraction ended"} output]} {
+        finish $output
     }
     if {![regexp -line {^check: grid (\S+)$} $output -> scale] || ![string is double -strict $scale]} {
         finish "magic printed no grid"

@@ -8,12 +8,8 @@ proc finish {cell reason} {
 }
 
 proc slurp {path shown} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        finish $::cell "cannot read $shown: $message"
+    if {[catch {extfile::slurp $path} text]} {
+        finish $::cell "cannot read $shown: $text"
     }
     return $text
 }
@@ -58,63 +54,23 @@ if {[auto_execok magic] eq ""} {
 }
 
 # EXTRACTION
-# Magic makes an empty cell when the load fails and only reports a script error on stderr, so the
-# run is judged by its error lines and an end marker as well as the exit status. Magic runs in the
-# work folder and writes the .ext there, to keep leaf/ untouched. It names its tech file, whose
+# Magic writes the .ext in the work folder, to keep leaf/ untouched. It names its tech file, whose
 # extract section gives the resistance classes their layer names.
 set work [file join $root build check wirecell $cell]
 file delete -force $work
 file mkdir $work
 set flat ${cell}_flat
-set script [file join $work extract.tcl]
-set channel [open $script w]
-puts $channel [format {if {[catch {
+set body [format {
     addpath %s
     load %s -silent
     flatten %s
     load %s
     extract path .
     extract all
-} message]} {
-    puts stderr "Error: $message"
-    exit 1
-}
-puts "wirecell: tech [tech filename]"
-puts "wirecell: extraction ended"
-quit -noprompt} \
-    [list [file join $root leaf]] [list $magfile] [list $flat] [list $flat]]
-close $channel
-
-cd $work
-set status [catch {
-    exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > magic.out 2> magic.err
-} message]
-cd $root
-
-set output ""
-set errors ""
-foreach name {magic.out magic.err} {
-    set path [file join $work $name]
-    if {![file exists $path]} continue
-    set text [slurp $path $name]
-    append output $text
-    if {$name eq "magic.err"} {set errors $text}
-}
-foreach line [split $errors \n] {
-    if {[regexp -nocase {^\s*error} $line]} {
-        finish $cell "magic: [string trim $line]"
-    }
-}
-foreach line [split $output \n] {
-    if {[regexp -nocase {fatal error} $line]} {
-        finish $cell "magic: [string trim $line]"
-    }
-}
-if {$status} {
-    finish $cell "magic did not finish: [lindex [split $message \n] 0]"
-}
-if {[string first "wirecell: extraction ended" $output] < 0} {
-    finish $cell "magic stopped before the extraction ended"
+    puts "wirecell: tech [tech filename]"
+} [list [file join $root leaf]] [list $magfile] [list $flat] [list $flat]]
+if {[catch {extfile::magic $rcfile $work $body "wirecell: extraction ended"} output]} {
+    finish $cell $output
 }
 if {![regexp -line {^wirecell: tech (.+)$} $output -> techfile]} {
     finish $cell "magic named no tech file"
