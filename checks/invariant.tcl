@@ -91,7 +91,6 @@ if {$status} {
 }
 
 set layers {}
-set ports {}
 set gates {}
 set rings {}
 set ended 0
@@ -120,7 +119,6 @@ foreach line [split [string trimright $text \n] \n] {
             lassign $fields name metal x y
             set ok [expr {[llength $fields] == 4 && [string is integer -strict $x]
                 && [string is integer -strict $y]}]
-            if {$ok && $kind eq "port"} {lappend ports $name}
         }
         gate {
             set ok [expr {[llength $fields] && [llength $fields] % 4 == 0}]
@@ -372,21 +370,17 @@ foreach device $mos {
     lassign [dict get $device bounds] x0 y0 x1 y1
     dict lappend rows [list [rings_of $device] $y0 $y1] [list $x0 $device]
 }
-set ended 0
 dict for {key members} $rows {
     set members [lsort -integer -index 0 $members]
     set y [um [expr {([lindex $key 1] + [lindex $key 2]) / 2.0}]]
-    set ok 1
     foreach {end member} [list begins [lindex $members 0] ends [lindex $members end]] {
         set device [lindex $member 1]
         if {![dummy $device]} {
             lassign [dict get $device terminals] g d1 d2
             violation dummies "the row at y $y um $end with an active device, [where $device]\
                 (gate $g, diffusions $d1 and $d2)"
-            set ok 0
         }
     }
-    incr ended $ok
 }
 
 # CENTROIDS

@@ -80,6 +80,16 @@ proc balanced {cell cda cdb cga cgb {extra {}}} {
     return [subckt $cell [concat $lines $extra]]
 }
 
+# The same capacitances on all three pairs, and the figures that they must give.
+proc balanced_all {cda cdb cga cgb} {
+    concat {*}[lmap cell {ccp_n_abba ccp_n_abba2 ccp_p_abba} {
+        list $cell [balanced $cell $cda $cdb $cga $cgb]
+    }]
+}
+proc expected_all {figures} {
+    concat {*}[lmap cell {ccp_n_abba ccp_n_abba2 ccp_p_abba} {list $cell $figures}]
+}
+
 # CASES
 # bench, name, stand-ins by cell, and the expected figures by cell or the failure with a piece of
 # its message. A cell left out gets the clean stand-in and the clean figures, and an empty
@@ -157,30 +167,14 @@ set cases [list \
     [list pair_offset missing_subckt_pfet {ccp_p_abba ""} {fails {unknown subckt: xccp_p_abba}}] \
     \
     [list pair_balance balance_equal_sides {} {}] \
-    [list pair_balance balance_drains_2_0_larger_on_a \
-        [list ccp_n_abba [balanced ccp_n_abba 10.1 9.9 10 10] \
-            ccp_n_abba2 [balanced ccp_n_abba2 10.1 9.9 10 10] \
-            ccp_p_abba [balanced ccp_p_abba 10.1 9.9 10 10]] \
-        {ccp_n_abba {pct 2.0 cda 10.1 cdb 9.9} ccp_n_abba2 {pct 2.0 cda 10.1 cdb 9.9}
-         ccp_p_abba {pct 2.0 cda 10.1 cdb 9.9}}] \
-    [list pair_balance balance_drains_2_0_larger_on_b \
-        [list ccp_n_abba [balanced ccp_n_abba 9.9 10.1 10 10] \
-            ccp_n_abba2 [balanced ccp_n_abba2 9.9 10.1 10 10] \
-            ccp_p_abba [balanced ccp_p_abba 9.9 10.1 10 10]] \
-        {ccp_n_abba {pct 2.0 cda 9.9 cdb 10.1} ccp_n_abba2 {pct 2.0 cda 9.9 cdb 10.1}
-         ccp_p_abba {pct 2.0 cda 9.9 cdb 10.1}}] \
-    [list pair_balance balance_gates_2_1_larger_on_a \
-        [list ccp_n_abba [balanced ccp_n_abba 10 10 10.105 9.895] \
-            ccp_n_abba2 [balanced ccp_n_abba2 10 10 10.105 9.895] \
-            ccp_p_abba [balanced ccp_p_abba 10 10 10.105 9.895]] \
-        {ccp_n_abba {pct 2.1 cga 10.105 cgb 9.895} ccp_n_abba2 {pct 2.1 cga 10.105 cgb 9.895}
-         ccp_p_abba {pct 2.1 cga 10.105 cgb 9.895}}] \
-    [list pair_balance balance_gates_2_1_larger_on_b \
-        [list ccp_n_abba [balanced ccp_n_abba 10 10 9.895 10.105] \
-            ccp_n_abba2 [balanced ccp_n_abba2 10 10 9.895 10.105] \
-            ccp_p_abba [balanced ccp_p_abba 10 10 9.895 10.105]] \
-        {ccp_n_abba {pct 2.1 cga 9.895 cgb 10.105} ccp_n_abba2 {pct 2.1 cga 9.895 cgb 10.105}
-         ccp_p_abba {pct 2.1 cga 9.895 cgb 10.105}}] \
+    [list pair_balance balance_drains_2_0_larger_on_a [balanced_all 10.1 9.9 10 10] \
+        [expected_all {pct 2.0 cda 10.1 cdb 9.9}]] \
+    [list pair_balance balance_drains_2_0_larger_on_b [balanced_all 9.9 10.1 10 10] \
+        [expected_all {pct 2.0 cda 9.9 cdb 10.1}]] \
+    [list pair_balance balance_gates_2_1_larger_on_a [balanced_all 10 10 10.105 9.895] \
+        [expected_all {pct 2.1 cga 10.105 cgb 9.895}]] \
+    [list pair_balance balance_gates_2_1_larger_on_b [balanced_all 10 10 9.895 10.105] \
+        [expected_all {pct 2.1 cga 9.895 cgb 10.105}]] \
     [list pair_balance balance_gates_greater \
         [list ccp_n_abba [balanced ccp_n_abba 10.05 9.95 10.15 9.85] \
             ccp_p_abba [balanced ccp_p_abba 9.95 10.05 9.85 10.15]] \
