@@ -549,7 +549,7 @@ cause and kept as a test or a bench row.
      - ``pair_offset`` and ``pair_balance`` measure all three pairs in one run, the pfet pair at
        its own bias.
      - Rows pair_offset and pair_balance in ``signoff run signoff/tiles.toml``; the bench
-       selftests in ``benches/selftest/run.tcl``.
+       selftests in ``benches/selftest/pairs.tcl``.
    * - 8
      - ``as_printed`` turned off a guard on ``vos_uv``, and the selftest held its own copy of the
        100 uV limit.

@@ -53,14 +53,20 @@ foreach file $files {
 }
 
 # BENCH SELFTESTS
-set selftest [file join $root benches selftest run.tcl]
-set status [catch {exec [info nameofexecutable] $selftest 2>@1} output]
-puts $output
-if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> pass fail]} {
-    incr passed $pass
-    incr failed $fail
-} else {
-    lappend broken "benches/selftest/run.tcl: no summary line (status $status)"
+foreach selftest [lsort [glob -directory [file join $root benches selftest] *.tcl]] {
+    if {[file tail $selftest] eq "common.tcl"} continue
+    set name benches/selftest/[file tail $selftest]
+    set status [catch {exec [info nameofexecutable] $selftest 2>@1} output]
+    puts $output
+    if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> pass fail]} {
+        incr passed $pass
+        incr failed $fail
+        if {$status != 0 && $fail == 0} {
+            lappend broken "$name: exit status $status with no failed case"
+        }
+    } else {
+        lappend broken "$name: no summary line (status $status)"
+    }
 }
 
 foreach line $misses {

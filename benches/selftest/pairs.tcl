@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-set work [file join $root build selftest]
 set cells {ccp_n_abba ccp_n_abba2 ccp_p_abba}
 set rails {ccp_n_abba VSS ccp_n_abba2 VSS ccp_p_abba VDD}
 
@@ -207,86 +206,6 @@ set cases [list \
     [list pair_balance balance_missing_subckt {ccp_p_abba ""} {fails {unknown subckt: xccp_p_abba}}] \
 ]
 
-# SIMULATION
-# The wrapper stands where signoff puts its header and cells, ahead of the bench less its title.
-proc simulate {bench name standins} {
-    global root work cells
-    set path [file join $root benches $bench.sp]
-    if {![file readable $path]} {
-        return [list none "" "cannot read $path"]
-    }
-    set channel [open $path]
-    set body [split [read $channel] \n]
-    close $channel
-
-    set deck [file join $work $name.sp]
-    set channel [open $deck w]
-    puts $channel "* selftest $name\n.param vdd=1.4"
-    foreach cell $cells {
-        if {[dict exists $standins $cell]} {
-            puts $channel [dict get $standins $cell]
-        } else {
-            puts $channel [standard $bench $cell]
-        }
-    }
-    puts $channel [join [lrange $body 1 end] \n]
-    close $channel
-
-    set log [file join $work $name.log]
-    if {[catch {exec ngspice -b $deck >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return [list none "" "ngspice did not run: $message"]
-        }
-        set status [lindex $code 2]
-    } else {
-        set status 0
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return [list $status $text ""]
-}
-
-# Figures by cell in the order printed. Those ahead of the first cell's label go under "run".
-proc figures {bench text} {
-    set found [dict create run {}]
-    set order {}
-    set cell run
-    foreach line [split $text \n] {
-        if {[regexp "^${bench}: (\\S+)\\s*$" $line -> cell]} {
-            lappend order $cell
-            dict set found $cell {}
-        } elseif {[regexp {^\s*([a-z_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            set values [dict get $found $cell]
-            dict lappend values $name $value
-            dict set found $cell $values
-        }
-    }
-    return [list $order $found]
-}
-
-proc first_error {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|too (many|few) parameters)} $line]} {
-            return [string trim $line]
-        }
-    }
-    return "no error line"
-}
-
-# One number under a name, or an error.
-proc one {values name where} {
-    if {![dict exists $values $name]} {
-        error "no line '$name = number' for $where"
-    }
-    set list [dict get $values $name]
-    if {[llength $list] != 1 || ![string is double -strict [lindex $list 0]]} {
-        error "$name of $where was printed as '[join $list {, }]', not one number"
-    }
-    return [lindex $list 0]
-}
-
 proc near {key got want where} {
     set tolerance [dict get $::tolerances $key]
     if {abs($got - $want) > $tolerance} {
@@ -301,27 +220,14 @@ proc judge {bench expected status text problem} {
     if {$problem ne ""} {
         return $problem
     }
-    lassign [figures $bench $text] order found
     set judged [expr {$bench eq "pair_offset" ? {vos_uv vos_signed_uv} : {cap_pct}}]
     if {[lindex $expected 0] eq "fails"} {
-        if {$status == 0} {
-            return "ngspice exited with 0"
-        }
-        if {[string first [lindex $expected 1] $text] < 0} {
-            return "exited with $status without '[lindex $expected 1]': [first_error $text]"
-        }
-        dict for {cell values} $found {
-            foreach name $judged {
-                if {[dict exists $values $name]} {
-                    return "exited with $status but printed $name = [dict get $values $name]"
-                }
-            }
-        }
-        return ""
+        return [judge_failure $bench [lindex $expected 1] $judged $status $text]
     }
     if {$status != 0} {
         return "ngspice exited with $status: [first_error $text]"
     }
+    lassign [figures $bench $text] order found
     if {$order ne $cells} {
         return "cells printed as '$order', expected '$cells'"
     }
@@ -355,27 +261,14 @@ proc judge {bench expected status text problem} {
 }
 
 # RUN
-# ngspice starts with the settings that signoff gives it, one thread included.
-file mkdir $work
-set channel [open [file join $work .spiceinit] w]
-puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-close $channel
-set env(SPICE_USERINIT_DIR) $work
-cd $work
-
-set passed 0
-set failed 0
+# A cell left out of a case gets the clean stand-in, and an empty stand-in leaves it out.
+start
 foreach case $cases {
     lassign $case bench name standins expected
-    lassign [simulate $bench $name $standins] status text problem
-    set why [judge $bench $expected $status $text $problem]
-    if {$why eq ""} {
-        puts "ok $bench $name"
-        incr passed
-    } else {
-        puts "FAIL $bench $name: $why"
-        incr failed
-    }
+    set subckts [lmap cell $cells {
+        expr {[dict exists $standins $cell] ? [dict get $standins $cell] : [standard $bench $cell]}
+    }]
+    lassign [simulate $bench $name $subckts] status text problem
+    tally $bench $name [judge $bench $expected $status $text $problem]
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
