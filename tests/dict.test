@@ -189,8 +189,6 @@ foreach {name message} [list \
         "key dev, value nlvt_nol: leaf gives no usable l" \
     bad_leaf_device \
         "key dev, value phvt_u: device sky130_fd_pr__pfet_01v8_hvt of the leaf has no PDK minimum in the library" \
-    bad_prim_mirror \
-        "key prim, value mirror: primitive not built yet" \
     bad_prim_other \
         "key prim, value diffpair: must be one of ccpair, mirror, idac, caparray, ring" \
     bad_name \
@@ -264,7 +262,7 @@ test dict-file-1.4 {a leaf that cannot be read fails on dev} -body {
 
 # UNBUILT PRIMITIVES
 
-foreach prim {idac caparray} {
+foreach prim {caparray} {
     test dict-prim-$prim "$prim is not built yet" -body {
         tiles::dict::validate [list prim $prim name x] stub_leaf
     } -returnCodes error -match exact -result "key prim, value $prim: primitive not built yet"

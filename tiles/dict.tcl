@@ -11,6 +11,14 @@ namespace eval tiles::dict {
             required {prim name dev w l fingers ratio pattern dummies ring nets}
             optional {centroid inside supply}
         }
+        mirror {
+            required {prim name dev w l fingers ratio dummies ring nets}
+            optional {pattern rows centroid inside supply}
+        }
+        idac {
+            required {prim name bits dev w l fingers switch switch_w switch_l switch_fingers dummies ring}
+            optional {pattern rows switch_pattern switch_rows inside supply}
+        }
         ring {
             required {prim name ring box}
             optional {supply}
@@ -122,90 +130,34 @@ proc tiles::dict::validate {raw leafcmd {name ""}} {
         Fail name $cell "must equal the file's base name $name"
     }
 
-    if {$prim eq "ring"} {
-        return [Ring $raw]
+    switch -- $prim {
+        ring {return [Ring $raw]}
+        mirror {return [Mirror $raw $leafcmd]}
+        idac {return [Idac $raw $leafcmd]}
     }
     return [Ccpair $raw $leafcmd]
 }
 
+# The unit leaf, fingers, dummies and devices of a pair or a mirror.
+proc tiles::dict::Devices {raw leafcmd prim} {
+    set leaf [Unit $raw $leafcmd $prim dev w l]
+    list $leaf [Count $raw fingers] [Count $raw dummies] [Nets [dict get $raw nets] $prim]
+}
+
 proc tiles::dict::Ccpair {raw leafcmd} {
-    variable minimum
-
-    # leaf
-    set leafname [dict get $raw dev]
-    set leaf [Leaf $leafcmd $leafname]
-    set kind [dict get $leaf kind]
-    if {$kind ni {nmos pmos}} {
-        Fail dev $leafname "leaf is of kind $kind, and a ccpair needs nmos or pmos"
-    }
-    set device [dict get $leaf device]
-    if {![dict exists $minimum $device]} {
-        Fail dev $leafname "device $device of the leaf has no PDK minimum in the library"
-    }
-
-    # unit size
-    foreach key {w l} {
-        set value [dict get $raw $key]
-        set nm [Nanometres $key $value]
-        set least [dict get $minimum $device $key]
-        if {$nm < $least} {
-            Fail $key $value "below the PDK minimum [string toupper $key] of [Micrometres $least] um\
-                for $device"
-        }
-        if {$nm != [Steps [dict get $leaf $key]] * 5} {
-            Fail $key $value "must equal the unit [string toupper $key] of leaf $leafname\
-                ([dict get $leaf $key] um)"
-        }
-    }
-
-    # counts
-    set fingers [dict get $raw fingers]
-    if {![tiles::pattern::Whole $fingers]} {
-        Fail fingers $fingers "must be a whole number of at least 1"
-    }
-    set fingers [tiles::pattern::Integer $fingers]
-    set dummies [dict get $raw dummies]
-    if {![tiles::pattern::Whole $dummies]} {
-        Fail dummies $dummies "must be a whole number of at least 1"
-    }
-    set dummies [tiles::pattern::Integer $dummies]
-
+    lassign [Devices $raw $leafcmd ccpair] leaf fingers dummies devices
     set nets [dict get $raw nets]
-    set devices [Nets $nets]
 
     # pattern
     set pattern [dict get $raw pattern]
-    try {
-        set counts [tiles::pattern::counts $pattern]
-    } trap {TILES PATTERN} {message} {
-        Fail pattern $pattern $message
-    }
-    dict for {letter count} $counts {
-        if {$letter ni $devices} {
-            Fail pattern $pattern "letter $letter names no device in nets"
-        }
-    }
-    foreach letter $devices {
-        if {![dict exists $counts $letter]} {
-            Fail pattern $pattern "device $letter of nets does not appear"
-        }
-    }
+    set counts [Letters pattern $pattern $devices]
 
     if {[llength $devices] != 2} {
         Fail nets $nets "a ccpair has exactly the devices A and B, which are wired as mirror images"
     }
 
     # ratio
-    set ratio [dict get $raw ratio]
-    if {[catch {llength $ratio} size] || $size != [llength $devices]} {
-        Fail ratio $ratio "must give one whole number for each of the devices [join $devices {, }]"
-    }
-    foreach count $ratio {
-        if {![tiles::pattern::Whole $count]} {
-            Fail ratio $ratio "must be whole numbers of at least 1"
-        }
-    }
-    set ratio [lmap count $ratio {tiles::pattern::Integer $count}]
+    set ratio [Ratio $raw $devices]
     foreach letter $devices count $ratio {
         set sites [expr {$count * $fingers}]
         if {[dict get $counts $letter] != $sites} {
@@ -216,48 +168,111 @@ proc tiles::dict::Ccpair {raw leafcmd} {
 
     # centroid
     set centroid [Choice $raw centroid yes {yes no}]
-    if {$centroid eq "yes" && ![tiles::pattern::centroid_true $pattern]} {
-        lassign [tiles::pattern::worst $pattern] p q dx dy
-        Fail pattern $pattern "centroids of $p and $q must coincide, and they differ by $dx sites\
-            in x and $dy in y (centroid no allows this)"
+    if {$centroid eq "yes"} {
+        Centred pattern $pattern " (centroid no allows this)"
     }
 
-    # ring and supply
-    set inside [Choice $raw inside no {yes no}]
-    set ring [dict get $raw ring]
-    switch -- $ring {
-        ptap {
-            if {$kind ne "nmos"} {
-                Fail ring $ring "a ptap ring goes around nmos, and leaf $leafname is $kind"
-            }
-            set supply VSS
+    lassign [Enclosure $raw $leaf] inside supply
+
+    dict replace $raw fingers $fingers dummies $dummies ratio $ratio centroid $centroid \
+        inside $inside supply $supply
+}
+
+proc tiles::dict::Mirror {raw leafcmd} {
+    lassign [Devices $raw $leafcmd mirror] leaf fingers dummies devices
+    set nets [dict get $raw nets]
+    set ratio [Ratio $raw $devices]
+    lassign [Enclosure $raw $leaf] inside supply
+
+    # reference and outputs
+    set gate [dict get $nets A G]
+    set source [dict get $nets A S]
+    if {[dict get $nets A D] ne $gate} {
+        Fail nets $nets "device A is the reference and must be diode-connected, with D equal to G"
+    }
+    if {$gate eq $source} {
+        Fail nets $nets "the reference's gate and source must be different nets"
+    }
+    set outputs {}
+    foreach letter [lrange $devices 1 end] {
+        set drain [dict get $nets $letter D]
+        if {[dict get $nets $letter G] ne $gate} {
+            Fail nets $nets "device $letter must take its gate from the reference's net $gate"
         }
-        ntap {
-            if {$kind ne "pmos"} {
-                Fail ring $ring "an ntap ring goes around pmos, and leaf $leafname is $kind"
-            }
-            set supply VDD
+        if {[dict get $nets $letter S] ne $source} {
+            Fail nets $nets "device $letter must share the source net $source of the reference"
         }
-        none {
-            if {$inside ne "yes"} {
-                Fail ring $ring "allowed only with inside yes, where a ring one level up encloses the cell"
-            }
-            set supply [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+        if {$drain in [list $gate $source {*}$outputs]} {
+            Fail nets $nets "the drain $drain of device $letter must be an output of its own"
         }
-        default {
-            Fail ring $ring "must be ptap, ntap or none"
+        lappend outputs $drain
+    }
+    foreach net [list $gate $source {*}$outputs] {
+        if {$net eq $supply} {
+            Fail nets $nets "net $net is the ring's supply, which only bodies and dummies take"
         }
     }
-    set supply [Supply $raw $supply]
 
-    set complete $raw
-    dict set complete fingers $fingers
-    dict set complete dummies $dummies
-    dict set complete ratio $ratio
-    dict set complete centroid $centroid
-    dict set complete inside $inside
-    dict set complete supply $supply
-    return $complete
+    set centroid [Choice $raw centroid yes {yes no}]
+    set counts [lmap count $ratio {expr {$count * $fingers}}]
+    set pattern [Arrangement $raw pattern rows $counts nets]
+    if {$centroid eq "yes"} {
+        Balanced pattern $pattern " (centroid no allows this)"
+    }
+
+    dict replace $raw fingers $fingers dummies $dummies ratio $ratio pattern $pattern \
+        centroid $centroid inside $inside supply $supply
+}
+
+# The cells of a binary current DAC are letters A (the reference) and B onwards (bits 0
+# onwards); its switches are letters A and B (bit 0 on and off), C and D (bit 1) and so on.
+proc tiles::dict::Idac {raw leafcmd} {
+    set bits [dict get $raw bits]
+    if {![tiles::pattern::Whole $bits] || [tiles::pattern::Integer $bits] > 13} {
+        Fail bits $bits "must be a whole number from 1 to 13, two switch letters a bit"
+    }
+    set bits [tiles::pattern::Integer $bits]
+
+    set leaf [Unit $raw $leafcmd idac dev w l]
+    set switch [Unit $raw $leafcmd idac switch switch_w switch_l]
+    if {[dict get $switch kind] ne [dict get $leaf kind]} {
+        Fail switch [dict get $raw switch] "leaf is [dict get $switch kind], and the cells'\
+            leaf [dict get $raw dev] is [dict get $leaf kind]"
+    }
+    set fingers [Count $raw fingers]
+    set dummies [Count $raw dummies]
+
+    set sizes [dict get $raw switch_fingers]
+    if {[catch {llength $sizes} size] || $size != $bits} {
+        Fail switch_fingers $sizes "must give one whole number for each of the $bits bits"
+    }
+    foreach count $sizes {
+        if {![tiles::pattern::Whole $count]} {
+            Fail switch_fingers $sizes "must be whole numbers of at least 1"
+        }
+    }
+    set sizes [lmap count $sizes {tiles::pattern::Integer $count}]
+
+    # cells and switches
+    set counts [list $fingers]
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend counts [expr {$fingers << $k}]
+    }
+    set pattern [Arrangement $raw pattern rows $counts "the cells"]
+    Balanced pattern $pattern ""
+    set switches [Arrangement $raw switch_pattern switch_rows \
+        [concat {*}[lmap count $sizes {list $count $count}]] "the switches"]
+    Balanced switch_pattern $switches ""
+    if {[llength $switches] % 2} {
+        set key [expr {[dict exists $raw switch_rows] ? "switch_rows" : "switch_pattern"}]
+        Fail $key [dict get $raw $key] "must give an even number of rows, half below the cells and\
+            half above"
+    }
+
+    lassign [Enclosure $raw $leaf] inside supply
+
+    dict replace $raw bits $bits fingers $fingers switch_fingers $sizes dummies $dummies \
+        pattern $pattern switch_pattern $switches inside $inside supply $supply
 }
 
 proc tiles::dict::Ring {raw} {
@@ -290,41 +305,170 @@ proc tiles::dict::Ring {raw} {
 
 # RULE HELPERS
 
-proc tiles::dict::Leaf {leafcmd leafname} {
+proc tiles::dict::Leaf {leafcmd leafname {key dev}} {
     if {![regexp {^[A-Za-z0-9_]+$} $leafname]} {
-        Fail dev $leafname "must be a leaf name of letters, digits and _"
+        Fail $key $leafname "must be a leaf name of letters, digits and _"
     }
     try {
         set leaf [{*}$leafcmd $leafname]
     } trap {TILES LEAF MISSING} {} {
-        Fail dev $leafname "names no leaf (there is no $leafname.mag)"
+        Fail $key $leafname "names no leaf (there is no $leafname.mag)"
     } on error {message} {
-        Fail dev $leafname "leaf cannot be read ($message)"
+        Fail $key $leafname "leaf cannot be read ($message)"
     }
 
     if {[catch {dict size $leaf}] || ![dict exists $leaf kind]} {
-        Fail dev $leafname "leaf gives no kind"
+        Fail $key $leafname "leaf gives no kind"
     }
     if {[dict get $leaf kind] in {nmos pmos}} {
         if {![dict exists $leaf device]} {
-            Fail dev $leafname "leaf gives no device"
+            Fail $key $leafname "leaf gives no device"
         }
-        foreach key {w l} {
-            if {![dict exists $leaf $key] || ![Decimal [dict get $leaf $key]] ||
-                    ![OnGrid [dict get $leaf $key]]} {
-                Fail dev $leafname "leaf gives no usable $key"
+        foreach size {w l} {
+            if {![dict exists $leaf $size] || ![Decimal [dict get $leaf $size]] ||
+                    ![OnGrid [dict get $leaf $size]]} {
+                Fail $key $leafname "leaf gives no usable $size"
             }
         }
     }
     return $leaf
 }
 
-proc tiles::dict::Nets {nets} {
+# The MOS leaf named by key leafkey, with its unit W and L given by wkey and lkey.
+proc tiles::dict::Unit {raw leafcmd prim leafkey wkey lkey} {
+    variable minimum
+    set leafname [dict get $raw $leafkey]
+    set leaf [Leaf $leafcmd $leafname $leafkey]
+    set kind [dict get $leaf kind]
+    if {$kind ni {nmos pmos}} {
+        Fail $leafkey $leafname "leaf is of kind $kind, and a $prim needs nmos or pmos"
+    }
+    set device [dict get $leaf device]
+    if {![dict exists $minimum $device]} {
+        Fail $leafkey $leafname "device $device of the leaf has no PDK minimum in the library"
+    }
+
+    foreach size {w l} key [list $wkey $lkey] {
+        set value [dict get $raw $key]
+        set nm [Nanometres $key $value]
+        set least [dict get $minimum $device $size]
+        if {$nm < $least} {
+            Fail $key $value "below the PDK minimum [string toupper $size] of [Micrometres $least] um\
+                for $device"
+        }
+        if {$nm != [Steps [dict get $leaf $size]] * 5} {
+            Fail $key $value "must equal the unit [string toupper $size] of leaf $leafname\
+                ([dict get $leaf $size] um)"
+        }
+    }
+    dict set leaf name $leafname
+    return $leaf
+}
+
+proc tiles::dict::Count {raw key} {
+    set value [dict get $raw $key]
+    if {![tiles::pattern::Whole $value]} {
+        Fail $key $value "must be a whole number of at least 1"
+    }
+    tiles::pattern::Integer $value
+}
+
+# The letter counts of a pattern, every letter naming a device and every device present.
+proc tiles::dict::Letters {key pattern devices {source nets}} {
+    try {
+        set counts [tiles::pattern::counts $pattern]
+    } trap {TILES PATTERN} {message} {
+        Fail $key $pattern $message
+    }
+    dict for {letter count} $counts {
+        if {$letter ni $devices} {
+            Fail $key $pattern "letter $letter names no device in $source"
+        }
+    }
+    foreach letter $devices {
+        if {![dict exists $counts $letter]} {
+            Fail $key $pattern "device $letter of $source does not appear"
+        }
+    }
+    return $counts
+}
+
+proc tiles::dict::Ratio {raw devices} {
+    set ratio [dict get $raw ratio]
+    if {[catch {llength $ratio} size] || $size != [llength $devices]} {
+        Fail ratio $ratio "must give one whole number for each of the devices [join $devices {, }]"
+    }
+    foreach count $ratio {
+        if {![tiles::pattern::Whole $count]} {
+            Fail ratio $ratio "must be whole numbers of at least 1"
+        }
+    }
+    lmap count $ratio {tiles::pattern::Integer $count}
+}
+
+proc tiles::dict::Centred {key pattern hint} {
+    if {![tiles::pattern::centroid_true $pattern]} {
+        lassign [tiles::pattern::worst $pattern] p q dx dy
+        Fail $key $pattern "centroids of $p and $q must coincide, and they differ by $dx sites\
+            in x and $dy in y$hint"
+    }
+}
+
+# The pattern of an array, given under patternkey or made for the site counts of letters A
+# onwards in the number of rows given under rowskey. The channels of an array differ in height,
+# so rows equally far from the middle must hold the same count of every letter.
+proc tiles::dict::Arrangement {raw patternkey rowskey counts source} {
+    set given [lmap key [list $patternkey $rowskey] {expr {[dict exists $raw $key] ? $key : [continue]}}]
+    if {![llength $given]} {
+        Fail $patternkey (none) "$patternkey or $rowskey must be given"
+    }
+    if {[llength $given] == 2} {
+        Fail $rowskey [dict get $raw $rowskey] "give either $patternkey or $rowskey, not both"
+    }
+    set letters {}
+    foreach count $counts {
+        lappend letters [tiles::pattern::Letter [llength $letters]]
+    }
+
+    if {$given eq $rowskey} {
+        set rows [dict get $raw $rowskey]
+        if {![tiles::pattern::Whole $rows]} {
+            Fail $rowskey $rows "must be a whole number of at least 1"
+        }
+        try {
+            return [tiles::pattern::generate $counts $rows]
+        } trap {TILES PATTERN NONE} {message} {
+            Fail $rowskey $rows "$message, so $patternkey must be given"
+        }
+    }
+
+    set pattern [dict get $raw $patternkey]
+    set found [Letters $patternkey $pattern $letters $source]
+    foreach letter $letters count $counts {
+        if {[dict get $found $letter] != $count} {
+            Fail $patternkey $pattern "letter $letter needs $count sites, and the pattern holds\
+                [dict get $found $letter]"
+        }
+    }
+    return [tiles::pattern::rows $pattern]
+}
+
+proc tiles::dict::Balanced {key pattern hint} {
+    Centred $key $pattern $hint
+    set uneven [tiles::pattern::unmirrored $pattern]
+    if {[llength $uneven]} {
+        lassign $uneven letter low below high above
+        Fail $key $pattern "letter $letter has $below sites in row $low and $above in row $high,\
+            and rows equally far from the middle must hold the same count of each letter$hint"
+    }
+}
+
+proc tiles::dict::Nets {nets prim} {
     if {[catch {dict size $nets} size] || [llength $nets] != 2 * $size} {
         Fail nets $nets "must be a dict of device letters, each given once, and their terminals"
     }
     if {$size < 2} {
-        Fail nets $nets "a ccpair needs at least devices A and B"
+        Fail nets $nets "a $prim needs at least devices A and B"
     }
     if {$size > 26} {
         Fail nets $nets "at most 26 devices (A to Z) can be named"
@@ -352,6 +496,38 @@ proc tiles::dict::Nets {nets} {
         incr index
     }
     return $devices
+}
+
+# The ring around a device of the leaf, and the supply that it and the dummies take.
+proc tiles::dict::Enclosure {raw leaf} {
+    set leafname [dict get $leaf name]
+    set kind [dict get $leaf kind]
+    set inside [Choice $raw inside no {yes no}]
+    set ring [dict get $raw ring]
+    switch -- $ring {
+        ptap {
+            if {$kind ne "nmos"} {
+                Fail ring $ring "a ptap ring goes around nmos, and leaf $leafname is $kind"
+            }
+            set supply VSS
+        }
+        ntap {
+            if {$kind ne "pmos"} {
+                Fail ring $ring "an ntap ring goes around pmos, and leaf $leafname is $kind"
+            }
+            set supply VDD
+        }
+        none {
+            if {$inside ne "yes"} {
+                Fail ring $ring "allowed only with inside yes, where a ring one level up encloses the cell"
+            }
+            set supply [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+        }
+        default {
+            Fail ring $ring "must be ptap, ntap or none"
+        }
+    }
+    list $inside [Supply $raw $supply]
 }
 
 proc tiles::dict::Choice {raw key default choices} {

@@ -2,10 +2,18 @@
 # that LVS compares two descriptions made apart.
 namespace eval tiles::netlist {}
 
-# Drains, then gates, then sources, device by device, and the ring's supply last.
+# Drains, then gates, then sources, device by device, and the ring's supply last. A current DAC
+# has its reference, outputs, bit gates and source in a fixed order.
 proc tiles::netlist::ports {d} {
     set ports {}
-    if {[dict get $d prim] ne "ring"} {
+    if {[dict get $d prim] eq "idac"} {
+        set bits [dict get $d bits]
+        set ports {G OUT OUTB}
+        foreach prefix {B BN} {
+            for {set k 0} {$k < $bits} {incr k} {lappend ports $prefix$k}
+        }
+        lappend ports S
+    } elseif {[dict get $d prim] ne "ring"} {
         foreach terminal {D G S} {
             foreach letter [tiles::dict::devices $d] {
                 set net [dict get $d nets $letter $terminal]
@@ -22,30 +30,73 @@ proc tiles::netlist::number {value} {
     return [format %g $value]
 }
 
+# The model and size of the leaf given under key dev, as an instance ends.
+proc tiles::netlist::device {d {dev dev} {w w} {l l}} {
+    set model [dict get [tiles::grid::unit [dict get $d $dev]] device]
+    return "$model w=[number [dict get $d $w]] l=[number [dict get $d $l]]"
+}
+
+# Dummies of the rows of a pattern, numbered on from first: both row ends, and every empty site.
+proc tiles::netlist::dummies {d pattern device {first 0}} {
+    set rail [tiles::dict::rail $d]
+    set rows [tiles::pattern::rows $pattern]
+    set gaps [regexp -all {\.} [join $rows ""]]
+    set count [expr {2 * [dict get $d dummies] * [llength $rows] + $gaps}]
+    set lines {}
+    for {set i $first} {$i < $first + $count} {incr i} {
+        lappend lines "XDUMMY$i $rail $rail $rail $rail $device"
+    }
+    return $lines
+}
+
 proc tiles::netlist::ccpair {d} {
     set name [dict get $d name]
     set rail [tiles::dict::rail $d]
-    set unit [tiles::grid::unit [dict get $d dev]]
-    set model [dict get $unit device]
-    set size "w=[number [dict get $d w]] l=[number [dict get $d l]]"
+    set device [device $d]
 
     set lines [list ".subckt $name [join [ports $d] { }]"]
     set counts [tiles::pattern::counts [dict get $d pattern]]
     foreach letter [tiles::dict::devices $d] {
         set nets [dict get $d nets $letter]
         for {set i 0} {$i < [dict get $counts $letter]} {incr i} {
-            lappend lines "X$letter$i [dict get $nets D] [dict get $nets G] [dict get $nets S] $rail $model $size"
+            lappend lines "X$letter$i [dict get $nets D] [dict get $nets G] [dict get $nets S] $rail $device"
         }
     }
+    lappend lines {*}[dummies $d [dict get $d pattern] $device] ".ends"
+    return $lines
+}
 
-    # An empty site of the pattern holds a dummy, like a row end.
-    set rows [tiles::pattern::rows [dict get $d pattern]]
-    set gaps [regexp -all {\.} [join $rows ""]]
-    set dummies [expr {2 * [dict get $d dummies] * [llength $rows] + $gaps}]
-    for {set i 0} {$i < $dummies} {incr i} {
-        lappend lines "XDUMMY$i $rail $rail $rail $rail $model $size"
+# A mirror is written as a pair is: one instance a finger of every device, then the dummies.
+proc tiles::netlist::mirror {d} {
+    ccpair $d
+}
+
+# The reference, the cells of each bit, the on and off switches of each bit, and the dummies of
+# the cell rows and of the switch rows. The counts come from fingers and bits, not the patterns.
+proc tiles::netlist::idac {d} {
+    set rail [tiles::dict::rail $d]
+    set fingers [dict get $d fingers]
+    set cell [device $d]
+    set switch [device $d switch switch_w switch_l]
+
+    set lines [list ".subckt [dict get $d name] [join [ports $d] { }]"]
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend lines "XREF$i G G S $rail $cell"
     }
-    lappend lines ".ends"
+    for {set k 0} {$k < [dict get $d bits]} {incr k} {
+        for {set i 0} {$i < $fingers << $k} {incr i} {
+            lappend lines "XCELL${k}_$i C$k G S $rail $cell"
+        }
+    }
+    set k 0
+    foreach count [dict get $d switch_fingers] {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend lines "XON${k}_$i OUT B$k C$k $rail $switch" "XOFF${k}_$i OUTB BN$k C$k $rail $switch"
+        }
+        incr k
+    }
+    set cells [dummies $d [dict get $d pattern] $cell]
+    lappend lines {*}$cells {*}[dummies $d [dict get $d switch_pattern] $switch [llength $cells]] ".ends"
     return $lines
 }
 

@@ -1,5 +1,5 @@
 namespace eval tiles::pattern {
-    namespace export rows counts sums centroid_true worst generate
+    namespace export rows counts sums centroid_true worst generate unmirrored
 }
 
 # READING
@@ -290,4 +290,24 @@ proc tiles::pattern::Integer {text} {
 
 proc tiles::pattern::Letter {index} {
     format %c [expr {65 + $index}]
+}
+
+# The first letter whose count differs between two rows equally far from the middle, as the
+# letter, the lower row and its count, and the upper row and its count, or nothing.
+proc tiles::pattern::unmirrored {pattern} {
+    set rows [rows $pattern]
+    set count [llength $rows]
+    for {set low 0} {$low < $count / 2} {incr low} {
+        set high [expr {$count - 1 - $low}]
+        set below [counts [lindex $rows $low]]
+        set above [counts [lindex $rows $high]]
+        foreach letter [lsort -unique [concat [dict keys $below] [dict keys $above]]] {
+            set a [expr {[dict exists $below $letter] ? [dict get $below $letter] : 0}]
+            set b [expr {[dict exists $above $letter] ? [dict get $above $letter] : 0}]
+            if {$a != $b} {
+                return [list $letter $low $a $high $b]
+            }
+        }
+    }
+    return {}
 }

@@ -27,11 +27,10 @@ proc tiles::place::sites {d} {
     return $rows
 }
 
-proc tiles::place::row {dev letters y} {
+proc tiles::place::row {dev letters y {x 0}} {
     set leaf [tiles::grid::leaf $dev]
     lassign [dict get $leaf pitch] pitch
     set placed {}
-    set x 0
     foreach letter $letters {
         leaf $dev $x $y
         lappend placed [list $letter $x]

@@ -21,6 +21,16 @@ proc tiles::ring::hole {tap box clearance} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# The hole of the ring around a content box and the ring's outer box, with the ring drawn. Without
+# a ring the hole is empty and the outer box is the content's.
+proc tiles::ring::enclose {tap content} {
+    if {$tap eq "none"} {
+        return [list {} $content]
+    }
+    set hole [hole $tap $content 80]
+    list $hole [draw $tap $hole]
+}
+
 # Draws the ring and returns its outer box.
 proc tiles::ring::draw {tap hole} {
     variable side
@@ -53,6 +63,18 @@ proc tiles::ring::draw {tap hole} {
             [expr {$x1 + $width}] [expr {$y1 + $width}]
     }
     return [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
+}
+
+# A spur of side pieces from the hole's left edge into the ring, with its lower edge at y, out to
+# reach but a whole piece short of the right side, so that the ring keeps one hole.
+proc tiles::ring::spur {tap hole y reach} {
+    variable side
+    set piece [dict get $side $tap]
+    lassign [dict get [tiles::grid::leaf $piece] pitch] length
+    lassign $hole x0 y0 x1
+    for {set x $x0} {$x < $reach && $x + 2 * $length <= $x1} {incr x $length} {
+        tiles::place::leaf $piece $x $y
+    }
 }
 
 # Ties the ring to the supply track that crosses its left side at height y.

@@ -17,9 +17,10 @@ proc tiles::strap::via {type size x y} {
     tiles::place::rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc tiles::strap::track {x0 x1 y} {
+proc tiles::strap::track {x0 x1 y {width ""}} {
     variable track_width
-    set half [expr {$track_width / 2}]
+    if {$width eq ""} {set width $track_width}
+    set half [expr {$width / 2}]
     tiles::place::rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
@@ -42,24 +43,43 @@ proc tiles::strap::drop {pin x y track_y} {
 # Track centres of one channel, bottom to top, and the channel's upper edge. An outer channel
 # keeps the margin to the content's edge, an inner one the clearance to the leaves.
 proc tiles::strap::channel {base count outer_below outer_above} {
+    variable track_width
+    lanes $base [lrepeat $count $track_width] $outer_below $outer_above
+}
+
+# The same for lanes of the given widths, which keep the gap of two tracks between them.
+proc tiles::strap::lanes {base widths outer_below outer_above} {
     variable track_pitch
     variable track_width
     variable margin
     variable clearance
-    set first [expr {$base + ($outer_below ? $margin + $track_width / 2 : $clearance)}]
     set centres {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend centres [expr {$first + $k * $track_pitch}]
+    set edge ""
+    foreach width $widths {
+        if {$edge eq ""} {
+            set centre [expr {$base + ($outer_below ? $margin : $clearance - $track_width / 2) + $width / 2}]
+        } else {
+            set centre [expr {$edge + $track_pitch - $track_width + $width / 2}]
+        }
+        lappend centres $centre
+        set edge [expr {$centre + $width - $width / 2}]
     }
-    set last [expr {$first + ($count - 1) * $track_pitch}]
-    set top [expr {$last + ($outer_above ? $track_width / 2 + $margin : $clearance)}]
+    set top [expr {$edge + ($outer_above ? $margin : $clearance - $track_width / 2)}]
     return [list $centres $top]
 }
 
-proc tiles::strap::spine {x y0 y1 tracks} {
+# The width of a track of n slots, as wide as n tracks and the gaps between them.
+proc tiles::strap::width {slots} {
+    variable track_pitch
+    variable track_width
+    expr {$track_width + ($slots - 1) * $track_pitch}
+}
+
+proc tiles::strap::spine {x y0 y1 tracks {width ""}} {
     variable spine_width
     variable via2
-    set half [expr {$spine_width / 2}]
+    if {$width eq ""} {set width $spine_width}
+    set half [expr {$width / 2}]
     tiles::place::rect metal3 [expr {$x - $half}] [expr {$y0 - $half}] [expr {$x + $half}] [expr {$y1 + $half}]
     foreach y $tracks {
         via via2 $via2 $x $y

@@ -148,12 +148,7 @@ proc tiles::prim::ccpair {d} {
     set content [list $start 0 $end $base]
 
     # RING
-    if {$ring eq "none"} {
-        set outer $content
-    } else {
-        set hole [tiles::ring::hole $ring $content 80]
-        set outer [tiles::ring::draw $ring $hole]
-    }
+    lassign [tiles::ring::enclose $ring $content] hole outer
     set left [lindex $outer 0]
 
     # TRACKS AND PINS

@@ -1,0 +1,12 @@
+# Ratioed mirror: device A is the diode-connected reference, and every device takes its gate from
+# A's and shares A's source. The rows are drawn by tiles/array.tcl.
+namespace eval tiles::prim {}
+
+proc tiles::prim::mirror {d} {
+    set rows {}
+    foreach sites [tiles::place::sites $d] {
+        lappend rows [dict create leaf [dict get $d dev] sites $sites nets [dict get $d nets]]
+    }
+    tiles::array::draw $rows [tiles::netlist::ports $d] [tiles::dict::rail $d] [dict get $d ring] \
+        [dict get $d nets A S]
+}
