@@ -5,7 +5,8 @@ MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TCLSH ?= tclsh
 
 CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
-LEAVES  := $(sort $(basename $(notdir $(wildcard leaf/draw/*_u.tcl leaf/draw/ring_?_*.tcl))))
+HELPERS := common mos ring
+LEAVES  := $(filter-out $(HELPERS),$(sort $(basename $(notdir $(wildcard leaf/draw/*.tcl)))))
 DECKS   := $(sort $(basename $(notdir $(wildcard design/review/stack_*.sp))))
 LIBRARY := $(wildcard tiles/*.tcl tiles/prim/*.tcl)
 BUILT   := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
