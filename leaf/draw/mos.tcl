@@ -5,13 +5,17 @@
 # pin boxes that strap.tcl extends to the tracks.
 source [file join [file dirname [info script]] common.tcl]
 
-proc mos_finger {name type w l} {
-    switch -- $type {
-        nmos {set diff ndiff;  set contact ndiffc;  set gate nfetlvt
-              set device sky130_fd_pr__nfet_01v8_lvt}
-        pmos {set diff pdiff;  set contact pdiffc;  set gate pfetlvt
-              set device sky130_fd_pr__pfet_01v8_lvt}
-        default {error "leaf $name: unknown type $type"}
+proc mos_finger {name type w l {threshold lvt}} {
+    # The nvt finger is drawn in the MV types alone. Magic's GDS output adds the thick-oxide
+    # marker (HVI) 0.185 um around the diffusion and the implants of the native device.
+    switch -- $type/$threshold {
+        nmos/lvt {set diff ndiff;   set contact ndiffc; set gate nfetlvt
+                  set device sky130_fd_pr__nfet_01v8_lvt}
+        pmos/lvt {set diff pdiff;   set contact pdiffc; set gate pfetlvt
+                  set device sky130_fd_pr__pfet_01v8_lvt}
+        nmos/nvt {set diff mvndiff; set contact mvndc;  set gate nnfet
+                  set device sky130_fd_pr__nfet_03v3_nvt}
+        default {error "leaf $name: unknown type $type with threshold $threshold"}
     }
     # The gate column must clear the source and drain columns by the met1 spacing of 0.14 um.
     if {$l < 0.48} {
