@@ -5,7 +5,7 @@ MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TCLSH ?= tclsh
 
 CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
-HELPERS := common mos ring
+HELPERS := common mos res ring
 LEAVES  := $(filter-out $(HELPERS),$(sort $(basename $(notdir $(wildcard leaf/draw/*.tcl)))))
 DECKS   := $(sort $(basename $(notdir $(wildcard design/review/stack_*.sp))))
 LIBRARY := $(wildcard tiles/*.tcl tiles/prim/*.tcl)

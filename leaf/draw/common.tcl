@@ -27,6 +27,20 @@ proc rect {layer x0 y0 x1 y1} {
         [expr {max($right, [grid $x1])}] [expr {max($top, [grid $y1])}]]
 }
 
+# As many mcons as fit at the least pitch of 0.36 um in a column from y0 to y1, 0.06 um in from
+# both ends, each snapped to the grid.
+proc mcon_column {x y0 y1} {
+    set length [expr {$y1 - $y0 - 0.12 - 0.17}]
+    set mcons [expr {int($length / 0.36) + 1}]
+    set step [expr {$mcons > 1 ? $length / ($mcons - 1) : 0.0}]
+    for {set i 0} {$i < $mcons} {incr i} {
+        set y [expr {$y0 + 0.06 + $i * $step}]
+        set y [expr {round($y * 200.0) / 200.0}]
+        if {$mcons == 1} {set y [expr {($y0 + $y1 - 0.17) / 2.0}]}
+        rect mcon [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+    }
+}
+
 # Magic goes on to its console after an error in the script it was started with, and then exits
 # with status 0. Each draw script therefore runs its drawing through leaf_draw, which exits 1 on
 # any error and prints the line "leaf NAME" only when leaf/NAME.mag was saved clean.

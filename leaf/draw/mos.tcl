@@ -39,17 +39,10 @@ proc mos_finger {name type w l {threshold lvt}} {
     rect $gate $gate_x0 0.0 $gate_x1 $w
 
     # SOURCE AND DRAIN: contact, li, mcons, met1 column
-    set mcons [expr {int(($w - 0.12 - 0.17) / 0.36) + 1}]
     foreach x [list $source_x $drain_x] {
         rect $contact [expr {$x - 0.085}] 0.06 [expr {$x + 0.085}] [expr {$w - 0.06}]
         rect li [expr {$x - 0.085}] -0.02 [expr {$x + 0.085}] [expr {$w + 0.02}]
-        set step [expr {$mcons > 1 ? ($w - 0.12 - 0.17) / ($mcons - 1) : 0.0}]
-        for {set i 0} {$i < $mcons} {incr i} {
-            set y [expr {0.06 + $i * $step}]
-            set y [expr {round($y * 200.0) / 200.0}]
-            if {$mcons == 1} {set y [expr {($w - 0.17) / 2.0}]}
-            rect mcon [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
-        }
+        mcon_column $x 0.0 $w
         rect metal1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
     }
 
