@@ -141,7 +141,7 @@ foreach cell [lsort [dict keys $built]] {
 # Every site holds a device, empty sites and row ends included, and the intended netlist has
 # as many instances and as many dummies as the layout.
 foreach cell {abba_n abba_baab_n ab_ba_n gap_abb_aab_n gap_ab_ba_n three_rows_n rows_aa_bb_n
-        inside_aabb_n baab_p mirror_nets_p} {
+        inside_aabb_n baab_p mirror_nets_p abba_l4_n abba_w4_n abba_w4_p abba_nvt_n} {
     test layout-sites-$cell "$cell: a device on every site, and the intended netlist agrees" -body {
         set records [extract $cell]
         set rail [expr {[string match *_p $cell] ? "VDD" : "VSS"}]
@@ -161,7 +161,7 @@ test layout-gap-dummies "the two empty sites of {AB.BA} with two end dummies hol
 # MIRROR-IMAGE WIRING
 # A and B nets carry the same resistance and the same area and perimeter on every layer.
 foreach cell {abba_n abba_baab_n ab_ba_n gap_abb_aab_n gap_ab_ba_n three_rows_n rows_aa_bb_n
-        inside_aabb_n baab_p} {
+        inside_aabb_n baab_p abba_l4_n abba_w4_n abba_w4_p abba_nvt_n} {
     test layout-mirror-$cell "$cell: DA and DB, GA and GB have equal lengths on every layer" -body {
         set found [nodes [extract $cell]]
         foreach net {DA DB GA GB} {
@@ -179,7 +179,9 @@ test layout-ring-note "an odd box gives one note line with the size drawn" -body
 
 # INVARIANT CHECKS
 # Every pattern passes the centroid, dummy and ring checks but inside_aabb_n, which has no ring of
-# its own and is drawn AABB with centroid no. mirror_nets_p has its sources on the rail VDD.
+# its own and is drawn AABB with centroid no. mirror_nets_p has its sources on the rail VDD. The
+# abba_l4_n, abba_w4_n, abba_w4_p and abba_nvt_n cases tile the leaves nlvt_l4, nlvt_w4, plvt_w4
+# and nnvt_u.
 proc invariant {cell} {
     global root scratch
     set status [catch {
@@ -191,7 +193,7 @@ proc invariant {cell} {
 }
 
 foreach cell {abba_n abba_baab_n ab_ba_n gap_abb_aab_n gap_ab_ba_n three_rows_n rows_aa_bb_n
-        baab_p mirror_nets_p ring_odd} {
+        baab_p mirror_nets_p ring_odd abba_l4_n abba_w4_n abba_w4_p abba_nvt_n} {
     test layout-check-$cell "$cell passes the invariant checks" -body {
         invariant $cell
     } -result [list 0 "check $cell: pass"]
