@@ -25,13 +25,41 @@ tied to the ring by a via1 where it crosses the ring's left side.
 |---|---|---|---|
 | `nlvt_u` | sky130_fd_pr__nfet_01v8_lvt, one finger | W 1.0, L 0.5 um | 1.50 x 2.00 |
 | `plvt_u` | sky130_fd_pr__pfet_01v8_lvt, one finger, in n-well | W 2.0, L 0.5 um | 1.50 x 3.00 |
+| `nlvt_l4` | sky130_fd_pr__nfet_01v8_lvt, one finger | W 1.0, L 4.0 um | 5.00 x 2.00 |
+| `nlvt_w4` | sky130_fd_pr__nfet_01v8_lvt, one finger | W 4.0, L 0.5 um | 1.50 x 5.00 |
+| `plvt_w4` | sky130_fd_pr__pfet_01v8_lvt, one finger, in n-well | W 4.0, L 0.5 um | 1.50 x 5.00 |
+| `nnvt_u` | sky130_fd_pr__nfet_03v3_nvt, one finger, thick oxide | W 1.0, L 0.5 um | 1.50 x 2.00 |
+| `rxh_u` | sky130_fd_pr__res_xhigh_po_0p35, a contact head at each end | W 0.35, L 10 um | 1.00 x 14.76 |
 | `ring_p_side`, `ring_p_corner` | p-tap band with li and met1, to VSS | 0.41 um wide | 1.00 and 0.41 long |
 | `ring_n_side`, `ring_n_corner` | n-tap band in n-well, with li and met1, to VDD | 0.41 um wide, well 0.84 um | 1.00 and 0.41 long |
 
 Each leaf passes Magic's full DRC on its own over all of its paint, except the latch-up and
-well-tap rules, which need the ring of the tiled cell. Box, pitch and both sets of pin boxes are
-Magic property lines of each leaf. The MOS leaf script refuses an L below 0.48 um, where the gate
-column would come closer than 0.14 um to the source column.
+well-tap rules, which need the ring of the tiled cell. Box, pitch and pin boxes are Magic
+property lines of each leaf, and a MOS leaf has a set of pin boxes at each end of its columns. The
+MOS leaf script refuses an L below 0.48 um, where the gate column would come closer than 0.14 um to
+the source column. At W 4 a source or drain column holds 11 mcons, 0.20 um or more apart.
+
+`nnvt_u` is drawn in Magic's MV diffusion types with the same columns as `nlvt_u`. Magic's GDS
+output adds the thick-oxide marker (HVI) 0.185 um around the diffusion, and the native device's
+implants, so the leaf draws no marker of its own. Its diffusion lies 0.31 um from the next leaf's,
+above the MV spacing of 0.30 um. The dict's PDK minimum for sky130_fd_pr__nfet_03v3_nvt (W 0.42,
+L 0.50 um) is the kit's own.
+
+`rxh_u` runs upwards. Its body is drawn 9.84 um long, because Magic extracts the body plus 0.16 um
+as L. Each head is xpc 2.16 um long, the least that holds the kit's 0.19 x 2.0 um contact slot,
+with li, six mcons and met1 over it. The met1 reaches 0.3 um beyond the head to the leaf's box, and
+that end is the pin box, `M` at the bottom and `P` at the top. Rows of `rxh_u` that abut join their
+ends into series strings.
+
+`tests/leaf.test` extracts each MOS and resistor leaf on its own with Magic and requires exactly one
+device, of the model and size that the leaf's properties give, to the 5 nm grid. A leaf one step
+off in W or L, a wrong model, a second finger, a garbled gate, a missing property and a missing
+leaf fail there. `tests/layout.test` tiles `nlvt_l4`, `nlvt_w4`, `plvt_w4` and `nnvt_u` as ABBA
+pairs with one dummy at each row end in their rings (`abba_l4_n`, `abba_w4_n`, `abba_w4_p` and
+`abba_nvt_n` in `tests/cases/layout/`). At commit dc47fb8, `signoff run --only drc,lvs` (signoff
+1.6c) on a scratch configuration of these four cells passed drc and lvs on all four. Two more
+scratch runs of signoff's drc at that commit passed on `rxh_u` alone and on an array of three by
+two abutting `rxh_u`. No primitive tiles `rxh_u` yet.
 
 ## ccpair: common-centroid pair
 
@@ -93,8 +121,9 @@ Each violation is printed as `check CELL: RULE: ...` with its place in um, and t
 groups where there is one. A missing GDS, cell, tool or kit, a garbled line of the extraction or of
 the shape listing, or a GDS without the tap layer fails with its reason. `tests/checks.test` runs
 the check on the built cells and on copies of their GDS edited by the recipes in
-`tests/cases/checks/`, and `tests/layout.test` runs it on the ten test patterns. Every pattern
-passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with `centroid no`.
+`tests/cases/checks/`, and `tests/layout.test` runs it on the fourteen test patterns. Every
+pattern passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with `centroid
+no`.
 
 The check's offset was compared with a hand calculation. The planted fault `abba_to_aabb` draws
 `ccp_n_abba` as AABB, so A's fingers sit on sites 1 and 2 and B's on sites 3 and 4 of the 1.50 um
