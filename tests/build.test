@@ -67,6 +67,8 @@ foreach {case key value} {
     unknown_key      colour   red
     unbalanced_list  -        cells/ccp_n_abba.tcl
     missing_leaf     dev      nlvt_x
+    mirror_not_diode nets     {{A {D DA G G S S} B {D DB G G S S}}}
+    idac_switch_rows switch_rows 1
 } {
     test badinput-$case "$case: one line naming $key and $value, exit 1, views unchanged" -body {
         lassign [build_bad $case] status count line unchanged

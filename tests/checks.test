@@ -206,26 +206,42 @@ test checks-input-empty-shapes "an empty shape listing fails" -body {
 } -result {1 {check ccp_n_abba: fail: shapes: the output of checks/shapes.py stops before its end line}}
 
 # HAND CALCULATION
-# abba_to_aabb draws ABBA as AABB. On the 1.5 um site pitch of nlvt_u, A's fingers then sit on
-# sites 1 and 2 and B's on sites 3 and 4, so the centroids lie 2 x 1.5 = 3.000 um apart in x.
-test checks-hand-aabb "the offset of abba_to_aabb agrees with the hand figure of 3.000 um" -body {
-    set dir [file join $scratch aabb]
+# Builds one cell of cells/ in a copy of the library with a planted fault's patch applied, and
+# returns the check's exit status and worst centroid offset in um.
+proc faulted {fault cell} {
+    global root scratch env
+    set dir [file join $scratch $fault]
     file delete -force $dir
     file mkdir [file join $dir cells]
     foreach folder {tiles leaf} {
         file copy [file join $root $folder] [file join $dir $folder]
     }
-    file copy [file join $root cells ccp_n_abba.tcl] [file join $dir cells]
-    exec patch -s -p1 -d $dir -i [file join $root tests faults abba_to_aabb.patch]
-    set env(CELL) ccp_n_abba
+    file copy [file join $root cells $cell.tcl] [file join $dir cells]
+    exec patch -s -p1 -d $dir -i [file join $root tests faults $fault.patch]
+    set env(CELL) $cell
     exec magic -dnull -noconsole \
         -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
         [file join $dir tiles build.tcl] < /dev/null > [file join $dir build.out] 2>@1
     unset env(CELL)
-    lassign [check_with {} ccp_n_abba [file join $dir build gds ccp_n_abba.gds] \
-        -work [file join $scratch work aabb]] status output
+    lassign [check_with {} $cell [file join $dir build gds $cell.gds] \
+        -work [file join $scratch work $fault]] status output
     regexp {worst centroid offset (\S+) um} $output -> offset
+    list $status $offset
+}
+
+# abba_to_aabb draws ABBA as AABB. On the 1.5 um site pitch of nlvt_u, A's fingers then sit on
+# sites 1 and 2 and B's on sites 3 and 4, so the centroids lie 2 x 1.5 = 3.000 um apart in x.
+test checks-hand-aabb "the offset of abba_to_aabb agrees with the hand figure of 3.000 um" -body {
+    lassign [faulted abba_to_aabb ccp_n_abba] status offset
     list $status [expr {abs($offset - 2 * 1.5) <= 0.005}]
+} -result {1 1}
+
+# mirror_swap moves one of the two reference fingers of mir_n_14 one 1.5 um site to the left and
+# one of the eight output fingers one site to the right, so the centroids part by 1.5/2 + 1.5/8
+# = 0.9375 um in x.
+test checks-hand-mirror-swap "the offset of mirror_swap agrees with the hand figure of 0.9375 um" -body {
+    lassign [faulted mirror_swap mir_n_14] status offset
+    list $status [expr {abs($offset - (1.5 / 2 + 1.5 / 8)) <= 0.005}]
 } -result {1 1}
 
 cleanupTests

@@ -102,6 +102,42 @@ test dict-good-2.2 {a given supply is kept} -body {
     tiles::dict::rail [tiles::dict::validate $raw stub_leaf]
 } -result VSS_PAIR
 
+# MIRRORS AND DACS
+test dict-mirror-1.0 {a mirror keeps its pattern and gets the ring's supply} -body {
+    set complete [build mir_n_14]
+    list [dict get $complete pattern] [dict get $complete ratio] [dict get $complete supply]
+} -result {{BABBB BBBAB} {1 4} VSS}
+
+test dict-mirror-1.1 {rows instead of a pattern take the generated pattern} -body {
+    set complete [build mir_p_rows]
+    list [dict get $complete pattern] [dict get $complete supply]
+} -result {{CBCACBC CBCACBC} VDD}
+
+test dict-mirror-1.2 {a mirror inside a ring one level up keeps its own supply name} -body {
+    set complete [build mir_n_inside]
+    list [dict get $complete ring] [dict get $complete supply] [dict get $complete pattern]
+} -result {none VSS_MIR AB.BA}
+
+test dict-mirror-1.3 {centroid no lets an off-centre mirror through} -body {
+    dict get [build mir_n_aabb] pattern
+} -result AABB
+
+test dict-idac-1.0 {the DAC's patterns are made for its cells and switches} -body {
+    set complete [build idac_n5]
+    list [llength [dict get $complete pattern]] [string length [lindex [dict get $complete pattern] 0]] \
+        [tiles::pattern::counts [dict get $complete pattern]] [llength [dict get $complete switch_pattern]] \
+        [tiles::pattern::counts [dict get $complete switch_pattern]] [dict get $complete supply]
+} -result {8 8 {A 2 B 2 C 4 D 8 E 16 F 32} 2 {A 2 B 2 C 2 D 2 E 4 F 4 G 8 H 8 I 16 J 16} VSS}
+
+test dict-idac-1.1 {given patterns are kept} -body {
+    set complete [build idac_n2_pattern]
+    list [dict get $complete pattern] [dict get $complete switch_pattern]
+} -result {{CBAC CABC} {ACBD DBCA}}
+
+test dict-idac-1.2 {a DAC has no device letters of its own} -body {
+    tiles::dict::devices [build idac_n5]
+} -result {}
+
 # QUERIES
 
 test dict-query-1.0 {devices in letter order} -body {
@@ -229,6 +265,66 @@ foreach {name message} [list \
         "key ring, value none: must be ptap or ntap for prim ring" \
     bad_ring_prim_dev \
         "key dev, value nlvt_u: unknown key for prim ring" \
+    bad_mir_one \
+        "key nets, value {A {D G G G S S}}: a mirror needs at least devices A and B" \
+    bad_mir_diode \
+        "key nets, value {A {D DA G G S S} B {D DB G G S S}}: device A is the reference and must be diode-connected, with D equal to G" \
+    bad_mir_gate_source \
+        "key nets, value {A {D S G S S S} B {D DB G S S S}}: the reference's gate and source must be different nets" \
+    bad_mir_gate \
+        "key nets, value {A {D G G G S S} B {D DB G GB S S}}: device B must take its gate from the reference's net G" \
+    bad_mir_source \
+        "key nets, value {A {D G G G S S} B {D DB G G S SB}}: device B must share the source net S of the reference" \
+    bad_mir_drain \
+        "key nets, value {A {D G G G S S} B {D S G G S S}}: the drain S of device B must be an output of its own" \
+    bad_mir_shared \
+        "key nets, value {A {D G G G S S} B {D DB G G S S} C {D DB G G S S}}: the drain DB of device C must be an output of its own" \
+    bad_mir_supply \
+        "key nets, value {A {D G G G S VSS} B {D DB G G S VSS}}: net VSS is the ring's supply, which only bodies and dummies take" \
+    bad_mir_both \
+        "key rows, value 2: give either pattern or rows, not both" \
+    bad_mir_neither \
+        "key pattern, value (none): pattern or rows must be given" \
+    bad_mir_rows0 \
+        "key rows, value 0: must be a whole number of at least 1" \
+    bad_mir_rows_none \
+        "key rows, value 1: no centroid-true pattern for counts {1 3} in 1 rows, so pattern must be given" \
+    bad_mir_count \
+        "key pattern, value {BBABB BBBBB}: letter A needs 2 sites, and the pattern holds 1" \
+    bad_mir_centroid \
+        "key pattern, value {ABBBB ABBBB}: centroids of A and B must coincide, and they differ by -5/2 sites in x and 0 in y (centroid no allows this)" \
+    bad_mir_unmirrored \
+        "key pattern, value {BA.. AB.. ABBA}: rows 0 and 2 hold 1 and 2 of letter A, and rows equally far from the middle must hold the same count of each letter (centroid no allows this)" \
+    bad_mir_leaf \
+        "key dev, value ring_p_s: leaf is of kind ring, and a mirror needs nmos or pmos" \
+    bad_mir_key \
+        "key switch, value nlvt_u: unknown key for prim mirror" \
+    bad_idac_bits0 \
+        "key bits, value 0: must be a whole number from 1 to 13, two switch letters a bit" \
+    bad_idac_bits14 \
+        "key bits, value 14: must be a whole number from 1 to 13, two switch letters a bit" \
+    bad_idac_switch_leaf \
+        "key switch, value nlvt_x: names no leaf (there is no nlvt_x.mag)" \
+    bad_idac_switch_kind \
+        "key switch, value plvt_u: leaf is pmos, and the cells' leaf nlvt_l4 is nmos" \
+    bad_idac_switch_w \
+        "key switch_w, value 2.0: must equal the unit W of leaf nlvt_u (1.0 um)" \
+    bad_idac_sizes \
+        "key switch_fingers, value {2 2 4 8}: must give one whole number for each of the 5 bits" \
+    bad_idac_sizes0 \
+        "key switch_fingers, value {0 2 4 8 16}: must be whole numbers of at least 1" \
+    bad_idac_rows_none \
+        "key rows, value 1: no centroid-true pattern for counts {1 1 2} in 1 rows, so pattern must be given" \
+    bad_idac_count \
+        "key pattern, value {CBBACBC CBCABBC}: letter B needs 2 sites, and the pattern holds 6" \
+    bad_idac_letter \
+        "key pattern, value {CBCACBC CBCDCBC}: letter D names no device in the cells" \
+    bad_idac_switch_centroid \
+        "key switch_pattern, value {ABCD ABCD}: centroids of A and D must coincide, and they differ by -3 sites in x and 0 in y" \
+    bad_idac_switch_rows \
+        "key switch_rows, value 1: must give an even number of rows, half below the cells and half above" \
+    bad_idac_ring \
+        "key ring, value ntap: an ntap ring goes around pmos, and leaf nlvt_l4 is nmos" \
 ] {
     test dict-bad-$name "$name fails in one line" -body {
         build $name

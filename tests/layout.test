@@ -106,11 +106,15 @@ proc devices {records} {
     return $found
 }
 
+# Sites of the patterns of the complete dict, the generated ones included, with the row ends.
 proc sites {cell} {
-    set d [tiles::dict::load [file join $::cases $cell.tcl]]
+    set d [tiles::dict::validate [tiles::dict::load [file join $::cases $cell.tcl]] tiles::grid::unit $cell]
     set count 0
-    foreach row [dict get $d pattern] {
-        incr count [expr {[string length $row] + 2 * [dict get $d dummies]}]
+    foreach key {pattern switch_pattern} {
+        if {![dict exists $d $key]} continue
+        foreach row [dict get $d $key] {
+            incr count [expr {[string length $row] + 2 * [dict get $d dummies]}]
+        }
     }
     return $count
 }
@@ -132,16 +136,25 @@ foreach path [lsort [glob -directory $cases *.tcl]] {
 }
 
 foreach cell [lsort [dict keys $built]] {
+    if {$cell eq "mir_refused_n"} continue
     test layout-build-$cell "$cell builds" -body {
         lindex [dict get $built $cell] 0
     } -result ok
 }
 
+# Ratio 1:3 of one finger has two odd counts, for which the generator finds no pattern.
+test layout-build-mir_refused_n "a mirror without a pattern for its rows is refused in one line" -body {
+    lassign [dict get $built mir_refused_n] status output
+    list $status [regexp -all -inline -line {tiles: .*$} $output] \
+        [file exists [file join $scratch build mag mir_refused_n.mag]]
+} -result {error {{tiles: cells/mir_refused_n.tcl: key rows, value 1: no centroid-true pattern for counts {1 3} in 1 rows, so pattern must be given}} 0}
+
 # SITES AND DUMMIES
 # Every site holds a device, empty sites and row ends included, and the intended netlist has
 # as many instances and as many dummies as the layout.
 foreach cell {abba_n abba_baab_n ab_ba_n gap_abb_aab_n gap_ab_ba_n three_rows_n rows_aa_bb_n
-        inside_aabb_n baab_p mirror_nets_p abba_l4_n abba_w4_n abba_w4_p abba_nvt_n} {
+        inside_aabb_n baab_p mirror_nets_p abba_l4_n abba_w4_n abba_w4_p abba_nvt_n mir_rows3_n
+        mir_gap_p mir_inside_n idac_n3_rows idac_n2_given} {
     test layout-sites-$cell "$cell: a device on every site, and the intended netlist agrees" -body {
         set records [extract $cell]
         set rail [expr {[string match *_p $cell] ? "VDD" : "VSS"}]
@@ -177,11 +190,35 @@ test layout-ring-note "an odd box gives one note line with the size drawn" -body
     lsearch -all -inline [split [lindex [dict get $built ring_odd] 1] \n] "tiles: note:*"
 } -result {{tiles: note: ring_odd: ring hole drawn 8.000 x 4.000 um about the centre of the box of 7.135 x 3.37 um}}
 
+# SOURCE ON THE MIDDLE LINE
+# The source pin of a mirror or DAC lies on the middle line of the cell, as the LEF gives it, in
+# 0.005 um units. A .mag without a magscale line counts in 0.01 um.
+proc middle {cell} {
+    set lef [slurp [file join $::scratch build lef $cell.lef]]
+    regexp {ORIGIN (\S+) (\S+) ;} $lef -> - origin
+    regexp {SIZE \S+ BY (\S+) ;} $lef -> height
+    expr {round((-$origin + $height / 2.0) * 200)}
+}
+
+foreach cell {mir_rows3_n mir_gap_p mir_inside_n idac_n3_rows idac_n2_given} {
+    test layout-source-$cell "$cell: the source pin lies on the middle line" -body {
+        set mag [slurp [file join $scratch build mag $cell.mag]]
+        set pin [expr {[string match *_p $cell] ? "SP" : "S"}]
+        set scale 2
+        if {[regexp -line {^magscale (\d+) (\d+)$} $mag -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+        }
+        regexp -line "^rlabel metal2 \\S+ (\\S+) \\S+ (\\S+) 0 $pin\$" $mag -> low high
+        expr {($low + $high) * $scale / 2 - [middle $cell]}
+    } -result 0
+}
+
 # INVARIANT CHECKS
 # Every pattern passes the centroid, dummy and ring checks but inside_aabb_n, which has no ring of
 # its own and is drawn AABB with centroid no. mirror_nets_p has its sources on the rail VDD. The
 # abba_l4_n, abba_w4_n, abba_w4_p and abba_nvt_n cases tile the leaves nlvt_l4, nlvt_w4, plvt_w4
-# and nnvt_u.
+# and nnvt_u. The mirror and DAC cases draw odd and even row counts, empty sites, switch rows of
+# two a side and the long cell leaf nlvt_l4; mir_inside_n has no ring of its own.
 proc invariant {cell} {
     global root scratch
     set status [catch {
@@ -193,7 +230,8 @@ proc invariant {cell} {
 }
 
 foreach cell {abba_n abba_baab_n ab_ba_n gap_abb_aab_n gap_ab_ba_n three_rows_n rows_aa_bb_n
-        baab_p mirror_nets_p ring_odd abba_l4_n abba_w4_n abba_w4_p abba_nvt_n} {
+        baab_p mirror_nets_p ring_odd abba_l4_n abba_w4_n abba_w4_p abba_nvt_n mir_rows3_n mir_gap_p
+        idac_n3_rows idac_n2_given} {
     test layout-check-$cell "$cell passes the invariant checks" -body {
         invariant $cell
     } -result [list 0 "check $cell: pass"]
@@ -202,5 +240,18 @@ foreach cell {abba_n abba_baab_n ab_ba_n gap_abb_aab_n gap_ab_ba_n three_rows_n 
 test layout-check-inside_aabb_n "inside_aabb_n fails the ring and centroid checks" -body {
     invariant inside_aabb_n
 } -result {1 {check inside_aabb_n: fail: 8 violations, the worst centroid offset 3.0000 um (DA and DB)}}
+
+# Without a ring there is no tap, and no device lies inside a ring.
+test layout-check-mir_inside_n "mir_inside_n fails on the ring rule alone" -body {
+    set status [catch {
+        exec [info nameofexecutable] [file join $root checks invariant.tcl] mir_inside_n \
+            [file join $scratch build gds mir_inside_n.gds] -work [file join $scratch check mir_inside_n] 2>@1
+    } output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    set rules [lmap line [split $output \n] {
+        expr {[regexp {^check mir_inside_n: (centroid|dummies|ring): } $line -> rule] ? $rule : [continue]}
+    }]
+    list $status [lsort -unique $rules] [lindex [split [string trim $output] \n] end]
+} -result {1 ring {check mir_inside_n: fail: 13 violations}}
 
 cleanupTests

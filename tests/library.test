@@ -3,7 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {dict pattern grid netlist ring} {
+foreach file {dict pattern grid netlist ring strap} {
     source [file join $root tiles $file.tcl]
 }
 
@@ -82,7 +82,7 @@ test netlist-1.1 {one instance a finger, two dummies a row} -body {
 
 test netlist-1.2 {no instance carries m=} -body {
     set found {}
-    foreach name {ccp_n_abba ccp_n_abba2 ccp_p_abba} {
+    foreach name {ccp_n_abba ccp_n_abba2 ccp_p_abba mir_n_14 mir_p_124 idac_n5} {
         foreach line [lines [cell $name]] {
             if {[regexp {\sm\s*=} $line]} {lappend found $line}
         }
@@ -105,6 +105,45 @@ test netlist-1.6 {an empty site holds a dummy, like a row end} -body {
     list [llength [lsearch -all $devices XA*]] [llength [lsearch -all $devices XB*]] \
         [llength [lsearch -all $devices XDUMMY*]]
 } -result {2 2 3}
+
+test netlist-2.0 {mirror and DAC ports in the order of their cells} -body {
+    list [tiles::netlist::ports [cell mir_n_14]] [tiles::netlist::ports [cell mir_p_124]] \
+        [tiles::netlist::ports [cell idac_n5]]
+} -result {{G DB S VSS} {G DB DC S VDD} {G OUT OUTB B0 B1 B2 B3 B4 BN0 BN1 BN2 BN3 BN4 S VSS}}
+
+test netlist-2.1 {a mirror has one instance a finger of each device and two dummies a row} -body {
+    set devices [lsearch -all -inline [lines [cell mir_p_124]] X*]
+    lmap prefix {XA XB XC XDUMMY} {llength [lsearch -all $devices $prefix*]}
+} -result {2 4 8 4}
+
+test netlist-2.2 {the reference is diode-connected and every output shares its gate and source} -body {
+    lmap prefix {XA0 XB0 XC0} {lrange [lsearch -inline [lines [cell mir_p_124]] "$prefix *"] 1 4}
+} -result {{G G S VDD} {DB G S VDD} {DC G S VDD}}
+
+test netlist-2.3 {the DAC: a unit reference, binary cells, a switch pair a finger, dummies} -body {
+    set devices [lsearch -all -inline [lines [cell idac_n5]] X*]
+    set counts {}
+    foreach prefix {XREF XCELL0_ XCELL1_ XCELL2_ XCELL3_ XCELL4_ XON0_ XOFF0_ XON4_ XOFF4_ XDUMMY} {
+        lappend counts [llength [lsearch -all $devices $prefix*]]
+    }
+    set counts
+} -result {2 2 4 8 16 32 2 2 16 16 20}
+
+test netlist-2.4 {DAC cells and switches take their own leaves, and each bit its own nets} -body {
+    set lines [lines [cell idac_n5]]
+    lmap prefix {XREF0 XCELL3_0 XON3_0 XOFF3_0 XDUMMY0 XDUMMY19} {
+        lrange [lsearch -inline $lines "$prefix *"] 1 end
+    }
+} -result {{G G S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4} {C3 G S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4} {OUT B3 C3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5} {OUTB BN3 C3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5} {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4} {VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5}}
+
+# CHANNELS
+test strap-1.0 {a channel of equal tracks is a set of lanes of the track width} -body {
+    expr {[tiles::strap::channel 100 3 1 0] eq [tiles::strap::lanes 100 {60 60 60} 1 0]}
+} -result 1
+
+test strap-1.1 {a two-slot track keeps the gap to its neighbours} -body {
+    tiles::strap::lanes 0 [list 60 [tiles::strap::width 2] 60] 0 0
+} -result {{90 234 378} 468}
 
 # RING HOLE
 test ring-1.0 {a box of whole pieces keeps its place} -body {

@@ -229,6 +229,38 @@ test pattern-generate-5.3 {27 devices fail} -body {
 } -returnCodes error -match glob -result "counts {2 2 *} must be 1 to 26 whole numbers of at least 1"
 
 set failures $::tcltest::numTests(Failed)
+# ROWS EQUALLY FAR FROM THE MIDDLE
+test pattern-mirrored-1.0 {rows with equal counts about the middle pass} -body {
+    list [tiles::pattern::unmirrored {ABBA BAAB}] [tiles::pattern::unmirrored {ABBA}] \
+        [tiles::pattern::unmirrored {AB.BA C...C AB.BA}]
+} -result {{} {} {}}
+
+test pattern-mirrored-1.1 {every generated pattern passes} -body {
+    lmap {counts rows} {{2 2 4 8 16 32} 8 {2 2 2 2 4 4 8 8 16 16} 2 {2 4 8} 2 {1 4} 1 {4 4} 2} {
+        tiles::pattern::unmirrored [tiles::pattern::generate $counts $rows]
+    }
+} -result {{} {} {} {} {}}
+
+test pattern-mirrored-1.2 {more of a letter in the lower row is named} -body {
+    tiles::pattern::unmirrored {BA.. AB.. ABBA}
+} -result {A 0 1 2 2}
+
+test pattern-mirrored-1.3 {more of a letter in the upper row is named} -body {
+    tiles::pattern::unmirrored {ABBA AB.. BA..}
+} -result {A 0 2 2 1}
+
+test pattern-mirrored-1.4 {a letter missing from one row counts as none there} -body {
+    tiles::pattern::unmirrored {AB.. BA.. ..BB AB..}
+} -result {A 1 1 2 0}
+
+test pattern-mirrored-1.5 {the outer rows are compared first} -body {
+    tiles::pattern::unmirrored {AB BA AA BB}
+} -result {A 0 1 3 0}
+
+test pattern-mirrored-1.6 {a garbled pattern fails} -body {
+    tiles::pattern::unmirrored {ABBA BAA}
+} -returnCodes error -match exact -result "rows differ in length (row 0 has 4 sites, row 1 has 3)"
+
 cleanupTests
 if {$failures > 0 && [file normalize $::argv0] eq [file normalize [info script]]} {
     exit 1

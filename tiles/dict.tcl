@@ -458,8 +458,8 @@ proc tiles::dict::Balanced {key pattern hint} {
     set uneven [tiles::pattern::unmirrored $pattern]
     if {[llength $uneven]} {
         lassign $uneven letter low below high above
-        Fail $key $pattern "letter $letter has $below sites in row $low and $above in row $high,\
-            and rows equally far from the middle must hold the same count of each letter$hint"
+        Fail $key $pattern "rows $low and $high hold $below and $above of letter $letter, and rows\
+            equally far from the middle must hold the same count of each letter$hint"
     }
 }
 

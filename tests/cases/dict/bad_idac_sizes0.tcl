@@ -1,0 +1,3 @@
+prim idac  name bad_idac_sizes0  bits 5  dev nlvt_l4  w 1.0  l 4.0  fingers 2  rows 8
+switch nlvt_u  switch_w 1.0  switch_l 0.5  switch_fingers {0 2 4 8 16}  switch_rows 2
+dummies 1  ring ptap

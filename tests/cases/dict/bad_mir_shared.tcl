@@ -1,0 +1,3 @@
+prim mirror  name bad_mir_shared  dev plvt_u  w 2.0  l 0.5  fingers 2  ratio {1 2 4}
+rows 2  dummies 1  ring ntap
+nets {A {D G G G S S} B {D DB G G S S} C {D DB G G S S}}

@@ -1,0 +1,4 @@
+prim idac  name idac_n2_pattern  bits 2  dev nlvt_u  w 1.0  l 0.5  fingers 2
+pattern {CBAC CABC}
+switch nlvt_u  switch_w 1.0  switch_l 0.5  switch_fingers {2 2}
+switch_pattern {ACBD DBCA}  dummies 1  ring ptap

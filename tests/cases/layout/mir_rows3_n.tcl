@@ -1,0 +1,3 @@
+prim mirror  name mir_rows3_n  dev nlvt_u  w 1.0  l 0.5  fingers 2  ratio {1 2}
+rows 3  dummies 1  ring ptap
+nets {A {D G G G S S} B {D DB G G S S}}
