@@ -1,11 +1,15 @@
 idac_lin: code linearity of the current DAC idac_n5
 
 * The reference is one unit, 5 uA in two fingers. OUT and OUTB are held at 1.0 V. The switches,
-* gated at VDD, then hold every cell's drain between 0.61 and 0.69 V over the three corners at 0
-* and 70 C, at least 0.3 V above the cell's VDSAT and within 0.1 V of the reference's own VDS of
-* 0.71 to 0.78 V, and each switch keeps 0.19 V above its own VDSAT. Below 0.8 V the cells begin to
-* leave saturation and the LSB falls.
+* gated at VDD, then hold every cell's drain between 0.61 and 0.74 V over the three corners at 0
+* and 70 C, at least 0.33 V above the cell's VDSAT and at most 0.17 V below the reference's own
+* VDS of 0.71 to 0.78 V, and every switch keeps at least 0.14 V above its own VDSAT. Below about
+* 0.8 V the switches enter triode and the LSB begins to fall.
 .param iunit=5u vout=1.0
+
+* KLU solves the extracted netlist, with its 7,000 resistors, in less than half the time that
+* Sparse takes, and the figures agree to six digits.
+.options klu
 
 xidac_n5 G OUT OUTB B0 B1 B2 B3 B4 BN0 BN1 BN2 BN3 BN4 VSS VSS idac_n5
 

@@ -3,9 +3,9 @@ mirror_ratio: current ratio error of the mirror cells mir_n_14 and mir_p_124
 * Each reference carries one unit of 10 uA, 5 uA in each of its two fingers, the density at which
 * pair_offset runs the same leaves. The reference's VGS then stays between 0.60 and 0.70 V in the
 * nfet mirror and between 0.44 and 0.72 V in the pfet mirror over the three corners at 0 and 70 C,
-* which keeps every unit saturated at VDS = VGS and leaves the reference source 0.7 V. The outputs
-* are held at V(G) by unity-gain copies, so each unit works at the reference's own VDS and the
-* error left is that of the layout.
+* which keeps every unit saturated at VDS = VGS and leaves the reference source at least 0.68 V.
+* The outputs are held at V(G) by unity-gain copies, so each unit works at the reference's own
+* VDS and the error left is that of the layout.
 .param iunit=10u
 
 xmir_n_14 G_mir_n_14 DB_mir_n_14 VSS VSS mir_n_14

@@ -15,13 +15,13 @@ set printed {
 }
 
 # STAND-INS
-# The reference follows the square law I = 1 mA/V2 (VGS - 0.5 V)^2. Bit k's cell copies its
-# weight times the reference current, the whole of it into OUT while Bk is high and into OUTB
-# while BNk is high.
+# The reference follows the square law I = 1 mA/V2 (VGS - 0.5 V)^2, with 1 GOhm beside it that
+# keeps its node from floating while ngspice steps the sources up from zero. Bit k's cell copies
+# its weight times the reference current into OUT while Bk is high and into OUTB while BNk is high.
 proc dac {weights {extra {}} {steer {B BN}}} {
     lassign $steer on off
     set lines [list ".subckt idac_n5 $::ports" "VSENSE G GR 0" \
-        "BREF GR S I = 1m*pow(max(V(GR,S) - 0.5, 0), 2)"]
+        "BREF GR S I = 1m*pow(max(V(GR,S) - 0.5, 0), 2)" "RREF GR S 1g"]
     foreach weight $weights k {0 1 2 3 4} {
         lappend lines "BON$k OUT S I = $weight*i(VSENSE)*(V($on$k,S) > 0.7 ? 1 : 0)"
         lappend lines "BOFF$k OUTB S I = $weight*i(VSENSE)*(V($off$k,S) > 0.7 ? 1 : 0)"
@@ -35,9 +35,11 @@ proc dac {weights {extra {}} {steer {B BN}}} {
 # units of the reference current, so an LSB of 1 unit reads 5 uA. The two cases of two steps keep
 # the LSB at 1 unit, and the DNL of bit k's step is (w_k - w_0 - ... - w_(k-1)) - 1: the weights
 # 0.9, 2.15, 4.05, 7.95, 15.95 give -0.1, +0.25, 0, -0.15, -0.1 LSB and their INL peaks at code
-# 25 with 24.8 - 25 = -0.2 LSB. Bit 3 at 8.14 units gives an LSB of 31.14/31 units, a step into
-# code 16 of 16 - 15.14 units (-0.1439 LSB) and an INL at code 23 of (23.14 - 23 x 31.14/31)/LSB
-# = -0.1034 LSB. A stall source divides by zero once B4 and B3 are both high, from code 24 on.
+# 25 with 24.8 - 25 = -0.2 LSB. Bit 3 at 8.14 units gives an LSB of 31.14/31 = 1.004516 units,
+# a step into code 16 of 16 - 15.14 = 0.86 units or a DNL of 0.86/1.004516 - 1 = -0.1439 LSB, and
+# at code 23, which lacks bit 3, an INL of (23 - 23 x 1.004516)/1.004516 = -0.1034 LSB. From code
+# 24 on, where B4 and B3 are both high, a stall source draws more from node X than 1 uA and
+# 1 MOhm can ever give it, so that op has no solution.
 set clean {dnl 0 signed 0 inl 0 lsb 5 fs 155 offset 0 unit 0 total 0}
 
 set cases [list \
@@ -60,7 +62,8 @@ set cases [list \
     [list switches_crossed [dac {1 2 4 8 16} {} {BN B}] \
         {fails {the current into OUT does not rise from code 0 to code 31}}] \
     [list op_fails_at_code_24 \
-        [dac {1 2 4 8 16} {"BSTALL OUT S I = (V(B4,S) > 0.7) && (V(B3,S) > 0.7) ? 1/0 : 0"}] \
+        [dac {1 2 4 8 16} {"IX S X 1u" "RX X S 1meg" \
+            "BSTALL X S I = (V(B4,S) > 0.7) && (V(B3,S) > 0.7) ? -1u*(1 + V(X,S)*V(X,S)) : 0"}] \
         {fails {operating point could not be simulated}}] \
     [list output_not_finite [dac {1 2 4 8 16} {"BHUGE OUT S I = V(B4,S) > 0.7 ? 1e300*1e300 : 0"}] \
         {fails {out of range}}] \
