@@ -158,7 +158,9 @@ centroid-true pattern for a draw (one finger of ratio 1, or three), the draw tak
 
 The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on the layouts of
 commit 8aecd08, unless a row names another run. `pair_offset` and `pair_balance` measure all three
-pairs in one run per corner and temperature.
+pairs in one run per corner and temperature. The rows of the mirrors and the DAC come from the
+same command on the layouts of commit 4e82544 and the benches of commit dbeffd9, and
+`mirror_ratio` measures both mirrors in one run.
 
 | row | limit | cell | figure | where | status |
 |---|---|---|---|---|---|
@@ -169,6 +171,11 @@ pairs in one run per corner and temperature.
 | | | `ccp_n_abba2` | 0.079 % | ff | met |
 | | | `ccp_p_abba` | 0.22 % | ss | met |
 | pair_sigma, sigma of the signed offset, 30 samples (stretch) | none | `ccp_n_abba` | 5.45 mV | tt | measured |
+| mirror_ratio, greatest ratio error of the outputs at the reference's drain voltage, "rc" extraction | at most 0.2 % | `mir_n_14` | 0.0031 % | worst of tt, ss, ff at 0 and 70 C (ff, 0 C) | met |
+| | | `mir_p_124` | 0.015 % | ff, 70 C | met |
+| idac_dnl, DNL, "rc" extraction | at most 0.1 LSB | `idac_n5` | 0.0030 LSB | worst of tt, ss, ff at 0 and 70 C (ss, 0 C) | met |
+| idac_inl, INL, "rc" extraction | at most 0.1 LSB | `idac_n5` | 0.0024 LSB | ss, 0 C | met |
+| idac_dnl_mc, DNL in every one of 30 mismatch samples | at most 0.5 LSB | `idac_n5` | 0.172 LSB | tt, sample 15 | met |
 
 At tt, `ccp_n_abba` reads 5.19 and 5.20 fF on DA and DB, and 10.71 and 10.68 fF on GA and GB. The
 gates set the figure. On the layouts before the mirror-image wiring the drains differed by 16 %.
@@ -185,6 +192,46 @@ order of the devices in the extracted netlist. The same 30 seeds gave 8.46 mV on
 the mirror-image wiring. A pair that must match to 1 mV needs about 60 times the gate area of
 `ccp_n_abba`.
 
+`mirror_ratio` feeds each reference one unit of 10 uA, 5 uA a finger as in `pair_offset`, and
+holds each output at the reference's drain voltage V(G) through a unity-gain copy. The figure is
+the greatest magnitude over a cell's outputs of I_out / (ratio x I_ref) - 1. Every output reads low
+at every corner: DB of `mir_n_14` by 0.0026 to 0.0031 %, DB of `mir_p_124` by 0.0068 to 0.0080 %
+and its DC by 0.011 to 0.015 %. The intended netlists read below 1e-10 % in the same bench, so the
+figures are the wiring's.
+
+`idac_lin` feeds G one unit of 5 uA, holds OUT and OUTB at 1.0 V and steps the gate sources through
+the 32 codes, one operating point a code. The LSB is (I(31) - I(0)) / 31 of the current into OUT,
+the DNL the greatest magnitude of I(k) - I(k-1) - LSB and the INL that of I(k) - I(0) - k LSB, both
+in LSB. At every corner and temperature the worst step is bit 4's, from code 15 to code 16, and it
+is short by 0.0027 to 0.0030 LSB. The intended netlist gives 0.0021 to 0.0023 LSB there. Bit 0's
+switches are twice as wide for their current as the others, so bit 0's cell drain sits higher (by
+0.04 V at tt and 0 C) and its cell carries a little more than half of bit 1's. The extracted wiring
+adds about 0.0007 LSB. The other figures of the bench over the same six runs are these.
+
+| figure | least | greatest |
+|---|---|---|
+| LSB | 4.957 uA (ss, 0 C) | 4.996 uA (ff, 70 C) |
+| full scale, I(31) | 153.67 uA | 154.86 uA |
+| offset, I(0) | 6.4e-6 LSB | 7.4e-6 LSB |
+| LSB against the reference unit | -0.86 % (ss, 0 C) | -0.09 % (ff, 70 C) |
+| spread of I(OUT) + I(OUTB) over the codes | 3.6e-5 LSB | 4.6e-5 LSB |
+
+The offset is the leakage of the off switches at 1.0 V. The LSB sits below the reference unit
+mainly because most cells' drains stand below the reference's, by up to 0.17 V. At tt and 0 C one
+cell finger at the reference's VGS of 0.747 V carries 0.5 % less at a VDS of 0.65 V than at 0.747 V
+(a scratch run of the kit's model), against an LSB 0.56 % low.
+
+The DAC's sizing was checked against idac_dnl_mc on the intended netlist alone, with `signoff sim
+signoff/tiles.toml idac_lin --schematic --corner tt --samples 30`. The worst of the 30 samples was
+0.153 LSB, and 120 samples gave a worst of 0.187 LSB, a mean of 0.065 LSB and a standard deviation
+of 0.031 LSB. The 30 samples of the extracted layout in the sign-off run gave a worst of 0.172 LSB.
+A unit is two fingers of 1.0 x 4.0 um. In the 120 samples the LSB spreads by 1.3 % sigma against
+the single reference unit, which is about the sigma of one unit's current. Bit 4's step sets 16
+units against 15, so its DNL has a sigma of about sqrt(31) x 1.3 % = 0.07 LSB. The signed worst
+DNL of the 120 samples spreads by 0.072 LSB, and the limit of 0.5 LSB lies about seven sigma away.
+The planned sizing meets the row with a margin of about 2.7 over the worst sample, and needs no
+larger unit.
+
 drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2` and `ccp_p_abba`. On `ring_box`, drc,
 pex and lef pass, and signoff's lvs refuses the cell because its schematic holds no device. A bare
 ring is wire only, so that item stays open as a tool row, and `checks/wirecell.tcl` stands in for
@@ -195,13 +242,24 @@ n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (be
 
 ## Second paths
 
-`tests/crosscheck.test` runs in `make test` and compares two kinds of figure with a second path on
-`ccp_n_abba` and `ccp_p_abba` at tt.
+`tests/crosscheck.test` and `tests/hand.test` run in `make test` and compare three kinds of figure
+with a second path at tt.
 
 | figure | bench | second path |
 |---|---|---|
 | wiring capacitance of DA, DB, GA, GB of `ccp_n_abba` | 3.790, 3.796, 5.092, 5.066 fF (pair_balance on the extracted cell, less the same run with every extracted capacitor removed) | 3.783, 3.789, 5.090, 5.063 fF (sum of the extracted capacitors on the net) |
 | gm of `ccp_p_abba` at 27 C | 83.3 uS | 103.3 uS by the square law from the bench's VSG and the kit's threshold of one finger |
+| DNL of `idac_n5` at 27 C, OUT and OUTB at 0.1 V | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA (idac_lin on the intended netlist) | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA from the bit currents 2.8179, 5.4621, 10.9242, 21.8485 and 43.6970 uA |
 
 The square law reads high in moderate inversion, so the test allows 30 % there. The capacitance
 comparison must agree within 2 %.
+
+`tests/hand.test` computes the DAC's DNL from one operating point of the intended netlist with
+every bit on, loaded with the kit's models by ngspice itself. Each bit's current is the sum of the
+drain currents of its cell fingers, found by their nets (drain Ck, gate G, source S). The step
+into a code turns one bit on and the bits below it off, so each bit's DNL is its current less
+those of the bits below it, over the LSB, less one, and the INL follows from the sums of the bits
+of each code. At 0.1 V every cell is in triode. Bit 0, whose switches are twice as wide for their
+current, keeps more of its drain voltage and carries 3 % more than half of bit 1, which makes the
+DNL clearly non-zero. The test runs idac_lin through `signoff sim --schematic` at the same point and
+requires the DNL, its sign, the INL and the LSB to agree within 2 %.
