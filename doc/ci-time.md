@@ -1,25 +1,28 @@
 # CI time
 
-We measured `.ci/run` on a fresh clone of main (the layout checks of issue 3) with an empty HOME and
-PDK_ROOT set, pinned to two cores with `taskset -c 0,1` on the development machine. The whole run
-took 2 min 50 s, against the budget of 60 minutes on a 2-core machine.
+We measured `.ci/run` on a fresh clone of branch fix-dacbench at commit 2c5088d (the mirror and DAC
+cells with their benches) with an empty HOME and PDK_ROOT set, pinned to two cores with `taskset -c
+0,1` on the development machine. The whole run took 6 min 25 s, against the budget of 60 minutes
+on a 2-core machine.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
 | packages | apt-get update and install of tcl8.6, tcllib, make and git | 4 s |
-| leaves | `make leaves`, six leaves redrawn and compared with leaf/ | 7 s |
-| build | `make build`, four cells through Magic | 2 s |
-| test | `make test`, 370 tests and bench selftests | 115 s |
-| check | `make check` on the four cells | 3 s |
-| wirecell | `make wirecell` on ring_box | 1 s |
-| signoff-tiles | `signoff run signoff/tiles.toml`, the four planted faults included (21 s) | 39 s |
+| leaves | `make leaves`, the leaves redrawn and compared with leaf/ | 12 s |
+| build | `make build`, seven cells through Magic | 4 s |
+| test | `make test`, 527 tests and bench selftests | 170 s |
+| check | `make check` on the seven cells | 5 s |
+| wirecell | `make wirecell` on ring_box | under 1 s |
+| signoff-tiles | `signoff run signoff/tiles.toml`, the five planted faults included (54 s) | 191 s |
 
-Of the test step, `tests/crosscheck.test` takes about 35 s (two `signoff sim` runs, two ngspice runs
-of pair_balance that load the kit's models, and one threshold run), `tests/layout.test` about 21 s
-(eleven cells built, extracted and checked in a scratch copy), `tests/checks.test` about 17 s
-(about 25 runs of the layout check, each a KLayout read and a Magic extraction of under a second),
-`tests/fuzz.test` about 11 s (four random dicts through the check and signoff's drc and lvs) and
-`tests/wirecell.test` about 8 s.
+The times of single test files here were taken on main before the mirror and DAC cells, except
+`tests/hand.test`, which took 7.6 s alone (one `signoff sim` run of idac_lin on the intended netlist
+and one ngspice run that loads the kit's models). Of the test step, `tests/crosscheck.test` takes
+about 35 s (two `signoff sim` runs, two ngspice runs of pair_balance that load the kit's models, and
+one threshold run), `tests/layout.test` about 21 s (eleven cells built, extracted and checked in a
+scratch copy), `tests/checks.test` about 17 s (about 25 runs of the layout check, each a KLayout
+read and a Magic extraction of under a second), `tests/fuzz.test` about 11 s (four random dicts
+through the check and signoff's drc and lvs) and `tests/wirecell.test` about 8 s.
 
 ## Simulation runs
 
@@ -27,6 +30,12 @@ of pair_balance that load the kit's models, and one threshold run), `tests/layou
 |---|---|---|
 | pair_offset | 6 (tt, ss, ff at 0 and 70 C) and 30 mismatch samples at tt, each measuring all three pairs | 0.35 s |
 | pair_balance | 3 (tt, ss, ff), each measuring all three pairs | 0.37 s |
+| mirror_ratio | 6 (tt, ss, ff at 0 and 70 C), each measuring both mirrors | 0.4 s |
+| idac_lin | 6 (tt, ss, ff at 0 and 70 C) and 30 mismatch samples at tt, 32 operating points each | 3.6 s |
 
-The spec check of `signoff run` took 21 s on 2 cores, extraction of the three pairs included. The
-bench selftests run 30 small ngspice decks of ideal elements inside `make test`.
+A run's time is that of ngspice alone on the run's deck from the sign-off run, on one core.
+idac_lin's extracted netlist holds about 7,000 resistors, and with Sparse as the solver a run took
+8.5 s, so the deck selects KLU. Its 36 runs take about 130 core-seconds, most of the spec check,
+which took 135 s on 2 cores in the CI run above, extraction of the seven cells included. The bench
+selftests run 64 small ngspice decks of ideal elements inside `make test`, about 2 s of them in the
+mirror and DAC scripts.
