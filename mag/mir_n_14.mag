@@ -267,11 +267,11 @@ rect 1376 1222 1624 1274
 rect 1676 1222 2152 1274
 rect 0 1220 2152 1222
 rect 2208 1220 2380 1276
+rect -372 1209 -40 1219
 rect 0 1218 2380 1220
-rect -372 1169 -40 1171
-rect -372 1113 -108 1169
-rect -52 1113 -40 1169
-rect -372 1111 -40 1113
+rect -372 1073 -108 1209
+rect -52 1073 -40 1209
+rect -372 1063 -40 1073
 rect 0 1062 2380 1064
 rect 0 1060 2152 1062
 rect 0 1008 424 1060
@@ -328,7 +328,7 @@ rect 1022 2136 1078 2192
 rect 2312 1992 2368 2048
 rect 2152 1896 2208 1952
 rect 2152 1220 2208 1276
-rect -108 1113 -52 1169
+rect -108 1073 -52 1209
 rect 2152 1006 2208 1062
 rect 2152 330 2208 386
 rect 2312 234 2368 290
@@ -341,10 +341,10 @@ rect 970 1221 1130 2136
 rect 2300 2048 2380 2060
 rect 2300 1992 2312 2048
 rect 2368 1992 2380 2048
-rect -120 1169 1130 1221
-rect -120 1113 -108 1169
-rect -52 1113 1130 1169
-rect -120 1061 1130 1113
+rect -120 1209 1130 1221
+rect -120 1073 -108 1209
+rect -52 1073 1130 1209
+rect -120 1061 1130 1073
 rect 970 146 1130 1061
 rect 2140 1952 2220 1964
 rect 2140 1896 2152 1952

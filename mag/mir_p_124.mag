@@ -341,11 +341,11 @@ rect 1976 1518 2224 1570
 rect 2276 1518 2752 1570
 rect 0 1516 2752 1518
 rect 2808 1516 3140 1572
+rect -392 1505 -40 1515
 rect 0 1514 3140 1516
-rect -392 1465 -40 1467
-rect -392 1409 -108 1465
-rect -52 1409 -40 1465
-rect -392 1407 -40 1409
+rect -392 1369 -108 1505
+rect -52 1369 -40 1505
+rect -392 1359 -40 1369
 rect 0 1358 3140 1360
 rect 0 1356 2752 1358
 rect 0 1304 424 1356
@@ -415,7 +415,7 @@ rect 3072 2584 3128 2640
 rect 2912 2488 2968 2544
 rect 2752 2392 2808 2448
 rect 2752 1516 2808 1572
-rect -108 1409 -52 1465
+rect -108 1369 -52 1505
 rect 2752 1302 2808 1358
 rect 2752 426 2808 482
 rect 2912 330 2968 386
@@ -432,10 +432,10 @@ rect 3128 2584 3140 2640
 rect 2900 2544 2980 2556
 rect 2900 2488 2912 2544
 rect 2968 2488 2980 2544
-rect -120 1465 1430 1517
-rect -120 1409 -108 1465
-rect -52 1409 1430 1465
-rect -120 1357 1430 1409
+rect -120 1505 1430 1517
+rect -120 1369 -108 1505
+rect -52 1369 1430 1505
+rect -120 1357 1430 1369
 rect 1270 146 1430 1357
 rect 2740 2448 2820 2460
 rect 2740 2392 2752 2448

@@ -209,18 +209,23 @@ proc tiles::array::draw {rows ports rail ring feed} {
 
     # SOURCE FEED
     # The bar on the middle line crosses no via but the centre spine's, so the source current
-    # enters the tracks only at the centre.
+    # enters the tracks only at the centre. The whole current passes the via at the pin, which is
+    # two cuts tall.
     set start [expr {-$tiles::strap::spine_pitch}]
     set feed_x [expr {$start / 2}]
     set wide [expr {2 * $tiles::strap::spine_width}]
     set half [expr {$wide / 2}]
+    set stub [tiles::strap::width 2]
+    set cut [expr {$tiles::strap::via2 / 2}]
+    set cuts [expr {$stub / 2 - 10}]
     set ys [tiles::prim::Centres $tracks $feed]
     set low [tcl::mathfunc::min $axis {*}$ys]
     set high [tcl::mathfunc::max $axis {*}$ys]
     tiles::strap::spine $centre $low $high $ys $wide
     tiles::place::rect metal3 [expr {$feed_x - $tiles::strap::spine_width / 2}] [expr {$axis - $half}] \
         $centre [expr {$axis + $half}]
-    tiles::strap::via via2 $tiles::strap::via2 $feed_x $axis
+    tiles::place::rect via2 [expr {$feed_x - $cut}] [expr {$axis - $cuts}] [expr {$feed_x + $cut}] \
+        [expr {$axis + $cuts}]
     set content [list $start 0 $end $base]
 
     # RING
@@ -250,7 +255,7 @@ proc tiles::array::draw {rows ports rail ring feed} {
             tiles::ring::tie $ring $hole $y
         }
     }
-    tiles::strap::track $left [expr {$feed_x + $tiles::strap::spine_width / 2}] $axis
+    tiles::strap::track $left [expr {$feed_x + $tiles::strap::spine_width / 2}] $axis $stub
     set index 1
     foreach net $ports {
         tiles::strap::pin $net $index $left [dict get $pins $net]
