@@ -1,19 +1,4 @@
-# Arrays of rows that share one gate net and one source net: the mirror and the current DAC.
-#
-# Rows face down and up in turn. A row that faces down connects drains and sources to the channel
-# below it and gates to the channel above; a row that faces up the other way round. Each channel
-# therefore holds either drain and source tracks or gate tracks, and the gate tracks carry no
-# current, not even the reference's, whose drain reaches its net on a track of its own. The two
-# rows of a channel share its outermost track, which is two slots wide, except in a gate channel,
-# where a tap spur of the ring runs between the rows' tracks, so that no device lies more than a
-# row away from a tap. Channels the same distance from the middle line get the same height, so
-# that a pattern whose rows hold the same counts of each device at the same distance from the
-# middle keeps its centroids in y.
-#
-# The source tracks are fed at the array's centre: a wide met3 spine there joins them, and a met3
-# bar on the middle line brings the source pin in from the cell's left edge. Every source track
-# then sees its current arrive at its middle, and the drops to the left and right of the centre
-# are alike. Other nets with more than one track are joined by met3 spines right of the rows.
+# Arrays of rows that share one gate net and one source net, drawn for the mirror and the DAC.
 namespace eval tiles::array {}
 
 # Letters of the active sites of a row, in alphabetical order.
@@ -35,7 +20,11 @@ proc tiles::array::Side {row side rail} {
     return $nets
 }
 
-# Row r faces down when r is even. The side that a row shows to the channel above it or below it.
+# Rows face down and up in turn: row r faces down when r is even, and takes its drains and
+# sources to the channel below and its gates to the channel above. A channel then holds either
+# drain and source tracks or gate tracks, and the reference's drain reaches the gate net on a
+# drain track, so that no gate track carries current. Returns the side that row r shows to the
+# channel above it or below it.
 proc tiles::array::Facing {r direction} {
     set down [expr {$r % 2 == 0}]
     expr {($direction eq "below") == $down ? "drain" : "gate"}
@@ -43,7 +32,9 @@ proc tiles::array::Facing {r direction} {
 
 # The lanes of channel c between rows c-1 and c, bottom to top, as net, width and owner: up for
 # the row below, down for the row above, both for a shared track, spur for a tap spur and "" for
-# an empty slot.
+# an empty slot. Two rows share the outermost drain-side track, which is two slots wide. A gate
+# channel has a tap spur of the ring between its rows' tracks instead, so that no finger lies
+# more than a channel away from a tap.
 proc tiles::array::Channel {rows c rail feed spur} {
     set lower {}
     set upper {}
@@ -107,7 +98,8 @@ proc tiles::array::draw {rows ports rail ring feed} {
 
     # CHANNELS
     # Each channel is laid out from 0 first. A channel and its image about the middle line then get
-    # the greater of their heights, with the tracks centred in it.
+    # the greater of their heights, with the tracks centred in it, so that a pattern whose rows hold
+    # the same count of each letter at the same distance from the middle keeps its centroids in y.
     set layouts {}
     set heights {}
     for {set c 0} {$c <= $count} {incr c} {
@@ -208,16 +200,17 @@ proc tiles::array::draw {rows ports rail ring feed} {
     }
 
     # SOURCE FEED
-    # The bar on the middle line crosses no via but the centre spine's, so the source current
-    # enters the tracks only at the centre. The whole current passes the via at the pin, which is
-    # two cuts tall.
+    # A wide met3 spine at the array's centre joins the source tracks, and a met3 bar on the middle
+    # line brings the pin's current to it. The bar crosses no via on its way, so every source track
+    # takes its current at its middle, and the drops to its left and right are alike. The whole
+    # current passes the via at the pin, which is two cuts tall.
     set start [expr {-$tiles::strap::spine_pitch}]
     set feed_x [expr {$start / 2}]
     set wide [expr {2 * $tiles::strap::spine_width}]
     set half [expr {$wide / 2}]
     set stub [tiles::strap::width 2]
     set cut [expr {$tiles::strap::via2 / 2}]
-    set cuts [expr {$stub / 2 - 10}]
+    set cuts 68                  ;# half of 0.68 um, two cuts 0.2 um apart with their borders
     set ys [tiles::prim::Centres $tracks $feed]
     set low [tcl::mathfunc::min $axis {*}$ys]
     set high [tcl::mathfunc::max $axis {*}$ys]

@@ -100,6 +100,123 @@ The hole is the dict's box grown to whole 1.0 um pieces, evenly about the box's 
 hole of 8 x 4 um, 0.43 um more on the left and 0.435 um more on the right). `ring_box` is a p-tap
 ring around an empty 20 x 12 um hole. Its size is 20.82 x 12.82 um and its area 275.4 um2.
 
+## Arrays: how the mirror and the current DAC are drawn
+
+The mirror and the current DAC share one drawing (`tiles/array.tcl`). Their fingers take one gate
+net and one source net, and what matters for their accuracy is the voltage that each finger's
+source sees. The rows are stacked bottom to top. Row 0 faces down: its fingers take drain and
+source to the channel below and gate to the channel above. The next row faces up, and so on, so
+that a channel holds either drain and source tracks or gate tracks. Nearest the leaves a row's
+drain side has its drains in letter order, then its sources, and its gate side has the rail for the
+dummies, then its gates. Dummies take gate, source and drain to the rail.
+
+In a drain channel the two rows share the outermost track, the source, which is two slots wide
+(0.78 um of met2 against 0.30 um for the others). In a gate channel a spur of ring side pieces runs
+from the ring's left side between the two rows' tracks and ends a whole piece short of the right
+side, so the tap stays one polygon with one hole, as the ring rule of `make check` asks. Every row
+faces the ring or a spur with its gate side, and no finger lies more than a channel from a tap.
+Without the spurs the middle rows of the DAC lay more than 15 um from the ring and failed Magic's
+latch-up rule LU.2 in signoff's drc.
+
+The reference is diode-connected, and its drain reaches net G on a track of its own in a drain
+channel. The G pin lies on the lowest such track, so the reference current flows on drain tracks
+and the G spine, and the gate tracks carry no current. Channels equally far from the middle line
+get the same height. A pattern whose rows equally far from the middle hold the same count of each
+letter, which the dict demands, therefore keeps every device's centroid on the middle line in y,
+and rows of different leaves (the DAC's cells and switches) are centred on one vertical axis.
+
+The source tracks are fed at the array's centre. A met3 spine 0.8 um wide at the centre joins them,
+with a via2 on each, and a met3 bar 0.8 um wide on the middle line brings the current from the S
+pin, a met2 stub 0.78 um wide at the cell's left edge with a via2 of two cuts, to the spine. The bar
+crosses no via on its way, so the current enters every source track at its middle, and the drops to
+the left and right of the centre are mirror images. A point-symmetric pattern then puts the same
+share of each device on both sides of each drop. In both mirror cells and in `idac_n5` every source
+track carries the current of the same number of rows, so the via2s at the spine drop alike too.
+Other nets with more than one track are joined by met3 spines right of the rows, ports in order
+first, then the DAC's inner nets C0 to C4. Pins are met2 stubs at the cell's left edge, on each
+net's lowest track that carries drain or source current, else on its lowest track. Rail tracks run
+out to the ring's left side, which ties them.
+
+The drawing was compared with the schematic on the rc extraction of the same layouts. Scratch decks
+(not committed, and apart from the benches `mirror_ratio` and `idac_lin`) were run with `signoff
+sim` on a scratch configuration, with 5 uA a unit into G and S at ground, at tt and 27 C and at ss
+and ff at 0, 27 and 70 C:
+
+| cell | what was run | extracted, tt | extracted, worst | schematic, tt |
+|---|---|---|---|---|
+| `mir_n_14` | DB held at V(G), I(DB) / 4 I(G) - 1 | -0.0017 % | -0.0019 % (ff, 0 C) | 0 |
+| `mir_p_124` | DB and DC held at V(G), I(DB) / 2 I(G) - 1 and I(DC) / 4 I(G) - 1 | -0.0047 % and -0.0078 % | -0.0101 % on DC (ff, 70 C) | 0 |
+| `idac_n5` | OUT and OUTB at 0.7 V, 32 codes, DNL and INL against (I(31) - I(0)) / 31 | 0.0025 and 0.0023 LSB | 0.0028 and 0.0025 LSB (ss, 0 C) | 0.0018 and 0.0017 LSB |
+
+The wiring adds about 0.0007 LSB to the DAC's DNL at tt, against the limit of 0.1 LSB. With all
+bits on and 159 uA through S at tt, the mean source voltage of each bit's cell fingers lies between
+985 and 997 uV and the reference's at 1002 uV. The 0.54 mV at the lowest source piece of the
+extraction, across the feed's via and bar, is common to every finger.
+
+## mirror: ratioed current mirror
+
+Device A is the diode-connected reference (D equal to G), and every other device takes its gate
+from A's gate and shares A's source. The outputs have drains of their own, and none of these nets
+may be the ring's supply. The dict is a ccpair's with any number of devices from two up, and it
+takes either `pattern` or `rows`. With `rows` the pattern is made by `tiles/pattern.tcl` for the
+ratio times the fingers, or the build stops on the line that none exists. A given pattern must be
+centroid-true and hold the same count of each letter in rows equally far from the middle, unless
+`centroid no` is given. The intended netlist holds one instance a finger, dummies included.
+
+| port | function |
+|---|---|
+| `G` | reference current in, the reference's drain and every device's gate |
+| `DB`, `DC` | output drains of B and C |
+| `S` | common source |
+| `VSS` (nfet) or `VDD` (pfet) | ring, bodies and dummies |
+
+| cell | device | ratio | fingers a unit | pattern | dummies | ring | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| `mir_n_14` | nlvt_u | 1:4 | 2 | BABBB over BBBAB | 1 a row end | p-tap | 14.82 x 13.82 | 212.0 | 33.5 |
+| `mir_p_124` | plvt_u | 1:2:4 | 2 | CBCACBC in both rows, made for `rows 2` | 1 a row end | n-tap | 19.25 x 17.25 | 332.1 | 103.0 |
+
+In `mir_n_14` the two reference fingers sit one site either side of the centre. The drop along a
+source track fed at its middle grows with the square of the distance from the centre, and the
+reference's mean squared distance of 1 site squared is then nearer the outputs' 2.25 than it would
+be with both reference fingers at the centre (0 against 2.5).
+
+## idac: binary current DAC
+
+The reference A is one unit, diode-connected on G, and the cells of bits 0 to n-1 are 1, 2, 4 and
+so on units from G and S to the inner nets C0, C1 and so on. Each bit has an on switch from Ck to
+OUT with gate Bk and an off switch from Ck to OUTB with gate BNk. Cells and switches lie in rows of
+their own, with half the switch rows below the cell rows and half above.
+
+| key | meaning |
+|---|---|
+| `bits` | number of bits, 1 to 13 |
+| `dev`, `w`, `l`, `fingers` | the unit's leaf, its W and L, and its fingers |
+| `rows` or `pattern` | cell rows, or the cells' pattern with A the reference and B onwards bits 0 onwards |
+| `switch`, `switch_w`, `switch_l` | the switches' leaf, of the unit's kind, and its W and L |
+| `switch_fingers` | fingers of each switch, one number a bit |
+| `switch_rows` or `switch_pattern` | an even number of switch rows, or their pattern with A and B bit 0 on and off, C and D bit 1 and so on |
+| `dummies`, `ring`, `supply`, `inside` | as for a ccpair |
+
+| port | function |
+|---|---|
+| `G` | reference current in, the reference's drain and every cell's gate |
+| `OUT`, `OUTB` | drains of the on and off switches |
+| `B0` to `B4` | gates of the on switches of bits 0 to 4 |
+| `BN0` to `BN4` | gates of the off switches |
+| `S` | common source of the reference and the cells |
+| `VSS` | ring, bodies and dummies |
+
+`idac_n5` has a unit of two fingers of `nlvt_l4` (W 1.0, L 4.0 um), 64 cell fingers in 8 rows of 8
+and switches of `nlvt_u` with 2, 2, 4, 8 and 16 fingers a side for bits 0 to 4, 64 fingers in one
+row below the cells and one above. Both patterns are made by the generator. Every row has one dummy
+at each end, and the cell is in a p-tap ring. Its size is 67.82 x 73.82 um, its area 5041.9 um2 and
+its wiring 1068.9 fF.
+
+The sizes are the LEF sizes, and the areas and wiring capacitances those of `signoff run
+signoff/tiles.toml --only drc,lvs,pex,lef` (signoff 1.6c) on the layouts of commit 2d495f2, where
+drc, lvs, pex and lef passed on `mir_n_14`, `mir_p_124` and `idac_n5`. The areas count the tap
+implant, as for the pairs.
+
 ## Layout checks
 
 `make check` runs `checks/invariant.tcl` on the GDS of every cell that make built. The check never
@@ -121,14 +238,19 @@ Each violation is printed as `check CELL: RULE: ...` with its place in um, and t
 groups where there is one. A missing GDS, cell, tool or kit, a garbled line of the extraction or of
 the shape listing, or a GDS without the tap layer fails with its reason. `tests/checks.test` runs
 the check on the built cells and on copies of their GDS edited by the recipes in
-`tests/cases/checks/`, and `tests/layout.test` runs it on the fourteen test patterns. Every
-pattern passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with `centroid
-no`.
+`tests/cases/checks/`, and `tests/layout.test` runs it on the nineteen test patterns that build.
+Every pattern passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with
+`centroid no`, and `mir_inside_n`, which has no ring of its own and fails the ring rule alone. The
+twentieth case, `mir_refused_n`, asks for a mirror of 1:3 with one finger in one row, for which the
+generator finds no pattern, and the build stops on one line.
 
 The check's offset was compared with a hand calculation. The planted fault `abba_to_aabb` draws
 `ccp_n_abba` as AABB, so A's fingers sit on sites 1 and 2 and B's on sites 3 and 4 of the 1.50 um
 pitch of `nlvt_u`. The centroids are then 2 x 1.50 = 3.00 um apart, and the check reports 3.0000 um
-(tests/checks.test, checks-hand-aabb).
+(tests/checks.test, checks-hand-aabb). The fault `mirror_swap` moves one of the two reference
+fingers of `mir_n_14` one site to the left and one of its eight output fingers one site to the
+right, which parts the centroids by 1.50 / 2 + 1.50 / 8 = 0.9375 um, and the check reports
+0.9375 um (checks-hand-mirror-swap).
 
 ### Planted faults
 
@@ -142,6 +264,7 @@ given.
 | `ring_gap` | leaves out the first piece of the ring's bottom side in `tiles/ring.tcl` | the p-tap region of `ring_box` is not a closed ring |
 | `ring_untied` | leaves out the via1 that ties the ring to its supply track | the p-tap ring of `ring_box` reaches no labelled port |
 | `no_end_dummy` | drops the dummy at the right end of every row | the row of `ccp_n_abba` ends with an active device |
+| `mirror_swap` | exchanges the first reference finger of a mirror's bottom row with the output finger on its left, in `tiles/prim/mirror.tcl` | the centroids of DB and gate G of `mir_n_14` 0.9375 um apart |
 
 ### Random dicts
 
