@@ -92,6 +92,7 @@ if {$status} {
 
 set layers {}
 set gates {}
+set caps {}
 set rings {}
 set ended 0
 set number 0
@@ -120,12 +121,12 @@ foreach line [split [string trimright $text \n] \n] {
             set ok [expr {[llength $fields] == 4 && [string is integer -strict $x]
                 && [string is integer -strict $y]}]
         }
-        gate {
+        gate - cap {
             set ok [expr {[llength $fields] && [llength $fields] % 4 == 0}]
             foreach value $fields {
                 if {![string is integer -strict $value]} {set ok 0}
             }
-            if {$ok} {lappend gates $fields}
+            if {$ok} {lappend ${kind}s $fields}
         }
         ring {
             lassign $fields id type holes x y on labels
@@ -164,12 +165,14 @@ if {abs($grid - round($grid)) > 1e-9} {
     finish "the GDS database unit of $dbu um does not divide the 5 nm grid"
 }
 set grid [expr {round($grid)}]
-foreach boxes $gates {
-    foreach value $boxes {
-        if {$value % $grid} {
-            lassign $boxes x y
-            violation centroid "the gate at [place $x $y] is off the 5 nm grid"
-            break
+foreach {name shapes} [list gate $gates "cap unit" $caps] {
+    foreach boxes $shapes {
+        foreach value $boxes {
+            if {$value % $grid} {
+                lassign $boxes x y
+                violation centroid "the $name at [place $x $y] is off the 5 nm grid"
+                break
+            }
         }
     }
 }
@@ -222,17 +225,28 @@ set step [expr {round($step)}]
 if {[lindex [dict get $layers tap] 1] == 0} {
     violation ring "the GDS has no shape on the tap layer ([lindex [dict get $layers tap] 0])"
 }
-if {[llength $devices]} {
-    foreach name {poly diff} {
+proc kind_of {model} {
+    if {[regexp {_(n|p)fet_} $model]} {return mos}
+    if {[regexp {_cap_mim_} $model]} {return cap}
+    return other
+}
+set counts {mos 0 cap 0 other 0}
+foreach device $devices {
+    dict incr counts [kind_of [dict get $device model]]
+}
+foreach {kind rule noun names} {mos gates MOS {poly diff} cap caps MIM capm} {
+    if {[dict get $counts $kind] == 0} continue
+    foreach name $names {
         if {[lindex [dict get $layers $name] 1] == 0} {
-            violation gates "Magic finds [llength $devices] devices and the GDS has no shape on\
-                the $name layer ([lindex [dict get $layers $name] 0])"
+            violation $rule "Magic finds [dict get $counts $kind] $noun devices and the GDS has no\
+                shape on the $name layer ([lindex [dict get $layers $name] 0])"
         }
     }
 }
 
-# DEVICES AND GATES
-# Each MOS device of the extraction is matched to the gate that holds Magic's box inside it.
+# DEVICES, GATES AND CAP UNITS
+# Each MOS device of the extraction is matched to the gate that holds Magic's box inside it, and
+# each MIM device to the capm area (its top plate) that holds it.
 proc inside {box boxes} {
     lassign $box x0 y0 x1 y1
     foreach {a b c d} $boxes {
@@ -253,42 +267,59 @@ proc bounds {boxes} {
 }
 
 set mos {}
+set mims {}
 set others {}
 set owner {}
 foreach device $devices {
     set box [lmap value [dict get $device box] {expr {$value * $step}}]
     dict set device at $box
     set model [dict get $device model]
-    if {![regexp {_(n|p)fet_} $model -> polarity]} {
-        lappend others $device
-        continue
+    set kind [kind_of $model]
+    switch -- $kind {
+        mos {
+            lassign {gates 3 "gate, source and drain" gate gates} rule terminals roles one many
+            set shapes $gates
+        }
+        cap {
+            lassign {caps 2 "top and bottom plate" "capm area" "capm areas"} rule terminals roles one many
+            set shapes $caps
+        }
+        default {
+            lappend others $device
+            continue
+        }
     }
-    if {[llength [dict get $device terminals]] != 3} {
+    if {[llength [dict get $device terminals]] != $terminals} {
         finish "extraction: line [dict get $device line]: [short $model] has\
-            [llength [dict get $device terminals]] terminals, not gate, source and drain"
+            [llength [dict get $device terminals]] terminals, not $roles"
     }
     set found {}
     set index 0
-    foreach boxes $gates {
+    foreach boxes $shapes {
         if {[inside $box $boxes]} {lappend found $index}
         incr index
     }
     if {[llength $found] != 1} {
         lassign $box x y
-        violation gates "[short $model] at [place $x $y] lies on [llength $found] gates of the GDS"
+        violation $rule "[short $model] at [place $x $y] lies on [llength $found] $many of the GDS"
         continue
     }
-    set gate [lindex $found 0]
-    if {[dict exists $owner $gate]} {
-        lassign [bounds [lindex $gates $gate]] x y
-        violation gates "the gate at [place $x $y] holds more than one device"
+    set index [lindex $found 0]
+    if {[dict exists $owner $kind $index]} {
+        lassign [bounds [lindex $shapes $index]] x y
+        violation $rule "the $one at [place $x $y] holds more than one device"
         continue
     }
-    dict set owner $gate 1
-    dict set device polarity $polarity
-    dict set device gate [lindex $gates $gate]
-    dict set device bounds [bounds [lindex $gates $gate]]
-    lappend mos $device
+    dict set owner $kind $index 1
+    dict set device shape [lindex $shapes $index]
+    dict set device bounds [bounds [lindex $shapes $index]]
+    if {$kind eq "mos"} {
+        regexp {_(n|p)fet_} $model -> polarity
+        dict set device polarity $polarity
+        lappend mos $device
+    } else {
+        lappend mims $device
+    }
 }
 
 proc where {device} {
@@ -296,8 +327,13 @@ proc where {device} {
     return "[short [dict get $device model]] at [place [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]"
 }
 
+# A MOS dummy cannot conduct between two nets, and a cap dummy has both plates on one net.
 proc dummy {device} {
-    lassign [dict get $device terminals] gate first second
+    set terminals [dict get $device terminals]
+    if {[llength $terminals] == 2} {
+        return [expr {[lindex $terminals 0] eq [lindex $terminals 1]}]
+    }
+    lassign $terminals gate first second
     expr {$first eq $second || $gate eq [dict get $device substrate]}
 }
 
@@ -331,7 +367,7 @@ dict for {id ring} $rings {
 }
 
 set devices_in 0
-foreach device [concat $mos $others] {
+foreach device [concat $mos $mims $others] {
     set kind [expr {[dict exists $device polarity] && [dict get $device polarity] eq "p" ? "ntap" : "ptap"}]
     set matching {}
     set wrong {}
@@ -365,38 +401,75 @@ proc rings_of {device} {
     lmap id $::closed {expr {[inside [dict get $device at] [dict get $::rings $id hole]] ? $id : [continue]}}
 }
 
+# Each line, a dict from {rings low high} to {position device} pairs, must begin and end with a
+# dummy. The command named by message words the violation from the line's middle, the end and
+# the device.
+proc line_ends {lines message} {
+    dict for {key members} $lines {
+        set members [lsort -integer -index 0 $members]
+        set at [um [expr {([lindex $key 1] + [lindex $key 2]) / 2.0}]]
+        foreach {end member} [list begins [lindex $members 0] ends [lindex $members end]] {
+            set device [lindex $member 1]
+            if {![dummy $device]} {
+                violation dummies [{*}$message $at $end $device]
+            }
+        }
+    }
+}
+
+proc row_end {at end device} {
+    lassign [dict get $device terminals] g d1 d2
+    return "the row at y $at um $end with an active device, [where $device]\
+        (gate $g, diffusions $d1 and $d2)"
+}
+
+proc cap_end {line axis at end device} {
+    lassign [dict get $device terminals] top bottom
+    return "the $line of cap units at $axis $at um $end with an active unit, [where $device]\
+        (plates $top and $bottom)"
+}
+
 set rows {}
 foreach device $mos {
     lassign [dict get $device bounds] x0 y0 x1 y1
     dict lappend rows [list [rings_of $device] $y0 $y1] [list $x0 $device]
 }
-dict for {key members} $rows {
-    set members [lsort -integer -index 0 $members]
-    set y [um [expr {([lindex $key 1] + [lindex $key 2]) / 2.0}]]
-    foreach {end member} [list begins [lindex $members 0] ends [lindex $members end]] {
-        set device [lindex $member 1]
-        if {![dummy $device]} {
-            lassign [dict get $device terminals] g d1 d2
-            violation dummies "the row at y $y um $end with an active device, [where $device]\
-                (gate $g, diffusions $d1 and $d2)"
-        }
-    }
+line_ends $rows row_end
+
+# CAP ROWS AND COLUMNS
+# The cap units of one y span inside the same rings form a row, sorted by x, and those of one x
+# span a column, sorted by y. Each begins and ends with a dummy, a unit with both plates on one
+# net.
+set cap_rows {}
+set cap_columns {}
+foreach device $mims {
+    lassign [dict get $device bounds] x0 y0 x1 y1
+    set inner [rings_of $device]
+    dict lappend cap_rows [list $inner $y0 $y1] [list $x0 $device]
+    dict lappend cap_columns [list $inner $x0 $x1] [list $y0 $device]
 }
+line_ends $cap_rows {cap_end row y}
+line_ends $cap_columns {cap_end column x}
 
 # CENTROIDS
-# Active fingers are grouped by model, size, gate net and diffusion nets. Two groups inside the
-# same rings are matched when they share a net. Their area-weighted centroids must coincide on
-# the 5 nm grid: sum(area * 2x) of one times the other's area, in whole grid steps.
+# Active fingers are grouped by model, size, gate net and diffusion nets, and active cap units by
+# model, size, top plate and bottom plate. Two groups inside the same rings are matched when they
+# share a net. Their area-weighted centroids must coincide on the 5 nm grid: sum(area * 2x) of
+# one times the other's area, in whole grid steps.
 set groups {}
-foreach device $mos {
+foreach device [concat $mos $mims] {
     if {[dummy $device]} continue
-    lassign [dict get $device terminals] g d1 d2
-    set key [list [rings_of $device] [dict get $device model] [dict get $device parameters] $g \
-        [lsort [list $d1 $d2]]]
+    set terminals [dict get $device terminals]
+    if {[dict exists $device polarity]} {
+        set terminals [list [lindex $terminals 0] [lsort [lrange $terminals 1 2]]]
+    }
+    lassign $terminals first rest
+    set key [list [rings_of $device] [dict get $device model] [dict get $device parameters] \
+        $first $rest]
     set area 0
     set mx 0
     set my 0
-    foreach {a b c d} [dict get $device gate] {
+    foreach {a b c d} [dict get $device shape] {
         set a [expr {$a / $grid}]
         set b [expr {$b / $grid}]
         set c [expr {$c / $grid}]
@@ -418,11 +491,12 @@ proc nets_of {key} {
     concat [lindex $key 3] [lindex $key 4]
 }
 
-# Names a group by the diffusion nets that the other group lacks, else its gate.
+# Names a group by the diffusion or bottom-plate nets that the other group lacks, else its gate
+# or top plate.
 proc label {key other} {
     set own [lmap net [lindex $key 4] {expr {$net in [nets_of $other] ? [continue] : $net}}]
     if {[llength $own]} {return [join $own /]}
-    return "gate [lindex $key 3]"
+    return "[expr {[kind_of [lindex $key 1]] eq "cap" ? "top plate" : "gate"}] [lindex $key 3]"
 }
 
 set keys [lsort [dict keys $groups]]
@@ -466,10 +540,16 @@ for {set i 0} {$i < [llength $keys]} {incr i} {
 foreach key $keys {
     if {![dict exists $partnered $key]} {
         set count [dict get $groups $key count]
-        violation centroid "the $count active [short [lindex $key 1]]\
-            [extfile::plural [lrepeat $count x] finger fingers] on gate [lindex $key 3] and diffusions\
-            [join [lindex $key 4] { and }] [extfile::plural [lrepeat $count x] has have] no matched\
-            group to compare"
+        set several [lrepeat $count x]
+        if {[kind_of [lindex $key 1]] eq "cap"} {
+            set what "[extfile::plural $several unit units] on top plate [lindex $key 3] and bottom\
+                plate [lindex $key 4]"
+        } else {
+            set what "[extfile::plural $several finger fingers] on gate [lindex $key 3] and\
+                diffusions [join [lindex $key 4] { and }]"
+        }
+        violation centroid "the $count active [short [lindex $key 1]] $what\
+            [extfile::plural $several has have] no matched group to compare"
     }
 }
 
@@ -477,8 +557,17 @@ foreach key $keys {
 if {![llength $violations]} {
     say centroid [expr {$pairs ? "pass ($pairs matched [extfile::plural [lrepeat $pairs x] pair pairs]\
         of active devices, centroids equal on the 5 nm grid)" : "pass (no active device)"}]
-    say dummies [expr {[dict size $rows] ? "pass ([dict size $rows] [extfile::plural \
-        [dict keys $rows] row rows], a dummy at both ends of each)" : "pass (no MOS device)"}]
+    set ends {}
+    if {[dict size $rows]} {
+        lappend ends "[dict size $rows] [extfile::plural [dict keys $rows] row rows]"
+    }
+    if {[dict size $cap_rows]} {
+        lappend ends "[dict size $cap_rows] [extfile::plural [dict keys $cap_rows] row rows] and\
+            [dict size $cap_columns] [extfile::plural [dict keys $cap_columns] column columns] of\
+            cap units"
+    }
+    say dummies [expr {[llength $ends] ? "pass ([join $ends {, }], a dummy at both ends of each)"
+        : "pass (no MOS or cap device)"}]
     say ring "pass ([llength $closed] closed [extfile::plural $closed ring rings] on\
         [extfile::names [lsort -unique [concat {*}[lmap id $closed {dict get $rings $id on}]]]],\
         $devices_in [extfile::plural [lrepeat $devices_in x] device devices] inside)"

@@ -7,7 +7,7 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44),
 }
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 LABEL, PIN = 5, 16
@@ -87,6 +87,10 @@ def main(path, name):
     gates = (region("poly") & region("diff")).merged()
     for polygon in gates.each():
         print("gate " + flat(boxes(polygon)))
+
+    # CAP UNITS: the MIM top plates
+    for polygon in region("capm").merged().each():
+        print("cap " + flat(boxes(polygon)))
 
     # CONNECTIVITY of the tap rings to the labels
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))

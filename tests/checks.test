@@ -154,6 +154,46 @@ test checks-ring-wrong-supply "a p-tap ring tied to VDD fails" -body {
     list $status [lines $output ring]
 } -result {1 {{the p-tap ring at (-2.0100, -1.1700) um is tied to VDD, not to a VSS port}}}
 
+# CAP UNITS
+# cap_b4's pattern is point-symmetric, so every bit's centroid lies on the centre unit, the single
+# bit-0 unit.
+test checks-cap-pass "cap_b4 is judged on its cap units, not passed for want of gates" -body {
+    lassign [check_with {} cap_b4 build/gds/cap_b4.gds -work [file join $scratch work cap_b4]] \
+        status output
+    list $status [lines $output centroid] [lines $output dummies]
+} -result {0 {{pass (6 matched pairs of active devices, centroids equal on the 5 nm grid)}} {{pass (5 rows and 7 columns of cap units, a dummy at both ends of each)}}}
+
+test checks-cap-step "the bit-0 unit moved by one 5 nm step fails against every other bit" -body {
+    lassign [edited cap_moved cap_b4] status output
+    list $status [lines $output centroid] [verdict $output]
+} -result {1 {{the centroids of B0 and B1 lie 0.0050 um apart (B0 at (42.1850, 34.9050) um, B1 at (42.1800, 34.9050) um)} {the centroids of B0 and B2 lie 0.0050 um apart (B0 at (42.1850, 34.9050) um, B2 at (42.1800, 34.9050) um)} {the centroids of B0 and B3 lie 0.0050 um apart (B0 at (42.1850, 34.9050) um, B3 at (42.1800, 34.9050) um)}} {check cap_b4: fail: 5 violations, the worst centroid offset 0.0050 um (B0 and B1)}}
+
+# The moved unit also leaves its column, and so stands alone in a column of its own.
+test checks-cap-step-column "the moved unit is an active unit at both ends of a column" -body {
+    lassign [edited cap_moved cap_b4] status output
+    lines $output dummies
+} -result {{the column of cap units at x 42.1850 um begins with an active unit, cap_mim_m3_1 at (42.1850, 34.9050) um (plates T and B0)} {the column of cap units at x 42.1850 um ends with an active unit, cap_mim_m3_1 at (42.1850, 34.9050) um (plates T and B0)}}
+
+test checks-cap-eighth "one of the eight bit-3 units moved by one step fails by an eighth of a step" -body {
+    lassign [edited cap_moved_eighth cap_b4] status output
+    list $status [llength [lines $output centroid]] [verdict $output]
+} -result {1 3 {check cap_b4: fail: 5 violations, the worst centroid offset 0.0006 um (B0 and B3)}}
+
+test checks-cap-edge-active "a row whose left dummy has its top plate cut from the supply fails" -body {
+    lassign [edited cap_edge_active cap_b4] status output
+    list $status [lines $output dummies] [lines $output centroid]
+} -match glob -result {1 {{the row of cap units at y 34.9050 um begins with an active unit, cap_mim_m3_1 at (5.7400, 34.9050) um (plates *# and VSS)}} {{the 1 active cap_mim_m3_1 unit on top plate *# and bottom plate VSS has no matched group to compare}}}
+
+test checks-cap-top-active "a column whose top dummy has its top plate cut from the supply fails" -body {
+    lassign [edited cap_top_active cap_b4] status output
+    list $status [lines $output dummies]
+} -match glob -result {1 {{the column of cap units at x 42.1800 um ends with an active unit, cap_mim_m3_1 at (42.1800, 61.0050) um (plates *# and VSS)}}}
+
+test checks-cap-outside "a cap unit outside the ring fails" -body {
+    lassign [edited cap_outside cap_b4] status output
+    list $status [lines $output ring]
+} -result {1 {{cap_mim_m3_1 at (-15.0000, 35.0000) um lies inside no p-tap ring}}}
+
 # INPUTS
 test checks-input-no-gds "a missing GDS fails" -body {
     check_with {} ccp_n_abba build/gds/nokit.gds -work [file join $scratch work none]

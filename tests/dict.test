@@ -237,6 +237,85 @@ foreach {name message} [list \
     } -returnCodes error -match exact -result $message
 }
 
+# CAPARRAY
+test dict-cap-1.0 {binary 4 in 3 rows gets the point-symmetric pattern with bit 0 at the centre} -body {
+    set complete [build cap_b4]
+    list [dict get $complete weights] [dict get $complete pattern] [dict get $complete supply] \
+        [dict exists $complete rows] [tiles::dict::rail $complete]
+} -result {{1 2 4 8} {DCDBD DCACD DBDCD} VSS 0 VSS}
+
+test dict-cap-1.1 {a given pattern and weights are kept} -body {
+    set complete [build cap_pattern]
+    list [dict get $complete weights] [dict get $complete pattern] [dict get $complete centroid]
+} -result {{1 2 4 8} {DCDBD DCACD DBDCD} yes}
+
+test dict-cap-1.2 {a given supply is kept and is the rail} -body {
+    tiles::dict::rail [build cap_supply]
+} -result VSS_CAP
+
+foreach {name message} {
+    bad_cap_leaf_kind
+        "key dev, value nlvt_u: leaf is of kind nmos, and a caparray needs cap"
+    bad_cap_leaf_no_device
+        "key dev, value mim_nodev: leaf gives no usable device"
+    bad_cap_w_leaf
+        "key w, value 5: must equal the unit W of leaf mim_u (10.0 um)"
+    bad_cap_l_grid
+        "key l, value 10.001: must lie on the 0.005 um grid"
+    bad_cap_weights_zero
+        "key weights, value {1 0 2}: must be whole numbers of at least 1"
+    bad_cap_weights_one
+        "key weights, value 4: must give 2 to 26 weights, one a letter of the pattern"
+    bad_cap_weights_empty
+        "key weights, value {}: must be whole numbers, or binary and a bit count"
+    bad_cap_binary_1
+        "key weights, value {binary 1}: binary takes one bit count from 2 to 8"
+    bad_cap_binary_9
+        "key weights, value {binary 9}: binary takes one bit count from 2 to 8"
+    bad_cap_dummies0
+        "key dummies, value 0: must be a whole number of at least 1"
+    bad_cap_top_lower
+        "key top, value t: must be a net name, a capital letter followed by capitals, digits or _"
+    bad_cap_top_supply
+        "key top, value VSS: must differ from the supply"
+    bad_cap_bottom_count
+        "key bottom, value {B0 B1 B2}: must name one net for each of the 4 weights"
+    bad_cap_bottom_twice
+        "key bottom, value {B0 B1 B1 B3}: net B1 is used twice among top, bottom and supply"
+    bad_cap_bottom_top
+        "key bottom, value {B0 T B2 B3}: net T is used twice among top, bottom and supply"
+    bad_cap_bottom_lower
+        "key bottom, value {B0 b1 B2 B3}: net b1 must be a capital letter followed by capitals, digits or _"
+    bad_cap_both
+        "key rows, value 3: give either a pattern or the rows of a generated one"
+    bad_cap_neither
+        "key rows, value (none): give either a pattern or the rows of a generated one"
+    bad_cap_rows_none
+        "key rows, value 2: no centroid-true pattern for counts {1 2 4 8} in 2 rows"
+    bad_cap_rows_zero
+        "key rows, value 0: must be a whole number of at least 1"
+    bad_cap_pattern_gap
+        "key pattern, value {DCDBD DC.CD DBDCD}: an empty site would cut the top-plate strap of its row"
+    bad_cap_pattern_letter
+        "key pattern, value {DCDBD DCECD DBDCD}: letter E names no weight"
+    bad_cap_pattern_count
+        "key pattern, value {DCDBD DCACD DBDAD}: letter A holds 2 units, and its weight is 1"
+    bad_cap_pattern_centroid
+        "key pattern, value {ABBCC CCDDD DDDDD}: centroids of A and D must coincide, and they differ by -19/8 sites in x and -13/8 in y (centroid no allows this)"
+    bad_cap_ring
+        "key ring, value ntap: must be ptap for prim caparray"
+    bad_cap_supply
+        "key supply, value VDD: the supply of this ring must begin with VSS"
+    bad_cap_unknown_key
+        "key fingers, value 2: unknown key for prim caparray"
+    bad_cap_missing_bottom
+        "key bottom, value (none): must be given for prim caparray"
+} {
+    test dict-$name "$name fails in one line" -body {
+        build $name
+    } -returnCodes error -match exact -result $message
+}
+
 # FILE FAULTS
 
 test dict-file-1.0 {an unbalanced brace fails on the file} -body {
@@ -264,7 +343,7 @@ test dict-file-1.4 {a leaf that cannot be read fails on dev} -body {
 
 # UNBUILT PRIMITIVES
 
-foreach prim {idac caparray} {
+foreach prim {idac} {
     test dict-prim-$prim "$prim is not built yet" -body {
         tiles::dict::validate [list prim $prim name x] stub_leaf
     } -returnCodes error -match exact -result "key prim, value $prim: primitive not built yet"

@@ -130,12 +130,15 @@ test make-leaf-quit "a draw script that quits before leaf_end fails make leaves 
 } -result {1 0 1 {leaf nlvt_u: magic stopped before the leaf was saved, see build/log/leaf-nlvt_u.out}}
 
 # CELLS
+# make builds the cells in name order, so a broken library stops it on the first.
+set first_cell [file rootname [file tail [lindex [lsort [glob -directory [file join $root cells] *.tcl]] 0]]]
+
 test make-build-netlist "an error in tiles/netlist.tcl fails make build on its line, and no view is written" -body {
     set dir [project build_netlist]
-    edit $dir tiles/netlist.tcl {w=[number } {w=[numbr }
+    edit $dir tiles/netlist.tcl {return [format %g $value]} {return [formt %g $value]}
     lassign [run $dir {} build] status out err
     list [expr {$status != 0}] $out [views_written $dir] [lindex $err 0]
-} -result [list 1 {} 0 "tiles: cells/ccp_n_abba.tcl: netlist: tiles/netlist.tcl line [line_of $root tiles/netlist.tcl {w=[number }]: invalid command name \"numbr\""]
+} -result [list 1 {} 0 "tiles: cells/$first_cell.tcl: netlist: tiles/netlist.tcl line [line_of $root tiles/netlist.tcl {return [format %g $value]}]: invalid command name \"formt\""]
 
 test make-build-package "an unclosed brace in tiles/netlist.tcl fails make build on the file, and no view is written" -body {
     set dir [project build_package]
@@ -151,7 +154,7 @@ test make-build-quit "a build that quits before its views are written fails make
         "proc tiles::netlist::write \{d path\} \{\n    quit -noprompt\n"
     lassign [run $dir {} build] status out err
     list [expr {$status != 0}] $out [views_written $dir] [lindex $err 0]
-} -result {1 {} 0 {tiles: cells/ccp_n_abba.tcl: magic stopped before the views were written, see build/log/ccp_n_abba.out}}
+} -result [list 1 {} 0 "tiles: cells/$first_cell.tcl: magic stopped before the views were written, see build/log/$first_cell.out"]
 
 test make-build-missing-view "a LEF writer that writes nothing fails make build on the LEF view" -body {
     set dir [project build_missing_view]
@@ -162,7 +165,7 @@ test make-build-missing-view "a LEF writer that writes nothing fails make build 
     spill $path $text
     lassign [run $dir {} build] status out err
     list [expr {$status != 0}] $out [views_written $dir] [lindex $err 0]
-} -result {1 {} 0 {tiles: cells/ccp_n_abba.tcl: lef: no build/tmp/ccp_n_abba/ccp_n_abba.lef was written}}
+} -result [list 1 {} 0 "tiles: cells/$first_cell.tcl: lef: no build/tmp/$first_cell/$first_cell.lef was written"]
 
 test make-build-note "a note of the library is shown by a build that passes" -body {
     set dir [project build_note]

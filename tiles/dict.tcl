@@ -15,6 +15,10 @@ namespace eval tiles::dict {
             required {prim name ring box}
             optional {supply}
         }
+        caparray {
+            required {prim name dev w l weights dummies ring top bottom}
+            optional {pattern rows centroid supply}
+        }
     }
 
     # PDK MINIMUMS IN NM
@@ -124,6 +128,9 @@ proc tiles::dict::validate {raw leafcmd {name ""}} {
 
     if {$prim eq "ring"} {
         return [Ring $raw]
+    }
+    if {$prim eq "caparray"} {
+        return [Caparray $raw $leafcmd]
     }
     return [Ccpair $raw $leafcmd]
 }
@@ -285,6 +292,153 @@ proc tiles::dict::Ring {raw} {
 
     set complete $raw
     dict set complete supply [Supply $raw $supply]
+    return $complete
+}
+
+# CAPACITOR ARRAY
+# Weights are given as whole numbers, one a letter of the pattern (A the first), or as
+# "binary N" for 1, 2, 4 and so on up to 2^(N-1). The pattern is given, or generated for the
+# given number of rows.
+proc tiles::dict::Caparray {raw leafcmd} {
+
+    # leaf
+    set leafname [dict get $raw dev]
+    set leaf [Leaf $leafcmd $leafname]
+    set kind [dict get $leaf kind]
+    if {$kind ne "cap"} {
+        Fail dev $leafname "leaf is of kind $kind, and a caparray needs cap"
+    }
+    foreach key {device w l} {
+        if {![dict exists $leaf $key] || ($key ne "device" && (![Decimal [dict get $leaf $key]] ||
+                ![OnGrid [dict get $leaf $key]]))} {
+            Fail dev $leafname "leaf gives no usable $key"
+        }
+    }
+    foreach key {w l} {
+        set value [dict get $raw $key]
+        if {[Nanometres $key $value] != [Steps [dict get $leaf $key]] * 5} {
+            Fail $key $value "must equal the unit [string toupper $key] of leaf $leafname\
+                ([dict get $leaf $key] um)"
+        }
+    }
+
+    # weights
+    set given [dict get $raw weights]
+    if {[catch {llength $given} size] || $size == 0} {
+        Fail weights $given "must be whole numbers, or binary and a bit count"
+    }
+    if {[lindex $given 0] eq "binary"} {
+        set bits [lindex $given 1]
+        if {$size != 2 || ![tiles::pattern::Whole $bits] || [tiles::pattern::Integer $bits] < 2 ||
+                [tiles::pattern::Integer $bits] > 8} {
+            Fail weights $given "binary takes one bit count from 2 to 8"
+        }
+        set weights {}
+        for {set k 0} {$k < [tiles::pattern::Integer $bits]} {incr k} {
+            lappend weights [expr {1 << $k}]
+        }
+    } else {
+        foreach weight $given {
+            if {![tiles::pattern::Whole $weight]} {
+                Fail weights $given "must be whole numbers of at least 1"
+            }
+        }
+        set weights [lmap weight $given {tiles::pattern::Integer $weight}]
+    }
+    if {[llength $weights] < 2 || [llength $weights] > 26} {
+        Fail weights $given "must give 2 to 26 weights, one a letter of the pattern"
+    }
+    set dummies [dict get $raw dummies]
+    if {![tiles::pattern::Whole $dummies]} {
+        Fail dummies $dummies "must be a whole number of at least 1"
+    }
+    set dummies [tiles::pattern::Integer $dummies]
+
+    # nets
+    set top [dict get $raw top]
+    if {![regexp {^[A-Z][A-Z0-9_]*$} $top]} {
+        Fail top $top "must be a net name, a capital letter followed by capitals, digits or _"
+    }
+    set bottom [dict get $raw bottom]
+    if {[catch {llength $bottom} size] || $size != [llength $weights]} {
+        Fail bottom $bottom "must name one net for each of the [llength $weights] weights"
+    }
+    set supply [Supply $raw VSS]
+    set seen [list $top $supply]
+    foreach net $bottom {
+        if {![regexp {^[A-Z][A-Z0-9_]*$} $net]} {
+            Fail bottom $bottom "net $net must be a capital letter followed by capitals, digits or _"
+        }
+        if {$net in $seen} {
+            Fail bottom $bottom "net $net is used twice among top, bottom and supply"
+        }
+        lappend seen $net
+    }
+    if {$top eq $supply} {
+        Fail top $top "must differ from the supply"
+    }
+
+    # pattern
+    set letters {}
+    foreach weight $weights {
+        lappend letters [tiles::pattern::Letter [llength $letters]]
+    }
+    if {[dict exists $raw pattern] == [dict exists $raw rows]} {
+        set value [expr {[dict exists $raw rows] ? [dict get $raw rows] : "(none)"}]
+        Fail rows $value "give either a pattern or the rows of a generated one"
+    }
+    if {[dict exists $raw rows]} {
+        set rows [dict get $raw rows]
+        if {![tiles::pattern::Whole $rows]} {
+            Fail rows $rows "must be a whole number of at least 1"
+        }
+        try {
+            set pattern [tiles::pattern::generate $weights $rows]
+        } trap {TILES PATTERN NONE} {message} {
+            Fail rows $rows $message
+        }
+    } else {
+        set pattern [dict get $raw pattern]
+        try {
+            set counts [tiles::pattern::counts $pattern]
+        } trap {TILES PATTERN} {message} {
+            Fail pattern $pattern $message
+        }
+        if {[string first . [join $pattern ""]] >= 0} {
+            Fail pattern $pattern "an empty site would cut the top-plate strap of its row"
+        }
+        dict for {letter count} $counts {
+            if {$letter ni $letters} {
+                Fail pattern $pattern "letter $letter names no weight"
+            }
+        }
+        foreach letter $letters weight $weights {
+            set count [expr {[dict exists $counts $letter] ? [dict get $counts $letter] : 0}]
+            if {$count != $weight} {
+                Fail pattern $pattern "letter $letter holds $count units, and its weight is $weight"
+            }
+        }
+    }
+    set centroid [Choice $raw centroid yes {yes no}]
+    if {$centroid eq "yes" && ![tiles::pattern::centroid_true $pattern]} {
+        lassign [tiles::pattern::worst $pattern] p q dx dy
+        Fail pattern $pattern "centroids of $p and $q must coincide, and they differ by $dx sites\
+            in x and $dy in y (centroid no allows this)"
+    }
+
+    # ring
+    set ring [dict get $raw ring]
+    if {$ring ne "ptap"} {
+        Fail ring $ring "must be ptap for prim caparray"
+    }
+
+    set complete $raw
+    dict unset complete rows
+    dict set complete weights $weights
+    dict set complete pattern $pattern
+    dict set complete dummies $dummies
+    dict set complete centroid $centroid
+    dict set complete supply $supply
     return $complete
 }
 

@@ -20,7 +20,7 @@ proc tiles::grid::um {units} {
     return [format %.3f [expr {$units / 200.0}]]
 }
 
-# Reads the << properties >> section of leaf/NAME.mag.
+# Reads the << properties >> section of leaf/NAME.mag. FIXED_BBOX comes back in internal units.
 proc tiles::grid::properties {name} {
     variable leafdir
     set path [file join $leafdir $name.mag]
@@ -31,14 +31,31 @@ proc tiles::grid::properties {name} {
     set lines [split [read $channel] \n]
     close $channel
 
+    # Magic saves in lambda (0.01 um) unless a coordinate needs the finer grid, and then writes
+    # "magscale 1 2". FIXED_BBOX is kept in the file's unit, so it is scaled here.
+    set scale {1 1}
     set inside 0
     set found [dict create]
     foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale [list $numerator $denominator]
+        }
         if {$line eq "<< properties >>"} {set inside 1; continue}
         if {[string match "<< *" $line]} {set inside 0; continue}
         if {$inside && [regexp {^string (\S+) (.*)$} $line -> key value]} {
             dict set found $key $value
         }
+    }
+    if {[dict exists $found FIXED_BBOX]} {
+        lassign $scale numerator denominator
+        set box {}
+        foreach value [dict get $found FIXED_BBOX] {
+            if {![string is integer -strict $value] || (2 * $numerator * $value) % $denominator} {
+                error "leaf/$name.mag has a FIXED_BBOX off the internal grid" {} {TILES LEAF GARBLED}
+            }
+            lappend box [expr {2 * $numerator * $value / $denominator}]
+        }
+        dict set found FIXED_BBOX $box
     }
     return $found
 }

@@ -4,6 +4,9 @@ namespace eval tiles::netlist {}
 
 # Drains, then gates, then sources, device by device, and the ring's supply last.
 proc tiles::netlist::ports {d} {
+    if {[dict get $d prim] eq "caparray"} {
+        return [concat [list [dict get $d top]] [dict get $d bottom] [list [tiles::dict::rail $d]]]
+    }
     set ports {}
     if {[dict get $d prim] ne "ring"} {
         foreach terminal {D G S} {
@@ -44,6 +47,36 @@ proc tiles::netlist::ccpair {d} {
     set dummies [expr {2 * [dict get $d dummies] * [llength $rows] + $gaps}]
     for {set i 0} {$i < $dummies} {incr i} {
         lappend lines "XDUMMY$i $rail $rail $rail $rail $model $size"
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+# One capacitor a unit, top plate first, and one a dummy with both plates on the supply: the
+# dummy ring around the pattern, whose rows carry the dummy columns on both sides.
+proc tiles::netlist::caparray {d} {
+    set rail [tiles::dict::rail $d]
+    set unit [tiles::grid::unit [dict get $d dev]]
+    set tail "[dict get $unit device] w=[number [dict get $d w]] l=[number [dict get $d l]]"
+
+    set lines [list ".subckt [dict get $d name] [join [ports $d] { }]"]
+    set counts [tiles::pattern::counts [dict get $d pattern]]
+    set k 0
+    foreach net [dict get $d bottom] {
+        set letter [tiles::pattern::Letter $k]
+        for {set i 0} {$i < [dict get $counts $letter]} {incr i} {
+            lappend lines "XC$letter$i [dict get $d top] $net $tail"
+        }
+        incr k
+    }
+
+    set rows [tiles::pattern::rows [dict get $d pattern]]
+    set ring [dict get $d dummies]
+    set width [expr {[string length [lindex $rows 0]] + 2 * $ring}]
+    set height [expr {[llength $rows] + 2 * $ring}]
+    set dummies [expr {$width * $height - [string length [join $rows ""]]}]
+    for {set i 0} {$i < $dummies} {incr i} {
+        lappend lines "XDUMMY$i $rail $rail $tail"
     }
     lappend lines ".ends"
     return $lines

@@ -1,5 +1,5 @@
 package ifneeded tiles 0.1 [list apply {{dir} {
-    foreach file {dict pattern grid place strap ring netlist lef prim/ccpair prim/ring} {
+    foreach file {dict pattern grid place strap ring netlist lef prim/ccpair prim/ring prim/caparray} {
         source [file join $dir $file.tcl]
     }
     package provide tiles 0.1

@@ -23,11 +23,14 @@ proc tiles::strap::track {x0 x1 y} {
     tiles::place::rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
-# A leaf pin (met1 box) extended up or down to its track, with the via1 on the track.
-proc tiles::strap::drop {pin x y track_y} {
+# A leaf pin (met1 box) extended up or down to its track, with the via1 on the track. A MIM
+# unit's bottom-plate pin is met3 and takes a via2 down to its met2 track.
+proc tiles::strap::drop {pin x y track_y {metal metal1} {contact m2contact}} {
     variable via1
+    variable via2
+    set size [expr {$contact eq "via2" ? $via2 : $via1}]
     lassign $pin x0 y0 x1 y1
-    set reach [expr {$via1 / 2 + 10}]
+    set reach [expr {$size / 2 + 10}]
     if {$track_y < $y + $y0} {
         set low [expr {$track_y - $reach}]
         set high [expr {$y + $y1}]
@@ -35,8 +38,8 @@ proc tiles::strap::drop {pin x y track_y} {
         set low [expr {$y + $y0}]
         set high [expr {$track_y + $reach}]
     }
-    tiles::place::rect metal1 [expr {$x + $x0}] $low [expr {$x + $x1}] $high
-    via m2contact $via1 [expr {$x + ($x0 + $x1) / 2}] $track_y
+    tiles::place::rect $metal [expr {$x + $x0}] $low [expr {$x + $x1}] $high
+    via $contact $size [expr {$x + ($x0 + $x1) / 2}] $track_y
 }
 
 # Track centres of one channel, bottom to top, and the channel's upper edge. An outer channel

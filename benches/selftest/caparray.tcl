@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Readings of the stand-ins are exact but for the solver. An err_pct of 0.26 and one of 0.25 are
+# ten tolerances apart, and a capacitance that is half or twice its value is far outside.
+set tolerances {c0 0.01 c1 0.01 c2 0.01 c3 0.01 err 0.001}
+set printed {c0 c0_ff c1 c1_ff c2 c2_ff c3 c3_ff err err_pct}
+
+# STAND-INS
+# Bit k has 2^k times 200 fF to T, off by its error in %. Each bottom plate also has 50 fF to
+# VSS and 5 fF to the next bit, and T has 30 fF to VSS: a bench that counts anything but the
+# coupling of Bk into T reads high.
+proc array {errors {extra {}}} {
+    set lines [list ".subckt cap_b4 T B0 B1 B2 B3 VSS"]
+    set k 0
+    foreach error $errors {
+        set value [expr {(1 << $k) * 200.0 * (1 + $error / 100.0)}]
+        lappend lines "CT$k B$k T ${value}f" "CS$k B$k VSS 50f"
+        if {$k < 3} {lappend lines "CN$k B$k B[expr {$k + 1}] 5f"}
+        incr k
+    }
+    lappend lines "CTS T VSS 30f" {*}$extra ".ends"
+    return [join $lines \n]
+}
+
+proc expected {errors} {
+    set figures {}
+    set k 0
+    foreach error $errors {
+        set c$k [expr {(1 << $k) * 200.0 * (1 + $error / 100.0)}]
+        dict set figures c$k [set c$k]
+        incr k
+    }
+    set worst 0.0
+    for {set k 1} {$k < 4} {incr k} {
+        set worst [expr {max($worst, abs([set c$k] / ((1 << $k) * $c0) - 1) * 100)}]
+    }
+    dict set figures err $worst
+    return $figures
+}
+
+proc five_ports {} {
+    return ".subckt cap_b4 T B0 B1 B2 VSS\nCT0 B0 T 200f\nCT1 B1 T 400f\nCT2 B2 T 800f\n.ends"
+}
+
+# CASES
+# name, stand-in, and the expected figures or the failure with a piece of its message. Errors are
+# in % of each bit's weight, bit 0 first. A capacitor of 1e305 F draws an infinite current at
+# 1 MHz.
+set cases [list \
+    [list exact [array {0 0 0 0}] [expected {0 0 0 0}]] \
+    [list bit2_plus_0_26 [array {0 0 0.26 0}] [expected {0 0 0.26 0}]] \
+    [list bit1_minus_0_4 [array {0 -0.4 0 0}] [expected {0 -0.4 0 0}]] \
+    [list bit0_plus_0_3 [array {0.3 0 0 0}] [expected {0.3 0 0 0}]] \
+    [list bit1_plus_bit3_minus [array {0 0.2 0 -0.5}] [expected {0 0.2 0 -0.5}]] \
+    [list bit1_minus_bit3_plus [array {0 -0.5 0 0.2}] [expected {0 -0.5 0 0.2}]] \
+    [list bit2_greater [array {0 0 0.3 0.1}] [expected {0 0 0.3 0.1}]] \
+    [list bit3_greater [array {0 0 0.1 0.3}] [expected {0 0 0.1 0.3}]] \
+    [list bit1_negative [array {0 -200 0 0}] \
+        {fails {capacitance of B1 to T in cap_b4 is not positive and finite}}] \
+    [list bit0_not_finite [array {0 0 0 0} {"CHUGE B0 T 1e305"}] \
+        {fails {capacitance of B0 to T in cap_b4 is not positive and finite}}] \
+    [list bit3_open [string map {"CT3 B3 T" "CT3 B3 VSS"} [array {0 0 0 0}]] \
+        {fails {capacitance of B3 to T in cap_b4 is not positive and finite}}] \
+    [list five_port_subckt [five_ports] {fails {Too many parameters for subcircuit type "cap_b4"}}] \
+    [list missing_subckt "" {fails {unknown subckt: xcap_b4}}] \
+]
+
+# JUDGEMENT
+# Returns "" for a pass, else the reason.
+proc judge {expected status text problem} {
+    global printed tolerances
+    if {$problem ne ""} {
+        return $problem
+    }
+    if {[lindex $expected 0] eq "fails"} {
+        return [judge_failure cap_ratio [lindex $expected 1] {err_pct} $status $text]
+    }
+    if {$status != 0} {
+        return "ngspice exited with $status: [first_error $text]"
+    }
+    lassign [figures cap_ratio $text] order found
+    if {$order ne "cap_b4"} {
+        return "cells printed as '$order', expected 'cap_b4'"
+    }
+    if {[dict size [dict get $found run]] > 0} {
+        return "figures ahead of the cell: [dict keys [dict get $found run]]"
+    }
+    if {[catch {
+        dict for {key name} $printed {
+            set got [one [dict get $found cap_b4] $name cap_b4]
+            set want [dict get $expected $key]
+            if {abs($got - $want) > [dict get $tolerances $key]} {
+                error "$name reads $got, expected $want within [dict get $tolerances $key]"
+            }
+        }
+    } why]} {
+        return $why
+    }
+    return ""
+}
+
+# RUN
+start
+foreach case $cases {
+    lassign $case name standin expected
+    lassign [simulate cap_ratio $name [list $standin]] status text problem
+    tally cap_ratio $name [judge $expected $status $text $problem]
+}
+finish

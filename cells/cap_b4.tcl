@@ -1,0 +1,2 @@
+prim caparray  name cap_b4  dev mim_u  w 10  l 10  weights {binary 4}  rows 3  dummies 1
+ring ptap  top T  bottom {B0 B1 B2 B3}

@@ -1,0 +1,2 @@
+prim caparray  name bad_cap_binary_1  dev mim_u  w 10  l 10  weights {binary 1}  rows 3  dummies 1
+ring ptap  top T  bottom {B0 B1 B2 B3}
