@@ -59,6 +59,16 @@ test caparray-leaf-properties "mim_u: box, pitch and plate pins from its propert
     list [dict get $leaf kind] [dict get $leaf pitch] [dict get $leaf box] [dict get $leaf pins]
 } -result {cap {2296 2056} {-148 -28 2148 2028} {T {780 780 1220 1220} B {900 -28 1100 32}}}
 
+test caparray-leaf-half-box "a fixed box that is no whole number of the file's unit fails" -setup {
+    set saved $tiles::grid::leafdir
+    set tiles::grid::leafdir [file join $root tests cases leaf_garbled]
+} -body {
+    catch {tiles::grid::leaf halfbox_u} message options
+    list $message [dict get $options -errorcode]
+} -cleanup {
+    set tiles::grid::leafdir $saved
+} -result {{leaf/halfbox_u.mag has a FIXED_BBOX off the internal grid} {TILES LEAF GARBLED}}
+
 # INTENDED NETLIST
 proc cell {name} {
     global root

@@ -27,11 +27,21 @@ tied to the ring by a via1 where it crosses the ring's left side.
 | `plvt_u` | sky130_fd_pr__pfet_01v8_lvt, one finger, in n-well | W 2.0, L 0.5 um | 1.50 x 3.00 |
 | `ring_p_side`, `ring_p_corner` | p-tap band with li and met1, to VSS | 0.41 um wide | 1.00 and 0.41 long |
 | `ring_n_side`, `ring_n_corner` | n-tap band in n-well, with li and met1, to VDD | 0.41 um wide, well 0.84 um | 1.00 and 0.41 long |
+| `mim_u` | sky130_fd_pr__cap_mim_m3_1, met3 bottom plate, capm top plate | W 10, L 10 um | 11.48 x 10.28 |
 
 Each leaf passes Magic's full DRC on its own over all of its paint, except the latch-up and
 well-tap rules, which need the ring of the tiled cell. Box, pitch and both sets of pin boxes are
 Magic property lines of each leaf. The MOS leaf script refuses an L below 0.48 um, where the gate
 column would come closer than 0.14 um to the source column.
+
+The MIM unit `mim_u` has its met3 bottom plate 0.14 um beyond the capm on every side and a 2 um
+square of top-plate contacts (via3 cuts) under a met4 pad at its centre. Its pins are the met4
+pad (`T`) and the middle 1 um of the plate's lower edge (`B`), where the array hangs the plate's
+tab. The fixed box reaches 0.6 um beyond the plate at the left and right, so that units abut in
+x at the 1.2 um plate spacing of capm.2b, and the array sets the spacing of the rows. Magic
+extracts the leaf alone as one sky130_fd_pr__cap_mim_m3_1 of W 10 and L 10 um, top plate first
+(tests/caparray.test). Magic saves this leaf in lambda (0.01 um), because none of its coordinates
+needs the finer grid, and `tiles/grid.tcl` scales its fixed box by the file's `magscale`.
 
 ## ccpair: common-centroid pair
 
@@ -72,20 +82,93 @@ The hole is the dict's box grown to whole 1.0 um pieces, evenly about the box's 
 hole of 8 x 4 um, 0.43 um more on the left and 0.435 um more on the right). `ring_box` is a p-tap
 ring around an empty 20 x 12 um hole. Its size is 20.82 x 12.82 um and its area 275.4 um2.
 
+## caparray: unit-capacitor array
+
+The units of the pattern (rows bottom to top, letter A for the first weight) are placed on the
+leaf's pitch inside the dict's number of whole rings of dummy units. Bit k's units are letter k of
+the pattern, which is given in the dict or made by the pattern generator for the given number of
+rows. The intended netlist holds one capacitor a unit, top plate first, dummies included, and no
+m=.
+
+Bottom plates are routed below the plates. Each unit hangs a met3 tab from its plate down into
+the channel below its row and drops a via2 there onto its net's met2 track. A channel holds a
+track for every net of the row above it, with the supply nearest the plates, and its lowest track
+leaves 1.2 um of met3 spacing to the plates below. Met3 spines 1.2 um right of the last column
+join a net's tracks across channels. Top plates are joined on met4 alone. A 1 um strap runs
+through the pads of each pattern row, and a 1 um spine in the gap left of the pattern (widened by
+2 um to 3.2 um) joins the straps and runs down to a via stack onto the top plate's track below the
+array. Top-plate metal thus crosses no bottom-plate wire except where the spine crosses the pin
+track of each bit, and it covers the same area of every unit's own plate, since each strap
+reaches the middle of the gap beyond its row's last unit. The coupling that Magic extracts from
+T to each bottom plate therefore grows with the weights. Each dummy has its top plate tied by a
+via3 to its own tab, so both plates sit on the supply's track. The p-tap ring lies 0.4 um
+outside the content, and every supply track is tied to its left side.
+
+| port | function |
+|---|---|
+| `T` | common top plate |
+| `B0` to `B3` | bottom plates of bits 0 to 3 (1, 2, 4 and 8 units) |
+| `VSS` | ring, and both plates of every dummy |
+
+The dict names the top plate with `top`, the bottom plates in weight order with `bottom`, and
+gives `weights` as whole numbers (one for each letter) or as `binary N` for 1, 2, 4 and so on up
+to 2^(N-1), with N from 2 to 8. It takes either `pattern` or `rows`, and a pattern may not hold an
+empty site, which would cut the top-plate strap of its row. The ring is `ptap`, and `supply`
+renames VSS as for the ccpair.
+
+| cell | weights | pattern | dummy rings | size (um) | area (um2) |
+|---|---|---|---|---|---|
+| `cap_b4` | 1, 2, 4, 8 | DCDBD over DCACD over DBDCD, point-symmetric with bit 0 at the centre | 1 | 86.82 x 68.82 | 6013.9 |
+
+The size is the LEF size, and signoff's area counts the tap implant 0.125 um beyond it. The 15
+units of the pattern are 1500 um2 of capm, a quarter of the cell; the other 20 units are dummies.
+`tests/caparray.test` also builds `cap_b3_row` (binary 3 in one row) and `cap_224_d2` (weights 2,
+2 and 4 in two rows with two dummy rings and its own net names) from `tests/cases/caparray` and
+runs them through the layout check.
+
+### Hand calculation
+
+signoff simulates the kit's continuous model of cap_mim_m3_1
+(`libs.tech/combined/continuous/models_capacitors.spice`), in which a unit is
+`sw_cap_mim_ca * wc * lc` with `wc = w + sw_cap_mim_dw` and `lc = l + sw_cap_mim_dw`. The area
+density is `sw_cap_mim_ca` and the edge term is `sw_cap_mim_dw`. At tt (`parameters_cap_nom.spice`)
+they are 2.0 fF/um2 and 0.15 um, so the drawn 10 x 10 um capm gives 2.0 x 10.15 x 10.15 =
+206.05 fF, of which 6.05 fF comes from the edge term. The older model in
+`libs.ref/sky130_fd_pr/spice` (`camimc` 2.00 fF/um2 and `cpmimc` 0.19 fF/um at typical) would give
+207.6 fF, but it is not the one that signoff simulates. Bits 1 to 3 hold 2, 4 and 8 equal units,
+so the drawn areas alone give the exact binary ratios and an err_pct of 0.
+
+`cap_ratio` reads 208.78 fF for C0 at tt, 2.73 fF (1.3 %) more than the hand figure. The
+difference is the wiring between T and B0 in the extraction, 2.734 fF, and it is almost all the
+met4 pad and strap over the unit's own met3 plate, which Magic counts as met4-to-met3 overlap
+through the capm. Every unit carries 2.68 to 2.73 fF of it, and this spread sets the 0.026 %
+ratio error. `tests/caparray.test` (caparray-hand) repeats the comparison in `make test`: each
+bit's reading must lie within 3 % of its hand figure, its excess over the hand figure must match
+the extracted capacitance between T and its bottom plate within 2 %, and err_pct must match the
+one computed from the hand figures and the extracted wiring.
+
+| bit | units | by hand (fF) | extracted wiring to T (fF) | cap_ratio at tt (fF) |
+|---|---|---|---|---|
+| B0 | 1 | 206.05 | 2.73 | 208.78 |
+| B1 | 2 | 412.09 | 5.39 | 417.48 |
+| B2 | 4 | 824.18 | 10.72 | 834.90 |
+| B3 | 8 | 1648.36 | 21.85 | 1670.21 |
+
 ## Layout checks
 
 `make check` runs `checks/invariant.tcl` on the GDS of every cell that make built. The check never
 reads the dict. KLayout's Python module (`checks/shapes.py`) reads the flattened GDS for the gates
-(poly over diffusion), the merged p-tap and n-tap regions with their holes, the port labels (a
-text on a metal's label layer over a shape of its pin layer) and the net that joins each ring to
-the labels through tap, li and the metals. Magic reads the same GDS and extracts its flattened
-copy for each device's model, size and terminal nets. Each MOS device is matched to the one gate
-that holds the box that Magic gives for it.
+(poly over diffusion), the cap units (the merged capm areas, the MIM top plates), the merged p-tap
+and n-tap regions with their holes, the port labels (a text on a metal's label layer over a shape
+of its pin layer) and the net that joins each ring to the labels through tap, li and the metals.
+Magic reads the same GDS and extracts its flattened copy for each device's model, size and
+terminal nets. Each MOS device is matched to the one gate that holds the box that Magic gives for
+it, and each MIM device to the one capm area that holds it.
 
 | rule | passes when |
 |---|---|
-| centroid | Active fingers are grouped by model, W, L, gate net and diffusion nets. Two groups inside the same rings that share a net are matched, and their area-weighted centroids coincide. The comparison is done in integers on the 5 nm grid (the sum of area times twice the x of one group times the other group's area), so a single step of one unit fails. A group with no matched group fails, and so does a gate off the 5 nm grid. |
-| dummies | A row is the MOS gates of one placement row (one y span inside the same rings), sorted by x. Its first and last device are dummies, a device that cannot conduct between two nets: both diffusions on one net, or the gate on the device's body. |
+| centroid | Active fingers are grouped by model, W, L, gate net and diffusion nets, and active cap units by model, W, L, top-plate net and bottom-plate net. Two groups inside the same rings that share a net are matched, and their area-weighted centroids coincide. The comparison is done in integers on the 5 nm grid (the sum of area times twice the x of one group times the other group's area), so a single step of one unit fails. A group with no matched group fails, and so does a gate or a cap unit off the 5 nm grid. |
+| dummies | A row is the MOS gates of one placement row (one y span inside the same rings), sorted by x. Its first and last device are dummies, a device that cannot conduct between two nets: both diffusions on one net, or the gate on the device's body. Cap units form rows (one y span inside the same rings, sorted by x) and columns (one x span, sorted by y), and each begins and ends with a dummy, a unit with both plates on one net. |
 | ring | Every merged tap region is a closed ring, one polygon with one hole. Each ring's net reaches a port whose name begins with VSS (p-tap) or VDD (n-tap). Every device lies inside the hole of exactly one ring of its type, an n-tap ring for a pfet and a p-tap ring for every other device. |
 
 Each violation is printed as `check CELL: RULE: ...` with its place in um, and the last line is
@@ -93,7 +176,11 @@ Each violation is printed as `check CELL: RULE: ...` with its place in um, and t
 groups where there is one. A missing GDS, cell, tool or kit, a garbled line of the extraction or of
 the shape listing, or a GDS without the tap layer fails with its reason. `tests/checks.test` runs
 the check on the built cells and on copies of their GDS edited by the recipes in
-`tests/cases/checks/`, and `tests/layout.test` runs it on the ten test patterns. Every pattern
+`tests/cases/checks/`, and `tests/layout.test` runs it on the ten test patterns. The recipes for
+`cap_b4` move the bit-0 unit by one 5 nm step (its centroid then lies 0.0050 um from those of the
+other bits), move one of the eight bit-3 units by one step (0.0006 um, an eighth of a step, which
+the integer comparison still finds), cut the via3 that ties the top plate of an edge dummy to its
+supply (its row or column then ends with an active unit) and place a unit outside the ring. Every pattern
 passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with `centroid no`.
 
 The check's offset was compared with a hand calculation. The planted fault `abba_to_aabb` draws
@@ -140,6 +227,7 @@ pairs in one run per corner and temperature.
 | | | `ccp_n_abba2` | 0.079 % | ff | met |
 | | | `ccp_p_abba` | 0.22 % | ss | met |
 | pair_sigma, sigma of the signed offset, 30 samples (stretch) | none | `ccp_n_abba` | 5.45 mV | tt | measured |
+| cap_ratio, greatest magnitude of C_k / (2^k C_0) - 1 over bits 1 to 3, "rc" extraction (run on commit 3f4e362) | at most 0.25 % | `cap_b4` | 0.029 % | worst of tt, ss, ff (ff) | met |
 
 At tt, `ccp_n_abba` reads 5.19 and 5.20 fF on DA and DB, and 10.71 and 10.68 fF on GA and GB. The
 gates set the figure. On the layouts before the mirror-image wiring the drains differed by 16 %.
@@ -156,10 +244,22 @@ order of the devices in the extracted netlist. The same 30 seeds gave 8.46 mV on
 the mirror-image wiring. A pair that must match to 1 mV needs about 60 times the gate area of
 `ccp_n_abba`.
 
-drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2` and `ccp_p_abba`. On `ring_box`, drc,
-pex and lef pass, and signoff's lvs refuses the cell because its schematic holds no device. A bare
-ring is wire only, so that item stays open as a tool row, and `checks/wirecell.tcl` stands in for
-it. The stand-in checks Magic's flat extraction for no device and no subcell, the ports of the
+`cap_ratio` drives one bottom plate at a time with 1 V of ac at 1 MHz, holds every other port at
+ac ground, and takes each bit's capacitance from the current into T's source, so that only the
+coupling of that bit into T counts. `signoff run signoff/tiles.toml` on commit 3f4e362 gave these
+capacitances, which are the kit's unit at each corner (the high and low MIM parameters at ss and
+ff) plus the wiring to T.
+
+| corner | C0 (fF) | C1 (fF) | C2 (fF) | C3 (fF) | err_pct |
+|---|---|---|---|---|---|
+| tt | 208.78 | 417.48 | 834.90 | 1670.21 | 0.026 % |
+| ss | 236.80 | 473.51 | 946.97 | 1894.34 | 0.023 % |
+| ff | 182.70 | 365.32 | 730.58 | 1461.56 | 0.029 % |
+
+drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2`, `ccp_p_abba` and `cap_b4` (the last
+on commit 3f4e362). On `ring_box`, drc, pex and lef pass, and signoff's lvs refuses the cell
+because its schematic holds no device. A bare ring is wire only, so that item stays open as a tool
+row, and `checks/wirecell.tcl` stands in for it. The stand-in checks Magic's flat extraction for no device and no subcell, the ports of the
 intended netlist and no others, each on a net of its own, no net without a port but the substrate,
 and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring, every
 n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (below).
@@ -167,12 +267,13 @@ n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (be
 ## Second paths
 
 `tests/crosscheck.test` runs in `make test` and compares two kinds of figure with a second path on
-`ccp_n_abba` and `ccp_p_abba` at tt.
+`ccp_n_abba` and `ccp_p_abba` at tt, and `tests/caparray.test` does the same for `cap_b4`.
 
 | figure | bench | second path |
 |---|---|---|
 | wiring capacitance of DA, DB, GA, GB of `ccp_n_abba` | 3.790, 3.796, 5.092, 5.066 fF (pair_balance on the extracted cell, less the same run with every extracted capacitor removed) | 3.783, 3.789, 5.090, 5.063 fF (sum of the extracted capacitors on the net) |
 | gm of `ccp_p_abba` at 27 C | 83.3 uS | 103.3 uS by the square law from the bench's VSG and the kit's threshold of one finger |
+| capacitance of B0 to B3 of `cap_b4` | 208.78, 417.48, 834.90, 1670.21 fF (cap_ratio) | 208.78, 417.48, 834.90, 1670.21 fF (units by hand from the kit's model, plus the extracted capacitors between T and the bit) |
 
 The square law reads high in moderate inversion, so the test allows 30 % there. The capacitance
 comparison must agree within 2 %.
