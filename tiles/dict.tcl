@@ -300,7 +300,6 @@ proc tiles::dict::Ring {raw} {
 # "binary N" for 1, 2, 4 and so on up to 2^(N-1). The pattern is given, or generated for the
 # given number of rows.
 proc tiles::dict::Caparray {raw leafcmd} {
-
     # leaf
     set leafname [dict get $raw dev]
     set leaf [Leaf $leafcmd $leafname]

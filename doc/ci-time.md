@@ -21,12 +21,30 @@ of pair_balance that load the kit's models, and one threshold run), `tests/layou
 `tests/fuzz.test` about 11 s (four random dicts through the check and signoff's drc and lvs) and
 `tests/wirecell.test` about 8 s.
 
+The capacitor array (cap_b4, its bench and the layout checks on cap units) adds time to four steps.
+We timed those steps again in the working tree of that change, pinned to two cores in the same
+way, but did not rerun `.ci/run` as a whole. With the other steps as above (build still takes 3 s),
+the steps add up to about 3 min 20 s.
+
+| step | what it runs | time on 2 cores |
+|---|---|---|
+| leaves | `make leaves`, the seven leaves with mim_u, not pinned | 8 s |
+| test | `make test`, 432 tests and bench selftests | 132 s |
+| check | `make check` on the five cells | 3 s |
+| signoff-tiles | `signoff run signoff/tiles.toml`, with cap_b4 and its bench | 50 s |
+
+Of the test step, `tests/checks.test` now takes about 28 s (six more runs of the check, on a cell
+of 35 MIM units) and `tests/caparray.test` about 10 s (one Magic extraction of the leaf, two cells
+built by make and checked in a scratch copy, one `signoff extract` and one `signoff sim` at tt).
+
 ## Simulation runs
 
 | bench | runs | one run at tt, one core |
 |---|---|---|
 | pair_offset | 6 (tt, ss, ff at 0 and 70 C) and 30 mismatch samples at tt, each measuring all three pairs | 0.35 s |
 | pair_balance | 3 (tt, ss, ff), each measuring all three pairs | 0.37 s |
+| cap_ratio | 3 (tt, ss, ff), each one ac point a bit of cap_b4 | 0.26 s |
 
-The spec check of `signoff run` took 21 s on 2 cores, extraction of the three pairs included. The
-bench selftests run 30 small ngspice decks of ideal elements inside `make test`.
+The spec check of `signoff run` took 21 s on 2 cores, extraction of the three pairs included, and
+25 s with cap_b4 and cap_ratio. The bench selftests run 43 small ngspice decks of ideal elements
+inside `make test`, 13 of them for cap_ratio.

@@ -139,10 +139,12 @@ they are 2.0 fF/um2 and 0.15 um, so the drawn 10 x 10 um capm gives 2.0 x 10.15 
 so the drawn areas alone give the exact binary ratios and an err_pct of 0.
 
 `cap_ratio` reads 208.78 fF for C0 at tt, 2.73 fF (1.3 %) more than the hand figure. The
-difference is the wiring between T and B0 in the extraction, 2.734 fF, and it is almost all the
-met4 pad and strap over the unit's own met3 plate, which Magic counts as met4-to-met3 overlap
-through the capm. Every unit carries 2.68 to 2.73 fF of it, and this spread sets the 0.026 %
-ratio error. `tests/caparray.test` (caparray-hand) repeats the comparison in `make test`: each
+difference is the wiring between T and B0 in the extraction, 2.734 fF. Almost all of it is the
+met4 pad and strap over the unit's own met3 plate, which Magic couples to the plate through the
+capm. A flat extraction of one leaf gave 0.97 fF for the pad alone and 2.58 fF with a strap across
+it. The capm under the met4 carries the top plate's potential and shields the plate, so most of
+this coupling is an artefact of the extraction, and the readings err on the high side. Every unit carries 2.68 to 2.73 fF of it, and this
+spread sets the 0.026 % ratio error. `tests/caparray.test` (caparray-hand) repeats the comparison in `make test`: each
 bit's reading must lie within 3 % of its hand figure, its excess over the hand figure must match
 the extracted capacitance between T and its bottom plate within 2 %, and err_pct must match the
 one computed from the hand figures and the extracted wiring.
