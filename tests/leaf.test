@@ -9,7 +9,8 @@ set scratch [file join $root build test leaf]
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 source [file join $root tiles grid.tcl]
 
-# Every device leaf of leaf/ is checked here, so a new one needs a line.
+# Every device leaf of leaf/ is checked here, so a new one needs a line. The MIM unit, which has
+# no ports and so no subcircuit line of its own, is extracted by tests/caparray.test.
 set device_leaves {nlvt_u plvt_u nlvt_l4 nlvt_w4 plvt_w4 nnvt_u rxh_u}
 
 proc slurp {path} {
@@ -163,12 +164,12 @@ foreach name $device_leaves {
     } -result ok
 }
 
-test leaf-listed "every leaf of leaf/ is a ring piece or a device leaf listed here" -body {
+test leaf-listed "every leaf of leaf/ is a ring piece, a MIM unit or a device leaf listed here" -body {
     set unlisted {}
     foreach path [lsort [glob -directory [file join $root leaf] *.mag]] {
         set name [file rootname [file tail $path]]
         set found [properties $path]
-        if {$name ni $device_leaves && [dict get $found kind] ne "ring"} {lappend unlisted $name}
+        if {$name ni $device_leaves && [dict get $found kind] ni {ring cap}} {lappend unlisted $name}
     }
     set unlisted
 } -result {}

@@ -24,6 +24,22 @@ scratch copy), `tests/checks.test` about 17 s (about 25 runs of the layout check
 read and a Magic extraction of under a second), `tests/fuzz.test` about 11 s (four random dicts
 through the check and signoff's drc and lvs) and `tests/wirecell.test` about 8 s.
 
+The capacitor array (cap_b4, its bench and the layout checks on cap units) adds time to four steps.
+We timed those steps again in the working tree of that change, pinned to two cores in the same
+way, but did not rerun `.ci/run` as a whole. With the other steps as above (build still takes 3 s),
+the steps add up to about 3 min 20 s.
+
+| step | what it runs | time on 2 cores |
+|---|---|---|
+| leaves | `make leaves`, the seven leaves with mim_u, not pinned | 8 s |
+| test | `make test`, 432 tests and bench selftests | 132 s |
+| check | `make check` on the five cells | 3 s |
+| signoff-tiles | `signoff run signoff/tiles.toml`, with cap_b4 and its bench | 50 s |
+
+Of the test step, `tests/checks.test` now takes about 28 s (six more runs of the check, on a cell
+of 35 MIM units) and `tests/caparray.test` about 10 s (one Magic extraction of the leaf, two cells
+built by make and checked in a scratch copy, one `signoff extract` and one `signoff sim` at tt).
+
 ## Simulation runs
 
 | bench | runs | one run at tt, one core |
@@ -32,6 +48,7 @@ through the check and signoff's drc and lvs) and `tests/wirecell.test` about 8 s
 | pair_balance | 3 (tt, ss, ff), each measuring all three pairs | 0.37 s |
 | mirror_ratio | 6 (tt, ss, ff at 0 and 70 C), each measuring both mirrors | 0.4 s |
 | idac_lin | 6 (tt, ss, ff at 0 and 70 C) and 30 mismatch samples at tt, 32 operating points each | 3.6 s |
+| cap_ratio | 3 (tt, ss, ff), each one ac point a bit of cap_b4 | 0.26 s |
 
 A run's time is that of ngspice alone on the run's deck from the sign-off run, on one core.
 idac_lin's extracted netlist holds about 7,000 resistors, and with Sparse as the solver a run took

@@ -32,6 +32,7 @@ tied to the ring by a via1 where it crosses the ring's left side.
 | `rxh_u` | sky130_fd_pr__res_xhigh_po_0p35, a contact head at each end | W 0.35, L 10 um | 1.00 x 14.76 |
 | `ring_p_side`, `ring_p_corner` | p-tap band with li and met1, to VSS | 0.41 um wide | 1.00 and 0.41 long |
 | `ring_n_side`, `ring_n_corner` | n-tap band in n-well, with li and met1, to VDD | 0.41 um wide, well 0.84 um | 1.00 and 0.41 long |
+| `mim_u` | sky130_fd_pr__cap_mim_m3_1, met3 bottom plate, capm top plate | W 10, L 10 um | 11.48 x 10.28 |
 
 Each leaf passes Magic's full DRC on its own over all of its paint, except the latch-up and
 well-tap rules, which need the ring of the tiled cell. Box, pitch and pin boxes are Magic
@@ -60,6 +61,15 @@ pairs with one dummy at each row end in their rings (`abba_l4_n`, `abba_w4_n`, `
 1.6c) on a scratch configuration of these four cells passed drc and lvs on all four. Two more
 scratch runs of signoff's drc at that commit passed on `rxh_u` alone and on an array of three by
 two abutting `rxh_u`. No primitive tiles `rxh_u` yet.
+
+The MIM unit `mim_u` has its met3 bottom plate 0.14 um beyond the capm on every side and a 2 um
+square of top-plate contacts (via3 cuts) under a met4 pad at its centre. Its pins are the met4
+pad (`T`) and the middle 1 um of the plate's lower edge (`B`), where the array hangs the plate's
+tab. The fixed box reaches 0.6 um beyond the plate at the left and right, so that units abut in
+x at the 1.2 um plate spacing of capm.2b, and the array sets the spacing of the rows. Magic
+extracts the leaf alone as one sky130_fd_pr__cap_mim_m3_1 of W 10 and L 10 um, top plate first
+(tests/caparray.test). Magic saves this leaf in lambda (0.01 um), because none of its coordinates
+needs the finer grid, and `tiles/grid.tcl` scales its fixed box by the file's `magscale`.
 
 ## ccpair: common-centroid pair
 
@@ -100,20 +110,212 @@ The hole is the dict's box grown to whole 1.0 um pieces, evenly about the box's 
 hole of 8 x 4 um, 0.43 um more on the left and 0.435 um more on the right). `ring_box` is a p-tap
 ring around an empty 20 x 12 um hole. Its size is 20.82 x 12.82 um and its area 275.4 um2.
 
+## Arrays: how the mirror and the current DAC are drawn
+
+The mirror and the current DAC share one drawing (`tiles/array.tcl`). Their fingers take one gate
+net and one source net, and what matters for their accuracy is the voltage that each finger's
+source sees. The rows are stacked bottom to top. Row 0 faces down: its fingers take drain and
+source to the channel below and gate to the channel above. The next row faces up, and so on, so
+that a channel holds either drain and source tracks or gate tracks. Nearest the leaves a row's
+drain side has its drains in letter order, then its sources, and its gate side has the rail for the
+dummies, then its gates. Dummies take gate, source and drain to the rail.
+
+In a drain channel the two rows share the outermost track, the source, which is two slots wide
+(0.78 um of met2 against 0.30 um for the others). In a gate channel a spur of ring side pieces runs
+from the ring's left side between the two rows' tracks and ends a whole piece short of the right
+side, so the tap stays one polygon with one hole, as the ring rule of `make check` asks. Every row
+faces the ring or a spur with its gate side, and no finger lies more than a channel from a tap.
+Without the spurs the middle rows of the DAC lay more than 15 um from the ring and failed Magic's
+latch-up rule LU.2 in signoff's drc.
+
+The reference is diode-connected, and its drain reaches net G on a track of its own in a drain
+channel. The G pin lies on the lowest such track, so the reference current flows on drain tracks
+and the G spine, and the gate tracks carry no current. Channels equally far from the middle line
+get the same height. A pattern whose rows equally far from the middle hold the same count of each
+letter, which the dict demands, therefore keeps every device's centroid on the middle line in y,
+and rows of different leaves (the DAC's cells and switches) are centred on one vertical axis.
+
+The source tracks are fed at the array's centre. A met3 spine 0.8 um wide at the centre joins them,
+with a via2 on each, and a met3 bar 0.8 um wide on the middle line brings the current from the S
+pin, a met2 stub 0.78 um wide at the cell's left edge with a via2 of two cuts, to the spine. The bar
+crosses no via on its way, so the current enters every source track at its middle, and the drops to
+the left and right of the centre are mirror images. A point-symmetric pattern then puts the same
+share of each device on both sides of each drop. In both mirror cells and in `idac_n5` every source
+track carries the current of the same number of rows, so the via2s at the spine drop alike too.
+Other nets with more than one track are joined by met3 spines right of the rows, ports in order
+first, then the DAC's inner nets C0 to C4. Pins are met2 stubs at the cell's left edge, on each
+net's lowest track that carries drain or source current, else on its lowest track. Rail tracks run
+out to the ring's left side, which ties them.
+
+The drawing was compared with the schematic on the rc extraction of the same layouts. Scratch decks
+(not committed, and apart from the benches `mirror_ratio` and `idac_lin`) were run with `signoff
+sim` on a scratch configuration, with 5 uA a unit into G and S at ground, at tt and 27 C and at ss
+and ff at 0, 27 and 70 C:
+
+| cell | what was run | extracted, tt | extracted, worst | schematic, tt |
+|---|---|---|---|---|
+| `mir_n_14` | DB held at V(G), I(DB) / 4 I(G) - 1 | -0.0017 % | -0.0019 % (ff, 0 C) | 0 |
+| `mir_p_124` | DB and DC held at V(G), I(DB) / 2 I(G) - 1 and I(DC) / 4 I(G) - 1 | -0.0047 % and -0.0078 % | -0.0101 % on DC (ff, 70 C) | 0 |
+| `idac_n5` | OUT and OUTB at 0.7 V, 32 codes, DNL and INL against (I(31) - I(0)) / 31 | 0.0025 and 0.0023 LSB | 0.0028 and 0.0025 LSB (ss, 0 C) | 0.0018 and 0.0017 LSB |
+
+The wiring adds about 0.0007 LSB to the DAC's DNL at tt, against the limit of 0.1 LSB. With all
+bits on and 159 uA through S at tt, the mean source voltage of each bit's cell fingers lies between
+985 and 997 uV and the reference's at 1002 uV. The 0.54 mV at the lowest source piece of the
+extraction, across the feed's via and bar, is common to every finger.
+
+## mirror: ratioed current mirror
+
+Device A is the diode-connected reference (D equal to G), and every other device takes its gate
+from A's gate and shares A's source. The outputs have drains of their own, and none of these nets
+may be the ring's supply. The dict is a ccpair's with any number of devices from two up, and it
+takes either `pattern` or `rows`. With `rows` the pattern is made by `tiles/pattern.tcl` for the
+ratio times the fingers, or the build stops on the line that none exists. A given pattern must be
+centroid-true and hold the same count of each letter in rows equally far from the middle, unless
+`centroid no` is given. The intended netlist holds one instance a finger, dummies included.
+
+| port | function |
+|---|---|
+| `G` | reference current in, the reference's drain and every device's gate |
+| `DB`, `DC` | output drains of B and C |
+| `S` | common source |
+| `VSS` (nfet) or `VDD` (pfet) | ring, bodies and dummies |
+
+| cell | device | ratio | fingers a unit | pattern | dummies | ring | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| `mir_n_14` | nlvt_u | 1:4 | 2 | BABBB over BBBAB | 1 a row end | p-tap | 14.82 x 13.82 | 212.0 | 33.5 |
+| `mir_p_124` | plvt_u | 1:2:4 | 2 | CBCACBC in both rows, made for `rows 2` | 1 a row end | n-tap | 19.25 x 17.25 | 332.1 | 103.0 |
+
+In `mir_n_14` the two reference fingers sit one site either side of the centre. The drop along a
+source track fed at its middle grows with the square of the distance from the centre, and the
+reference's mean squared distance of 1 site squared is then nearer the outputs' 2.25 than it would
+be with both reference fingers at the centre (0 against 2.5).
+
+## idac: binary current DAC
+
+The reference A is one unit, diode-connected on G, and the cells of bits 0 to n-1 are 1, 2, 4 and
+so on units from G and S to the inner nets C0, C1 and so on. Each bit has an on switch from Ck to
+OUT with gate Bk and an off switch from Ck to OUTB with gate BNk. Cells and switches lie in rows of
+their own, with half the switch rows below the cell rows and half above.
+
+| key | meaning |
+|---|---|
+| `bits` | number of bits, 1 to 13 |
+| `dev`, `w`, `l`, `fingers` | the unit's leaf, its W and L, and its fingers |
+| `rows` or `pattern` | cell rows, or the cells' pattern with A the reference and B onwards bits 0 onwards |
+| `switch`, `switch_w`, `switch_l` | the switches' leaf, of the unit's kind, and its W and L |
+| `switch_fingers` | fingers of each switch, one number a bit |
+| `switch_rows` or `switch_pattern` | an even number of switch rows, or their pattern with A and B bit 0 on and off, C and D bit 1 and so on |
+| `dummies`, `ring`, `supply`, `inside` | as for a ccpair |
+
+| port | function |
+|---|---|
+| `G` | reference current in, the reference's drain and every cell's gate |
+| `OUT`, `OUTB` | drains of the on and off switches |
+| `B0` to `B4` | gates of the on switches of bits 0 to 4 |
+| `BN0` to `BN4` | gates of the off switches |
+| `S` | common source of the reference and the cells |
+| `VSS` | ring, bodies and dummies |
+
+`idac_n5` has a unit of two fingers of `nlvt_l4` (W 1.0, L 4.0 um), 64 cell fingers in 8 rows of 8
+and switches of `nlvt_u` with 2, 2, 4, 8 and 16 fingers a side for bits 0 to 4, 64 fingers in one
+row below the cells and one above. Both patterns are made by the generator. Every row has one dummy
+at each end, and the cell is in a p-tap ring. Its size is 67.82 x 73.82 um, its area 5041.9 um2 and
+its wiring 1068.9 fF.
+
+The sizes are the LEF sizes, and the areas and wiring capacitances those of `signoff run
+signoff/tiles.toml --only drc,lvs,pex,lef` (signoff 1.6c) on the layouts of commit 2d495f2, where
+drc, lvs, pex and lef passed on `mir_n_14`, `mir_p_124` and `idac_n5`. The areas count the tap
+implant, as for the pairs.
+
+## caparray: unit-capacitor array
+
+The units of the pattern (rows bottom to top, letter A for the first weight) are placed on the
+leaf's pitch inside the dict's number of whole rings of dummy units. Bit k's units are letter k of
+the pattern, which is given in the dict or made by the pattern generator for the given number of
+rows. The intended netlist holds one capacitor a unit, top plate first, dummies included, and no
+m=.
+
+Bottom plates are routed below the plates. Each unit hangs a met3 tab from its plate down into
+the channel below its row and drops a via2 there onto its net's met2 track. A channel holds a
+track for every net of the row above it, with the supply nearest the plates, and its lowest track
+leaves 1.2 um of met3 spacing to the plates below. Met3 spines 1.2 um right of the last column
+join a net's tracks across channels. Top plates are joined on met4 alone. A 1 um strap runs
+through the pads of each pattern row, and a 1 um spine in the gap left of the pattern (widened by
+2 um to 3.2 um) joins the straps and runs down to a via stack onto the top plate's track below the
+array. Top-plate metal thus crosses no bottom-plate wire except where the spine crosses the pin
+track of each bit, and it covers the same area of every unit's own plate, since each strap
+reaches the middle of the gap beyond its row's last unit. The coupling that Magic extracts from
+T to each bottom plate therefore grows with the weights. Each dummy has its top plate tied by a
+via3 to its own tab, so both plates sit on the supply's track. The p-tap ring lies 0.4 um
+outside the content, and every supply track is tied to its left side.
+
+| port | function |
+|---|---|
+| `T` | common top plate |
+| `B0` to `B3` | bottom plates of bits 0 to 3 (1, 2, 4 and 8 units) |
+| `VSS` | ring, and both plates of every dummy |
+
+The dict names the top plate with `top`, the bottom plates in weight order with `bottom`, and
+gives `weights` as whole numbers (one for each letter) or as `binary N` for 1, 2, 4 and so on up
+to 2^(N-1), with N from 2 to 8. It takes either `pattern` or `rows`, and a pattern may not hold an
+empty site, which would cut the top-plate strap of its row. The ring is `ptap`, and `supply`
+renames VSS as for the ccpair.
+
+| cell | weights | pattern | dummy rings | size (um) | area (um2) |
+|---|---|---|---|---|---|
+| `cap_b4` | 1, 2, 4, 8 | DCDBD over DCACD over DBDCD, point-symmetric with bit 0 at the centre | 1 | 86.82 x 68.82 | 6013.9 |
+
+The size is the LEF size, and signoff's area counts the tap implant 0.125 um beyond it. The 15
+units of the pattern are 1500 um2 of capm, a quarter of the cell; the other 20 units are dummies.
+`tests/caparray.test` also builds `cap_b3_row` (binary 3 in one row) and `cap_224_d2` (weights 2,
+2 and 4 in two rows with two dummy rings and its own net names) from `tests/cases/caparray` and
+runs them through the layout check.
+
+### Hand calculation
+
+signoff simulates the kit's continuous model of cap_mim_m3_1
+(`libs.tech/combined/continuous/models_capacitors.spice`), in which a unit is
+`sw_cap_mim_ca * wc * lc` with `wc = w + sw_cap_mim_dw` and `lc = l + sw_cap_mim_dw`. The area
+density is `sw_cap_mim_ca` and the edge term is `sw_cap_mim_dw`. At tt (`parameters_cap_nom.spice`)
+they are 2.0 fF/um2 and 0.15 um, so the drawn 10 x 10 um capm gives 2.0 x 10.15 x 10.15 =
+206.05 fF, of which 6.05 fF comes from the edge term. The older model in
+`libs.ref/sky130_fd_pr/spice` (`camimc` 2.00 fF/um2 and `cpmimc` 0.19 fF/um at typical) would give
+207.6 fF, but it is not the one that signoff simulates. Bits 1 to 3 hold 2, 4 and 8 equal units,
+so the drawn areas alone give the exact binary ratios and an err_pct of 0.
+
+`cap_ratio` reads 208.78 fF for C0 at tt, 2.73 fF (1.3 %) more than the hand figure. The
+difference is the wiring between T and B0 in the extraction, 2.734 fF. Almost all of it is the
+met4 pad and strap over the unit's own met3 plate, which Magic couples to the plate through the
+capm. A flat extraction of one leaf gave 0.97 fF for the pad alone and 2.58 fF with a strap across
+it. The capm under the met4 carries the top plate's potential and shields the plate, so most of
+this coupling is an artefact of the extraction, and the readings err on the high side. Every unit carries 2.68 to 2.73 fF of it, and this
+spread sets the 0.026 % ratio error. `tests/caparray.test` (caparray-hand) repeats the comparison in `make test`: each
+bit's reading must lie within 3 % of its hand figure, its excess over the hand figure must match
+the extracted capacitance between T and its bottom plate within 2 %, and err_pct must match the
+one computed from the hand figures and the extracted wiring.
+
+| bit | units | by hand (fF) | extracted wiring to T (fF) | cap_ratio at tt (fF) |
+|---|---|---|---|---|
+| B0 | 1 | 206.05 | 2.73 | 208.78 |
+| B1 | 2 | 412.09 | 5.39 | 417.48 |
+| B2 | 4 | 824.18 | 10.72 | 834.90 |
+| B3 | 8 | 1648.36 | 21.85 | 1670.21 |
+
 ## Layout checks
 
 `make check` runs `checks/invariant.tcl` on the GDS of every cell that make built. The check never
 reads the dict. KLayout's Python module (`checks/shapes.py`) reads the flattened GDS for the gates
-(poly over diffusion), the merged p-tap and n-tap regions with their holes, the port labels (a
-text on a metal's label layer over a shape of its pin layer) and the net that joins each ring to
-the labels through tap, li and the metals. Magic reads the same GDS and extracts its flattened
-copy for each device's model, size and terminal nets. Each MOS device is matched to the one gate
-that holds the box that Magic gives for it.
+(poly over diffusion), the cap units (the merged capm areas, the MIM top plates), the merged p-tap
+and n-tap regions with their holes, the port labels (a text on a metal's label layer over a shape
+of its pin layer) and the net that joins each ring to the labels through tap, li and the metals.
+Magic reads the same GDS and extracts its flattened copy for each device's model, size and
+terminal nets. Each MOS device is matched to the one gate that holds the box that Magic gives for
+it, and each MIM device to the one capm area that holds it.
 
 | rule | passes when |
 |---|---|
-| centroid | Active fingers are grouped by model, W, L, gate net and diffusion nets. Two groups inside the same rings that share a net are matched, and their area-weighted centroids coincide. The comparison is done in integers on the 5 nm grid (the sum of area times twice the x of one group times the other group's area), so a single step of one unit fails. A group with no matched group fails, and so does a gate off the 5 nm grid. |
-| dummies | A row is the MOS gates of one placement row (one y span inside the same rings), sorted by x. Its first and last device are dummies, a device that cannot conduct between two nets: both diffusions on one net, or the gate on the device's body. |
+| centroid | Active fingers are grouped by model, W, L, gate net and diffusion nets, and active cap units by model, W, L, top-plate net and bottom-plate net. Two groups inside the same rings that share a net are matched, and their area-weighted centroids coincide. The comparison is done in integers on the 5 nm grid (the sum of area times twice the x of one group times the other group's area), so a single step of one unit fails. A group with no matched group fails, and so does a gate or a cap unit off the 5 nm grid. |
+| dummies | A row is the MOS gates of one placement row (one y span inside the same rings), sorted by x. Its first and last device are dummies, a device that cannot conduct between two nets: both diffusions on one net, or the gate on the device's body. Cap units form rows (one y span inside the same rings, sorted by x) and columns (one x span, sorted by y), and each begins and ends with a dummy, a unit with both plates on one net. |
 | ring | Every merged tap region is a closed ring, one polygon with one hole. Each ring's net reaches a port whose name begins with VSS (p-tap) or VDD (n-tap). Every device lies inside the hole of exactly one ring of its type, an n-tap ring for a pfet and a p-tap ring for every other device. |
 
 Each violation is printed as `check CELL: RULE: ...` with its place in um, and the last line is
@@ -121,14 +323,23 @@ Each violation is printed as `check CELL: RULE: ...` with its place in um, and t
 groups where there is one. A missing GDS, cell, tool or kit, a garbled line of the extraction or of
 the shape listing, or a GDS without the tap layer fails with its reason. `tests/checks.test` runs
 the check on the built cells and on copies of their GDS edited by the recipes in
-`tests/cases/checks/`, and `tests/layout.test` runs it on the fourteen test patterns. Every
-pattern passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with `centroid
-no`.
+`tests/cases/checks/`, and `tests/layout.test` runs it on the nineteen test patterns that build.
+The recipes for `cap_b4` move the bit-0 unit by one 5 nm step (its centroid then lies 0.0050 um
+from those of the other bits), move one of the eight bit-3 units by one step (0.0006 um, an eighth
+of a step, which the integer comparison still finds), cut the via3 that ties the top plate of an
+edge dummy to its supply (its row or column then ends with an active unit) and place a unit
+outside the ring. Every pattern passes but `inside_aabb_n`, which has no ring of its own and is
+drawn AABB with `centroid no`, and `mir_inside_n`, which has no ring of its own and fails the ring
+rule alone. The twentieth case, `mir_refused_n`, asks for a mirror of 1:3 with one finger in one
+row, for which the generator finds no pattern, and the build stops on one line.
 
 The check's offset was compared with a hand calculation. The planted fault `abba_to_aabb` draws
 `ccp_n_abba` as AABB, so A's fingers sit on sites 1 and 2 and B's on sites 3 and 4 of the 1.50 um
 pitch of `nlvt_u`. The centroids are then 2 x 1.50 = 3.00 um apart, and the check reports 3.0000 um
-(tests/checks.test, checks-hand-aabb).
+(tests/checks.test, checks-hand-aabb). The fault `mirror_swap` moves one of the two reference
+fingers of `mir_n_14` one site to the left and one of its eight output fingers one site to the
+right, which parts the centroids by 1.50 / 2 + 1.50 / 8 = 0.9375 um, and the check reports
+0.9375 um (checks-hand-mirror-swap).
 
 ### Planted faults
 
@@ -142,6 +353,7 @@ given.
 | `ring_gap` | leaves out the first piece of the ring's bottom side in `tiles/ring.tcl` | the p-tap region of `ring_box` is not a closed ring |
 | `ring_untied` | leaves out the via1 that ties the ring to its supply track | the p-tap ring of `ring_box` reaches no labelled port |
 | `no_end_dummy` | drops the dummy at the right end of every row | the row of `ccp_n_abba` ends with an active device |
+| `mirror_swap` | exchanges the first reference finger of a mirror's bottom row with the output finger on its left, in `tiles/prim/mirror.tcl` | the centroids of DB and gate G of `mir_n_14` 0.9375 um apart |
 
 ### Random dicts
 
@@ -176,6 +388,7 @@ same command on the layouts of commit 4e82544 and the benches of commit dbeffd9,
 | idac_dnl, DNL, "rc" extraction | at most 0.1 LSB | `idac_n5` | 0.0030 LSB | worst of tt, ss, ff at 0 and 70 C (ss, 0 C) | met |
 | idac_inl, INL, "rc" extraction | at most 0.1 LSB | `idac_n5` | 0.0024 LSB | ss, 0 C | met |
 | idac_dnl_mc, DNL in every one of 30 mismatch samples | at most 0.5 LSB | `idac_n5` | 0.172 LSB | tt, sample 15 | met |
+| cap_ratio, greatest magnitude of C_k / (2^k C_0) - 1 over bits 1 to 3, "rc" extraction (run on commit 3f4e362) | at most 0.25 % | `cap_b4` | 0.029 % | worst of tt, ss, ff (ff) | met |
 
 At tt, `ccp_n_abba` reads 5.19 and 5.20 fF on DA and DB, and 10.71 and 10.68 fF on GA and GB. The
 gates set the figure. On the layouts before the mirror-image wiring the drains differed by 16 %.
@@ -232,24 +445,38 @@ DNL of the 120 samples spreads by 0.072 LSB, and the limit of 0.5 LSB lies about
 The planned sizing meets the row with a margin of about 2.7 over the worst sample, and needs no
 larger unit.
 
-drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2` and `ccp_p_abba`. On `ring_box`, drc,
-pex and lef pass, and signoff's lvs refuses the cell because its schematic holds no device. A bare
-ring is wire only, so that item stays open as a tool row, and `checks/wirecell.tcl` stands in for
-it. The stand-in checks Magic's flat extraction for no device and no subcell, the ports of the
+`cap_ratio` drives one bottom plate at a time with 1 V of ac at 1 MHz, holds every other port at
+ac ground, and takes each bit's capacitance from the current into T's source, so that only the
+coupling of that bit into T counts. `signoff run signoff/tiles.toml` on commit 3f4e362 gave these
+capacitances, which are the kit's unit at each corner (the high and low MIM parameters at ss and
+ff) plus the wiring to T.
+
+| corner | C0 (fF) | C1 (fF) | C2 (fF) | C3 (fF) | err_pct |
+|---|---|---|---|---|---|
+| tt | 208.78 | 417.48 | 834.90 | 1670.21 | 0.026 % |
+| ss | 236.80 | 473.51 | 946.97 | 1894.34 | 0.023 % |
+| ff | 182.70 | 365.32 | 730.58 | 1461.56 | 0.029 % |
+
+drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2`, `ccp_p_abba` and `cap_b4` (the last
+on commit 3f4e362). On `ring_box`, drc, pex and lef pass, and signoff's lvs refuses the cell
+because its schematic holds no device. A bare ring is wire only, so that item stays open as a tool
+row, and `checks/wirecell.tcl` stands in for it. The stand-in checks Magic's flat extraction for no device and no subcell, the ports of the
 intended netlist and no others, each on a net of its own, no net without a port but the substrate,
 and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring, every
 n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (below).
 
 ## Second paths
 
-`tests/crosscheck.test` and `tests/hand.test` run in `make test` and compare three kinds of figure
-with a second path at tt.
+`tests/crosscheck.test` runs in `make test` and compares two kinds of figure with a second path on
+`ccp_n_abba` and `ccp_p_abba` at tt. `tests/caparray.test` does the same for `cap_b4`, and
+`tests/hand.test` for the DNL of `idac_n5`.
 
 | figure | bench | second path |
 |---|---|---|
 | wiring capacitance of DA, DB, GA, GB of `ccp_n_abba` | 3.790, 3.796, 5.092, 5.066 fF (pair_balance on the extracted cell, less the same run with every extracted capacitor removed) | 3.783, 3.789, 5.090, 5.063 fF (sum of the extracted capacitors on the net) |
 | gm of `ccp_p_abba` at 27 C | 83.3 uS | 103.3 uS by the square law from the bench's VSG and the kit's threshold of one finger |
 | DNL of `idac_n5` at 27 C, OUT and OUTB at 0.1 V | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA (idac_lin on the intended netlist) | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA from the bit currents 2.8179, 5.4621, 10.9242, 21.8485 and 43.6970 uA |
+| capacitance of B0 to B3 of `cap_b4` | 208.78, 417.48, 834.90, 1670.21 fF (cap_ratio) | 208.78, 417.48, 834.90, 1670.21 fF (units by hand from the kit's model, plus the extracted capacitors between T and the bit) |
 
 The square law reads high in moderate inversion, so the test allows 30 % there. The capacitance
 comparison must agree within 2 %.
