@@ -1,44 +1,30 @@
 # CI time
 
-We measured `.ci/run` on a fresh clone of branch fix-dacbench at commit 2c5088d (the mirror and DAC
-cells with their benches) with an empty HOME and PDK_ROOT set, pinned to two cores with `taskset -c
-0,1` on the development machine. The whole run took 6 min 25 s, against the budget of 60 minutes
-on a 2-core machine.
+We measured `.ci/run` on a fresh clone of branch fix-dacbench at commit 19caf85 (the mirror, DAC and
+capacitor-array cells with their benches) with an empty HOME and PDK_ROOT set, pinned to two cores
+with `taskset -c 0,1` on the development machine. The whole run took 5 min 25 s, against the
+budget of 60 minutes on a 2-core machine.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
-| packages | apt-get update and install of tcl8.6, tcllib, make and git | 4 s |
+| packages | apt-get update and install of tcl8.6, tcllib, make and git | 3 s |
 | leaves | `make leaves`, the leaves redrawn and compared with leaf/ | 12 s |
-| build | `make build`, seven cells through Magic | 4 s |
-| test | `make test`, 527 tests and bench selftests | 170 s |
-| check | `make check` on the seven cells | 5 s |
-| wirecell | `make wirecell` on ring_box | under 1 s |
-| signoff-tiles | `signoff run signoff/tiles.toml`, the five planted faults included (54 s) | 191 s |
+| build | `make build`, eight cells through Magic | 5 s |
+| test | `make test`, 587 tests and bench selftests | 171 s |
+| check | `make check` on the eight cells | 5 s |
+| wirecell | `make wirecell` on ring_box | 1 s |
+| signoff-tiles | `signoff run signoff/tiles.toml`, the five planted faults included (42 s) | 127 s |
 
-The times of single test files here were taken on main before the mirror and DAC cells, except
-`tests/hand.test`, which took 7.6 s alone (one `signoff sim` run of idac_lin on the intended netlist
-and one ngspice run that loads the kit's models). Of the test step, `tests/crosscheck.test` takes
-about 35 s (two `signoff sim` runs, two ngspice runs of pair_balance that load the kit's models, and
-one threshold run), `tests/layout.test` about 21 s (eleven cells built, extracted and checked in a
-scratch copy), `tests/checks.test` about 17 s (about 25 runs of the layout check, each a KLayout
-read and a Magic extraction of under a second), `tests/fuzz.test` about 11 s (four random dicts
-through the check and signoff's drc and lvs) and `tests/wirecell.test` about 8 s.
-
-The capacitor array (cap_b4, its bench and the layout checks on cap units) adds time to four steps.
-We timed those steps again in the working tree of that change, pinned to two cores in the same
-way, but did not rerun `.ci/run` as a whole. With the other steps as above (build still takes 3 s),
-the steps add up to about 3 min 20 s.
-
-| step | what it runs | time on 2 cores |
-|---|---|---|
-| leaves | `make leaves`, the seven leaves with mim_u, not pinned | 8 s |
-| test | `make test`, 432 tests and bench selftests | 132 s |
-| check | `make check` on the five cells | 3 s |
-| signoff-tiles | `signoff run signoff/tiles.toml`, with cap_b4 and its bench | 50 s |
-
-Of the test step, `tests/checks.test` now takes about 28 s (six more runs of the check, on a cell
-of 35 MIM units) and `tests/caparray.test` about 10 s (one Magic extraction of the leaf, two cells
-built by make and checked in a scratch copy, one `signoff extract` and one `signoff sim` at tt).
+The times of single test files here were taken alone on earlier trees and not in this run. On main
+before the arrays, `tests/crosscheck.test` took about 35 s (two `signoff sim` runs, two ngspice
+runs of pair_balance that load the kit's models, and one threshold run), `tests/layout.test` about
+21 s (eleven cells built, extracted and checked in a scratch copy), `tests/fuzz.test` about 11 s
+(four random dicts through the check and signoff's drc and lvs) and `tests/wirecell.test` about
+8 s. With the capacitor array, `tests/checks.test` took about 28 s (six more runs of the check, on a
+cell of 35 MIM units) and `tests/caparray.test` about 10 s (one Magic extraction of the leaf, two
+cells built by make and checked in a scratch copy, one `signoff extract` and one `signoff sim` at
+tt). `tests/hand.test` took 7.6 s (one `signoff sim` run of idac_lin on the intended netlist and
+one ngspice run that loads the kit's models).
 
 ## Simulation runs
 
@@ -50,9 +36,9 @@ built by make and checked in a scratch copy, one `signoff extract` and one `sign
 | idac_lin | 6 (tt, ss, ff at 0 and 70 C) and 30 mismatch samples at tt, 32 operating points each | 3.6 s |
 | cap_ratio | 3 (tt, ss, ff), each one ac point a bit of cap_b4 | 0.26 s |
 
-A run's time is that of ngspice alone on the run's deck from the sign-off run, on one core.
-idac_lin's extracted netlist holds about 7,000 resistors, and with Sparse as the solver a run took
-8.5 s, so the deck selects KLU. Its 36 runs take about 130 core-seconds, most of the spec check,
-which took 135 s on 2 cores in the CI run above, extraction of the seven cells included. The bench
-selftests run 64 small ngspice decks of ideal elements inside `make test`, about 2 s of them in the
-mirror and DAC scripts.
+A run's time is that of ngspice alone on the run's deck from the sign-off run, on one core, for
+mirror_ratio and idac_lin. idac_lin's extracted netlist holds about 7,000 resistors, and with
+Sparse as the solver a run took 8.5 s, so the deck selects KLU. Its 36 runs take about 130
+core-seconds, most of the spec check, which took 84 s on 2 cores in the CI run above, extraction of
+the eight cells included. The bench selftests run 77 small ngspice decks of ideal elements inside
+`make test`, about 2 s of them in the mirror and DAC scripts.

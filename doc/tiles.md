@@ -371,8 +371,8 @@ centroid-true pattern for a draw (one finger of ratio 1, or three), the draw tak
 The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on the layouts of
 commit 8aecd08, unless a row names another run. `pair_offset` and `pair_balance` measure all three
 pairs in one run per corner and temperature. The rows of the mirrors and the DAC come from the
-same command on the layouts of commit 4e82544 and the benches of commit dbeffd9, and
-`mirror_ratio` measures both mirrors in one run.
+same command at commit 19caf85, on the layouts of commit 2d495f2, and `mirror_ratio` measures both
+mirrors in one run.
 
 | row | limit | cell | figure | where | status |
 |---|---|---|---|---|---|
@@ -424,10 +424,10 @@ adds about 0.0007 LSB. The other figures of the bench over the same six runs are
 | figure | least | greatest |
 |---|---|---|
 | LSB | 4.957 uA (ss, 0 C) | 4.996 uA (ff, 70 C) |
-| full scale, I(31) | 153.67 uA | 154.86 uA |
+| full scale, I(31) | 153.67 uA | 154.87 uA |
 | offset, I(0) | 6.4e-6 LSB | 7.4e-6 LSB |
 | LSB against the reference unit | -0.86 % (ss, 0 C) | -0.09 % (ff, 70 C) |
-| spread of I(OUT) + I(OUTB) over the codes | 3.6e-5 LSB | 4.6e-5 LSB |
+| spread of I(OUT) + I(OUTB) over the codes | 3.8e-5 LSB | 9.0e-5 LSB (ff, 70 C) |
 
 The offset is the leakage of the off switches at 1.0 V. The LSB sits below the reference unit
 mainly because most cells' drains stand below the reference's, by up to 0.17 V. At tt and 0 C one
