@@ -108,7 +108,8 @@ proc devices {records} {
 
 # Sites of the patterns of the complete dict, the generated ones included, with the row ends.
 proc sites {cell} {
-    set d [tiles::dict::validate [tiles::dict::load [file join $::cases $cell.tcl]] tiles::grid::unit $cell]
+    set raw [tiles::dict::load [file join $::cases $cell.tcl]]
+    set d [tiles::dict::validate $raw tiles::grid::unit $cell]
     set count 0
     foreach key {pattern switch_pattern} {
         if {![dict exists $d $key]} continue
@@ -135,19 +136,27 @@ foreach path [lsort [glob -directory $cases *.tcl]] {
     }
 }
 
+# The generator finds no pattern for ratio 1:3 of one finger, nor for a DAC whose unit is one
+# finger, where the counts 1, 1 and 2 hold two odd ones.
+set refused {
+    mir_refused_n  {key rows, value 1: no centroid-true pattern for counts {1 3} in 1 rows, so pattern must be given}
+    idac_refused_n {key rows, value 1: no centroid-true pattern for counts {1 1 2} in 1 rows, so pattern must be given}
+}
+
 foreach cell [lsort [dict keys $built]] {
-    if {$cell eq "mir_refused_n"} continue
+    if {[dict exists $refused $cell]} continue
     test layout-build-$cell "$cell builds" -body {
         lindex [dict get $built $cell] 0
     } -result ok
 }
 
-# Ratio 1:3 of one finger has two odd counts, for which the generator finds no pattern.
-test layout-build-mir_refused_n "a mirror without a pattern for its rows is refused in one line" -body {
-    lassign [dict get $built mir_refused_n] status output
-    list $status [regexp -all -inline -line {tiles: .*$} $output] \
-        [file exists [file join $scratch build mag mir_refused_n.mag]]
-} -result {error {{tiles: cells/mir_refused_n.tcl: key rows, value 1: no centroid-true pattern for counts {1 3} in 1 rows, so pattern must be given}} 0}
+dict for {cell line} $refused {
+    test layout-build-$cell "$cell without a pattern for its rows is refused in one line" -body {
+        lassign [dict get $built $cell] status output
+        list $status [regexp -all -inline -line {tiles: .*$} $output] \
+            [file exists [file join $scratch build mag $cell.mag]]
+    } -result [list error [list "tiles: cells/$cell.tcl: $line"] 0]
+}
 
 # SITES AND DUMMIES
 # Every site holds a device, empty sites and row ends included, and the intended netlist has

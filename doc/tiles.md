@@ -330,8 +330,9 @@ of a step, which the integer comparison still finds), cut the via3 that ties the
 edge dummy to its supply (its row or column then ends with an active unit) and place a unit
 outside the ring. Every pattern passes but `inside_aabb_n`, which has no ring of its own and is
 drawn AABB with `centroid no`, and `mir_inside_n`, which has no ring of its own and fails the ring
-rule alone. The twentieth case, `mir_refused_n`, asks for a mirror of 1:3 with one finger in one
-row, for which the generator finds no pattern, and the build stops on one line.
+rule alone. Two more cases ask the generator for what it cannot make, `mir_refused_n` a mirror of
+1:3 with one finger in one row and `idac_refused_n` a DAC with a unit of one finger in one row
+(counts 1, 1 and 2), and the build of each stops on one line.
 
 The check's offset was compared with a hand calculation. The planted fault `abba_to_aabb` draws
 `ccp_n_abba` as AABB, so A's fingers sit on sites 1 and 2 and B's on sites 3 and 4 of the 1.50 um
