@@ -67,37 +67,11 @@ set cases [list \
 ]
 
 # JUDGEMENT
-# Returns "" for a pass, else the reason.
 proc judge {expected status text problem} {
     global printed tolerances
-    if {$problem ne ""} {
-        return $problem
-    }
-    if {[lindex $expected 0] eq "fails"} {
-        return [judge_failure cap_ratio [lindex $expected 1] {err_pct} $status $text]
-    }
-    if {$status != 0} {
-        return "ngspice exited with $status: [first_error $text]"
-    }
-    lassign [figures cap_ratio $text] order found
-    if {$order ne "cap_b4"} {
-        return "cells printed as '$order', expected 'cap_b4'"
-    }
-    if {[dict size [dict get $found run]] > 0} {
-        return "figures ahead of the cell: [dict keys [dict get $found run]]"
-    }
-    if {[catch {
-        dict for {key name} $printed {
-            set got [one [dict get $found cap_b4] $name cap_b4]
-            set want [dict get $expected $key]
-            if {abs($got - $want) > [dict get $tolerances $key]} {
-                error "$name reads $got, expected $want within [dict get $tolerances $key]"
-            }
-        }
-    } why]} {
-        return $why
-    }
-    return ""
+    set want [expr {[lindex $expected 0] eq "fails" ? {} : $expected}]
+    judge_figures cap_ratio cap_b4 [list cap_b4 $want] [list cap_b4 $printed] $tolerances \
+        {err_pct} $expected $status $text $problem
 }
 
 # RUN

@@ -104,6 +104,64 @@ proc judge_failure {bench piece judged status text} {
     return ""
 }
 
+# The wanted figures of each cell: its clean ones, with those that the case gives for it.
+proc wanted_by_cell {cells clean expected} {
+    set wanted {}
+    foreach cell $cells {
+        set want [dict get $clean $cell]
+        if {[lindex $expected 0] ne "fails" && [dict exists $expected $cell]} {
+            set want [dict merge $want [dict get $expected $cell]]
+        }
+        dict set wanted $cell $want
+    }
+    return $wanted
+}
+
+# A run that must give figures: every cell printed in order, and each figure within its tolerance
+# of the wanted one. wanted and printed map each cell to a dict of keys, the first to the wanted
+# values and the second to the printed names, and a key with no wanted value is not judged. A case
+# that must fail is {fails PIECE}, judged by judge_failure on the figures named in judged. Figures
+# ahead of the first cell fail, unless the caller takes every figure through foundvar and judges
+# them itself. Returns "" for a pass, else the reason.
+proc judge_figures {bench cells wanted printed tolerances judged expected status text problem
+        {foundvar ""}} {
+    if {$problem ne ""} {
+        return $problem
+    }
+    if {[lindex $expected 0] eq "fails"} {
+        return [judge_failure $bench [lindex $expected 1] $judged $status $text]
+    }
+    if {$status != 0} {
+        return "ngspice exited with $status: [first_error $text]"
+    }
+    lassign [figures $bench $text] order found
+    if {$order ne $cells} {
+        return "cells printed as '$order', expected '$cells'"
+    }
+    if {[catch {
+        foreach cell $cells {
+            set want [dict get $wanted $cell]
+            dict for {key name} [dict get $printed $cell] {
+                if {![dict exists $want $key]} continue
+                set got [one [dict get $found $cell] $name $cell]
+                set tolerance [dict get $tolerances $key]
+                if {abs($got - [dict get $want $key]) > $tolerance} {
+                    error "$key of $cell reads $got, expected [dict get $want $key] within $tolerance"
+                }
+            }
+        }
+        if {$foundvar ne ""} {
+            upvar 1 $foundvar outer
+            set outer $found
+        } elseif {[dict size [dict get $found run]] > 0} {
+            error "figures ahead of the first cell: [dict keys [dict get $found run]]"
+        }
+    } why]} {
+        return $why
+    }
+    return ""
+}
+
 # RUN
 # ngspice starts with the settings that signoff gives it, one thread included.
 proc start {} {

@@ -73,39 +73,11 @@ set cases [list \
 ]
 
 # JUDGEMENT
-# Returns "" for a pass, else the reason.
 proc judge {expected status text problem} {
     global clean printed tolerances
-    if {$problem ne ""} {
-        return $problem
-    }
-    if {[lindex $expected 0] eq "fails"} {
-        return [judge_failure idac_lin [lindex $expected 1] {dnl_lsb inl_lsb} $status $text]
-    }
-    if {$status != 0} {
-        return "ngspice exited with $status: [first_error $text]"
-    }
-    lassign [figures idac_lin $text] order found
-    if {$order ne "idac_n5"} {
-        return "cells printed as '$order', expected 'idac_n5'"
-    }
-    set want [dict merge $clean $expected]
-    if {[catch {
-        dict for {key name} $printed {
-            if {![dict exists $want $key]} continue
-            set got [one [dict get $found idac_n5] $name idac_n5]
-            set tolerance [dict get $tolerances $key]
-            if {abs($got - [dict get $want $key]) > $tolerance} {
-                error "$name reads $got, expected [dict get $want $key] within $tolerance"
-            }
-        }
-        if {[dict size [dict get $found run]] > 0} {
-            error "figures ahead of the first cell: [dict keys [dict get $found run]]"
-        }
-    } why]} {
-        return $why
-    }
-    return ""
+    set want [expr {[lindex $expected 0] eq "fails" ? $clean : [dict merge $clean $expected]}]
+    judge_figures idac_lin idac_n5 [list idac_n5 $want] [list idac_n5 $printed] $tolerances \
+        {dnl_lsb inl_lsb} $expected $status $text $problem
 }
 
 # RUN

@@ -97,47 +97,12 @@ set cases [list \
     [list missing_p {mir_p_124 ""} {fails {unknown subckt: xmir_p_124}}] \
 ]
 
-proc near {key got want where} {
-    set tolerance [dict get $::tolerances $key]
-    if {abs($got - $want) > $tolerance} {
-        error "$key of $where reads $got, expected $want within $tolerance"
-    }
-}
-
 # JUDGEMENT
-# Returns "" for a pass, else the reason.
 proc judge {expected status text problem} {
-    global cells clean printed
-    if {$problem ne ""} {
-        return $problem
-    }
-    if {[lindex $expected 0] eq "fails"} {
-        return [judge_failure mirror_ratio [lindex $expected 1] {err_pct} $status $text]
-    }
-    if {$status != 0} {
-        return "ngspice exited with $status: [first_error $text]"
-    }
-    lassign [figures mirror_ratio $text] order found
-    if {$order ne $cells} {
-        return "cells printed as '$order', expected '$cells'"
-    }
-    if {[catch {
-        foreach cell $cells {
-            set want [dict get $clean $cell]
-            if {[dict exists $expected $cell]} {
-                set want [dict merge $want [dict get $expected $cell]]
-            }
-            dict for {key name} [dict get $printed $cell] {
-                near $key [one [dict get $found $cell] $name $cell] [dict get $want $key] $cell
-            }
-        }
-        if {[dict size [dict get $found run]] > 0} {
-            error "figures ahead of the first cell: [dict keys [dict get $found run]]"
-        }
-    } why]} {
-        return $why
-    }
-    return ""
+    global cells clean printed tolerances
+    set wanted [wanted_by_cell $cells $clean $expected]
+    judge_figures mirror_ratio $cells $wanted $printed $tolerances {err_pct} $expected $status $text \
+        $problem
 }
 
 # RUN

@@ -206,42 +206,25 @@ set cases [list \
     [list pair_balance balance_missing_subckt {ccp_p_abba ""} {fails {unknown subckt: xccp_p_abba}}] \
 ]
 
-proc near {key got want where} {
-    set tolerance [dict get $::tolerances $key]
-    if {abs($got - $want) > $tolerance} {
-        error "$key of $where reads $got, expected $want within $tolerance"
-    }
-}
-
 # JUDGEMENT
-# Returns "" for a pass, else the reason.
+# Returns "" for a pass, else the reason. pair_offset also prints ccp_n_abba's signed offset ahead
+# of the cells, as the one value a run that pair_sigma takes.
 proc judge {bench expected status text problem} {
-    global cells clean printed
-    if {$problem ne ""} {
-        return $problem
-    }
+    global cells clean printed tolerances
     set judged [expr {$bench eq "pair_offset" ? {vos_uv vos_signed_uv} : {cap_pct}}]
-    if {[lindex $expected 0] eq "fails"} {
-        return [judge_failure $bench [lindex $expected 1] $judged $status $text]
+    set names {}
+    set clean_by_cell {}
+    foreach cell $cells {
+        dict set names $cell [dict get $printed $bench]
+        dict set clean_by_cell $cell [dict get $clean $bench]
     }
-    if {$status != 0} {
-        return "ngspice exited with $status: [first_error $text]"
-    }
-    lassign [figures $bench $text] order found
-    if {$order ne $cells} {
-        return "cells printed as '$order', expected '$cells'"
+    set wanted [wanted_by_cell $cells $clean_by_cell $expected]
+    set why [judge_figures $bench $cells $wanted $names $tolerances $judged $expected $status $text \
+        $problem found]
+    if {$why ne "" || [lindex $expected 0] eq "fails"} {
+        return $why
     }
     if {[catch {
-        foreach cell $cells {
-            set want [dict get $clean $bench]
-            if {[dict exists $expected $cell]} {
-                set want [dict merge $want [dict get $expected $cell]]
-            }
-            dict for {key name} [dict get $printed $bench] {
-                set got [one [dict get $found $cell] $name $cell]
-                near $key $got [dict get $want $key] $cell
-            }
-        }
         set extra [dict get $found run]
         if {$bench eq "pair_offset"} {
             set first [one $extra vos_signed_uv "the run"]
