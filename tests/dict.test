@@ -290,7 +290,7 @@ foreach {name message} [list \
     bad_mir_rows_none \
         "key rows, value 1: no centroid-true pattern for counts {1 3} in 1 rows, so pattern must be given" \
     bad_mir_count \
-        "key pattern, value {BBABB BBBBB}: letter A needs 2 sites, and the pattern holds 1" \
+        "key pattern, value {BBABB BBBBB}: letter A must take 2 sites, and the pattern gives it 1" \
     bad_mir_centroid \
         "key pattern, value {ABBBB ABBBB}: centroids of A and B must coincide, and they differ by -5/2 sites in x and 0 in y (centroid no allows this)" \
     bad_mir_unmirrored \
@@ -316,7 +316,7 @@ foreach {name message} [list \
     bad_idac_rows_none \
         "key rows, value 1: no centroid-true pattern for counts {1 1 2} in 1 rows, so pattern must be given" \
     bad_idac_count \
-        "key pattern, value {CBBACBC CBCABBC}: letter B needs 2 sites, and the pattern holds 6" \
+        "key pattern, value {CBBACBC CBCABBC}: letter B must take 2 sites, and the pattern gives it 6" \
     bad_idac_letter \
         "key pattern, value {CBCACBC CBCDCBC}: letter D names no device in the cells" \
     bad_idac_switch_centroid \
@@ -381,19 +381,19 @@ foreach {name message} {
     bad_cap_bottom_lower
         "key bottom, value {B0 b1 B2 B3}: net b1 must be a capital letter followed by capitals, digits or _"
     bad_cap_both
-        "key rows, value 3: give either a pattern or the rows of a generated one"
+        "key rows, value 3: give either pattern or rows, not both"
     bad_cap_neither
-        "key rows, value (none): give either a pattern or the rows of a generated one"
+        "key pattern, value (none): pattern or rows must be given"
     bad_cap_rows_none
-        "key rows, value 2: no centroid-true pattern for counts {1 2 4 8} in 2 rows"
+        "key rows, value 2: no centroid-true pattern for counts {1 2 4 8} in 2 rows, so pattern must be given"
     bad_cap_rows_zero
         "key rows, value 0: must be a whole number of at least 1"
     bad_cap_pattern_gap
         "key pattern, value {DCDBD DC.CD DBDCD}: an empty site would cut the top-plate strap of its row"
     bad_cap_pattern_letter
-        "key pattern, value {DCDBD DCECD DBDCD}: letter E names no weight"
+        "key pattern, value {DCDBD DCECD DBDCD}: letter E names no device in weights"
     bad_cap_pattern_count
-        "key pattern, value {DCDBD DCACD DBDAD}: letter A holds 2 units, and its weight is 1"
+        "key pattern, value {DCDBD DCACD DBDAD}: letter A must take 1 site, and the pattern gives it 2"
     bad_cap_pattern_centroid
         "key pattern, value {ABBCC CCDDD DDDDD}: centroids of A and D must coincide, and they differ by -19/8 sites in x and -13/8 in y (centroid no allows this)"
     bad_cap_ring

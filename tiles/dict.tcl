@@ -360,11 +360,7 @@ proc tiles::dict::Caparray {raw leafcmd} {
     if {[llength $weights] < 2 || [llength $weights] > 26} {
         Fail weights $given "must give 2 to 26 weights, one a letter of the pattern"
     }
-    set dummies [dict get $raw dummies]
-    if {![tiles::pattern::Whole $dummies]} {
-        Fail dummies $dummies "must be a whole number of at least 1"
-    }
-    set dummies [tiles::pattern::Integer $dummies]
+    set dummies [Count $raw dummies]
 
     # nets
     set top [dict get $raw top]
@@ -391,51 +387,15 @@ proc tiles::dict::Caparray {raw leafcmd} {
     }
 
     # pattern
-    set letters {}
-    foreach weight $weights {
-        lappend letters [tiles::pattern::Letter [llength $letters]]
+    # An empty site is refused ahead of the letter counts, which it would upset too.
+    if {[dict exists $raw pattern] && ![catch {tiles::pattern::rows [dict get $raw pattern]} rows] &&
+            [string first . [join $rows ""]] >= 0} {
+        Fail pattern [dict get $raw pattern] "an empty site would cut the top-plate strap of its row"
     }
-    if {[dict exists $raw pattern] == [dict exists $raw rows]} {
-        set value [expr {[dict exists $raw rows] ? [dict get $raw rows] : "(none)"}]
-        Fail rows $value "give either a pattern or the rows of a generated one"
-    }
-    if {[dict exists $raw rows]} {
-        set rows [dict get $raw rows]
-        if {![tiles::pattern::Whole $rows]} {
-            Fail rows $rows "must be a whole number of at least 1"
-        }
-        try {
-            set pattern [tiles::pattern::generate $weights $rows]
-        } trap {TILES PATTERN NONE} {message} {
-            Fail rows $rows $message
-        }
-    } else {
-        set pattern [dict get $raw pattern]
-        try {
-            set counts [tiles::pattern::counts $pattern]
-        } trap {TILES PATTERN} {message} {
-            Fail pattern $pattern $message
-        }
-        if {[string first . [join $pattern ""]] >= 0} {
-            Fail pattern $pattern "an empty site would cut the top-plate strap of its row"
-        }
-        dict for {letter count} $counts {
-            if {$letter ni $letters} {
-                Fail pattern $pattern "letter $letter names no weight"
-            }
-        }
-        foreach letter $letters weight $weights {
-            set count [expr {[dict exists $counts $letter] ? [dict get $counts $letter] : 0}]
-            if {$count != $weight} {
-                Fail pattern $pattern "letter $letter holds $count units, and its weight is $weight"
-            }
-        }
-    }
+    set pattern [Arrangement $raw pattern rows $weights weights]
     set centroid [Choice $raw centroid yes {yes no}]
-    if {$centroid eq "yes" && ![tiles::pattern::centroid_true $pattern]} {
-        lassign [tiles::pattern::worst $pattern] p q dx dy
-        Fail pattern $pattern "centroids of $p and $q must coincide, and they differ by $dx sites\
-            in x and $dy in y (centroid no allows this)"
+    if {$centroid eq "yes"} {
+        Centred pattern $pattern " (centroid no allows this)"
     }
 
     # ring
@@ -597,11 +557,15 @@ proc tiles::dict::Arrangement {raw patternkey rowskey counts source} {
     set found [Letters $patternkey $pattern $letters $source]
     foreach letter $letters count $counts {
         if {[dict get $found $letter] != $count} {
-            Fail $patternkey $pattern "letter $letter needs $count sites, and the pattern holds\
-                [dict get $found $letter]"
+            Fail $patternkey $pattern "letter $letter must take [Sites $count], and the pattern\
+                gives it [dict get $found $letter]"
         }
     }
     return [tiles::pattern::rows $pattern]
+}
+
+proc tiles::dict::Sites {count} {
+    expr {$count == 1 ? "1 site" : "$count sites"}
 }
 
 proc tiles::dict::Balanced {key pattern hint} {

@@ -107,8 +107,7 @@ proc tiles::netlist::idac {d} {
 # dummy ring around the pattern, whose rows carry the dummy columns on both sides.
 proc tiles::netlist::caparray {d} {
     set rail [tiles::dict::rail $d]
-    set unit [tiles::grid::unit [dict get $d dev]]
-    set tail "[dict get $unit device] w=[number [dict get $d w]] l=[number [dict get $d l]]"
+    set tail [device $d]
 
     set lines [list ".subckt [dict get $d name] [join [ports $d] { }]"]
     set counts [tiles::pattern::counts [dict get $d pattern]]
