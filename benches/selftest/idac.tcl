@@ -37,9 +37,10 @@ proc dac {weights {extra {}} {steer {B BN}}} {
 # 0.9, 2.15, 4.05, 7.95, 15.95 give -0.1, +0.25, 0, -0.15, -0.1 LSB and their INL peaks at code
 # 25 with 24.8 - 25 = -0.2 LSB. Bit 3 at 8.14 units gives an LSB of 31.14/31 = 1.004516 units,
 # a step into code 16 of 16 - 15.14 = 0.86 units or a DNL of 0.86/1.004516 - 1 = -0.1439 LSB, and
-# at code 23, which lacks bit 3, an INL of (23 - 23 x 1.004516)/1.004516 = -0.1034 LSB. From code
-# 24 on, where B4 and B3 are both high, a stall source draws more from node X than 1 uA and
-# 1 MOhm can ever give it, so that op has no solution.
+# at code 23, which lacks bit 3, an INL of (23 - 23 x 1.004516)/1.004516 = -0.1034 LSB. Bit 4
+# at 16.55 units steps by 1.55/1.017742 - 1 = 0.5230 LSB, just past the mismatch row's 0.5 LSB.
+# From code 24 on, where B4 and B3 are both high, a stall source draws more from node X than 1 uA
+# and 1 MOhm can ever give it, so that op has no solution.
 set clean {dnl 0 signed 0 inl 0 lsb 5 fs 155 offset 0 unit 0 total 0}
 
 set cases [list \
@@ -52,6 +53,8 @@ set cases [list \
         {dnl 0.25 signed 0.25 bit 1 inl 0.2}] \
     [list two_steps_greater_last [dac {0.96 2.11 4.07 7.89 15.97}] \
         {dnl 0.25 signed -0.25 bit 3 inl 0.18}] \
+    [list bit4_16_55 [dac {1 2 4 8 16.55}] \
+        {dnl 0.522979 signed 0.522979 bit 4 inl 0.261489 lsb 5.088710 fs 157.75 unit 1.774194}] \
     [list inl_bit3_8_14 [dac {1 2 4 8.14 16}] \
         {dnl 0.143866 signed -0.143866 bit 4 inl 0.103404 lsb 5.022581 fs 155.7 unit 0.451613}] \
     [list bits_0_1_exchanged [dac {2 1 4 8 16}] {dnl 2 signed -2 bit 1 inl 1}] \

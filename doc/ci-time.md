@@ -1,19 +1,19 @@
 # CI time
 
-We measured `.ci/run` on a fresh clone of branch fix-dacbench at commit 19caf85 (the mirror, DAC and
-capacitor-array cells with their benches) with an empty HOME and PDK_ROOT set, pinned to two cores
-with `taskset -c 0,1` on the development machine. The whole run took 5 min 25 s, against the
-budget of 60 minutes on a 2-core machine.
+We measured `.ci/run` on a fresh clone of main at commit eba0bd0 (the remaining leaves, the mirror,
+current-DAC and capacitor-array cells with their benches) with an empty HOME and PDK_ROOT set,
+pinned to two cores with `taskset -c 0,1` on the development machine. The whole run took 5 min
+19 s, against the budget of 60 minutes on a 2-core machine.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
 | packages | apt-get update and install of tcl8.6, tcllib, make and git | 3 s |
-| leaves | `make leaves`, the leaves redrawn and compared with leaf/ | 12 s |
-| build | `make build`, eight cells through Magic | 5 s |
-| test | `make test`, 587 tests and bench selftests | 171 s |
-| check | `make check` on the eight cells | 5 s |
+| leaves | `make leaves`, eleven leaves redrawn and compared with leaf/ | 13 s |
+| build | `make build`, eight cells through Magic | 4 s |
+| test | `make test`, 588 tests and bench selftests | 165 s |
+| check | `make check` on the eight cells | 6 s |
 | wirecell | `make wirecell` on ring_box | 1 s |
-| signoff-tiles | `signoff run signoff/tiles.toml`, the five planted faults included (42 s) | 127 s |
+| signoff-tiles | `signoff run signoff/tiles.toml`, the five planted faults included (43 s) | 127 s |
 
 The times of single test files here were taken alone on earlier trees and not in this run. On main
 before the arrays, `tests/crosscheck.test` took about 35 s (two `signoff sim` runs, two ngspice
@@ -39,6 +39,6 @@ one ngspice run that loads the kit's models).
 A run's time is that of ngspice alone on the run's deck from the sign-off run, on one core, for
 mirror_ratio and idac_lin. idac_lin's extracted netlist holds about 7,000 resistors, and with
 Sparse as the solver a run took 8.5 s, so the deck selects KLU. Its 36 runs take about 130
-core-seconds, most of the spec check, which took 84 s on 2 cores in the CI run above, extraction of
-the eight cells included. The bench selftests run 77 small ngspice decks of ideal elements inside
+core-seconds, most of the spec check, which took 83 s on 2 cores in the CI run above, extraction of
+the eight cells included. The bench selftests run 78 small ngspice decks of ideal elements inside
 `make test`, about 2 s of them in the mirror and DAC scripts.

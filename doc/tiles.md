@@ -283,16 +283,16 @@ they are 2.0 fF/um2 and 0.15 um, so the drawn 10 x 10 um capm gives 2.0 x 10.15 
 207.6 fF, but it is not the one that signoff simulates. Bits 1 to 3 hold 2, 4 and 8 equal units,
 so the drawn areas alone give the exact binary ratios and an err_pct of 0.
 
-`cap_ratio` reads 208.78 fF for C0 at tt, 2.73 fF (1.3 %) more than the hand figure. The
-difference is the wiring between T and B0 in the extraction, 2.734 fF. Almost all of it is the
-met4 pad and strap over the unit's own met3 plate, which Magic couples to the plate through the
-capm. A flat extraction of one leaf gave 0.97 fF for the pad alone and 2.58 fF with a strap across
-it. The capm under the met4 carries the top plate's potential and shields the plate, so most of
-this coupling is an artefact of the extraction, and the readings err on the high side. Every unit carries 2.68 to 2.73 fF of it, and this
-spread sets the 0.026 % ratio error. `tests/caparray.test` (caparray-hand) repeats the comparison in `make test`: each
-bit's reading must lie within 3 % of its hand figure, its excess over the hand figure must match
-the extracted capacitance between T and its bottom plate within 2 %, and err_pct must match the
-one computed from the hand figures and the extracted wiring.
+`cap_ratio` reads 208.78 fF for C0 at tt, 2.73 fF (1.3 %) more than the hand figure. The difference
+is the wiring between T and B0 in the extraction, 2.734 fF. Almost all of it is the met4 pad and
+strap over the unit's own met3 plate, which Magic couples to the plate through the capm. A flat
+extraction of one leaf gave 0.97 fF for the pad alone and 2.58 fF with a strap across it. The capm
+under the met4 carries the top plate's potential and shields the plate, so most of this coupling is
+an artefact of the extraction, and the readings err on the high side. Every unit carries 2.68 to
+2.73 fF of it, and this spread sets the 0.026 % ratio error. `tests/caparray.test` (caparray-hand)
+repeats the comparison in `make test`: each bit's reading must lie within 3 % of its hand figure,
+its excess over the hand figure must match the extracted capacitance between T and its bottom plate
+within 2 %, and err_pct must match the one computed from the hand figures and the extracted wiring.
 
 | bit | units | by hand (fF) | extracted wiring to T (fF) | cap_ratio at tt (fF) |
 |---|---|---|---|---|
@@ -373,7 +373,8 @@ The figures below come from `signoff run signoff/tiles.toml` (signoff 1.6c) on t
 commit 8aecd08, unless a row names another run. `pair_offset` and `pair_balance` measure all three
 pairs in one run per corner and temperature. The rows of the mirrors and the DAC come from the
 same command at commit 19caf85, on the layouts of commit 2d495f2, and `mirror_ratio` measures both
-mirrors in one run.
+mirrors in one run. The whole run of `.ci/run` on a fresh clone of commit eba0bd0 gave the same
+worst figure for every row, each at the corner and temperature named in the table.
 
 | row | limit | cell | figure | where | status |
 |---|---|---|---|---|---|
@@ -458,13 +459,13 @@ ff) plus the wiring to T.
 | ss | 236.80 | 473.51 | 946.97 | 1894.34 | 0.023 % |
 | ff | 182.70 | 365.32 | 730.58 | 1461.56 | 0.029 % |
 
-drc, lvs, pex and lef pass on `ccp_n_abba`, `ccp_n_abba2`, `ccp_p_abba` and `cap_b4` (the last
-on commit 3f4e362). On `ring_box`, drc, pex and lef pass, and signoff's lvs refuses the cell
-because its schematic holds no device. A bare ring is wire only, so that item stays open as a tool
-row, and `checks/wirecell.tcl` stands in for it. The stand-in checks Magic's flat extraction for no device and no subcell, the ports of the
-intended netlist and no others, each on a net of its own, no net without a port but the substrate,
-and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring, every
-n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (below).
+drc, lvs, pex and lef pass on every cell but `ring_box` in the whole run of commit eba0bd0. On
+`ring_box`, drc, pex and lef pass, and signoff's lvs refuses the cell because its schematic holds no
+device. A bare ring is wire only, so that item stays open as a tool row, and `checks/wirecell.tcl`
+stands in for it. The stand-in checks Magic's flat extraction for no device and no subcell, the
+ports of the intended netlist and no others, each on a net of its own, no net without a port but the
+substrate, and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring,
+every n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (below).
 
 ## Second paths
 
