@@ -15,13 +15,6 @@ foreach file {dict pattern grid netlist} {
 source [file join $root benches selftest common.tcl]
 cd $root
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Instance lines of a netlist as {name first second model parameters}, continuation lines joined,
 # with the pieces of a net that "rc" extraction makes (NET__...) taken back to NET.
 proc instances {text prefix} {
@@ -49,7 +42,7 @@ test caparray-leaf-extract "mim_u extracts as one cap_mim_m3_1 of W 10 and L 10 
         ext2spice lvs
         ext2spice
     } [list [file join $root leaf]]] "leaf test: extracted"
-    set found [instances [slurp [file join $work mim_u.spice]] X]
+    set found [instances [extfile::slurp [file join $work mim_u.spice]] X]
     lassign [lindex $found 0] name top bottom model parameters
     list [llength $found] $model [lsort $parameters] [string match c1_* $top] [string match m3_* $bottom]
 } -result {1 sky130_fd_pr__cap_mim_m3_1 {l=10 w=10} 1 1}
@@ -114,7 +107,7 @@ foreach path [lsort [glob -directory $cases *.tcl]] {
             exec [info nameofexecutable] [file join $project checks invariant.tcl] $name \
                 [file join $project build gds $name.gds] -work $work 2>@1
         } output]
-        set devices [extfile::devices [extfile::parse [slurp [file join $work ${name}_flat.ext]]]]
+        set devices [extfile::devices [extfile::parse [extfile::slurp [file join $work ${name}_flat.ext]]]]
         set units 0
         set dummies 0
         foreach device $devices {
@@ -122,7 +115,7 @@ foreach path [lsort [glob -directory $cases *.tcl]] {
             incr units
             if {$top eq $bottom} {incr dummies}
         }
-        set intended [instances [slurp [file join $project build spice $name.spice]] X]
+        set intended [instances [extfile::slurp [file join $project build spice $name.spice]] X]
         set d [tiles::dict::validate [tiles::dict::load $path] tiles::grid::unit $name]
         set rows [llength [dict get $d pattern]]
         set width [string length [lindex [dict get $d pattern] 0]]
@@ -151,7 +144,7 @@ proc kit_parameter {text name} {
 
 # The drawn capm of a leaf, W and L in um, from its mimcap and contact rectangles.
 proc drawn {leaf} {
-    set text [slurp [file join $::root leaf $leaf.mag]]
+    set text [extfile::slurp [file join $::root leaf $leaf.mag]]
     set unit [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]
     set boxes {}
     set section ""
@@ -180,21 +173,21 @@ proc drawn {leaf} {
 
 test caparray-hand "cap_ratio at tt against the drawn unit, the kit's MIM model and the extracted wiring" -body {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set model [slurp [file join $kit models_capacitors.spice]]
+    set model [extfile::slurp [file join $kit models_capacitors.spice]]
     foreach piece [list "wc = \{w+sw_cap_mim_dw*1e6\}" "lc = \{l+sw_cap_mim_dw*1e6\}" \
             "carea = \{sw_cap_mim_ca*wc*lc"] {
         if {[string first $piece $model] < 0} {
             error "the kit's cap_mim_m3_1 has no '$piece'"
         }
     }
-    set parameters [slurp [file join $kit parameters_cap_nom.spice]]
+    set parameters [extfile::slurp [file join $kit parameters_cap_nom.spice]]
     set density [kit_parameter $parameters sw_cap_mim_ca]
     set edge [expr {[kit_parameter $parameters sw_cap_mim_dw] * 1e6}]
     lassign [drawn mim_u] w l
     set unit [expr {$density * ($w + $edge) * ($l + $edge) * 1e15}]
 
     exec signoff extract signoff/tiles.toml cap_b4 2>@1
-    set text [slurp [file join build extracted cap_b4.spice]]
+    set text [extfile::slurp [file join build extracted cap_b4.spice]]
     set counts {B0 0 B1 0 B2 0 B3 0}
     set wiring {B0 0.0 B1 0.0 B2 0.0 B3 0.0}
     foreach instance [instances $text X] {
@@ -218,7 +211,7 @@ test caparray-hand "cap_ratio at tt against the drawn unit, the kit's MIM model 
     if {[llength $logs] != 1} {
         error "expected one run log of cap_ratio, found [llength $logs]"
     }
-    lassign [figures cap_ratio [slurp [lindex $logs 0]]] order found
+    lassign [figures cap_ratio [extfile::slurp [lindex $logs 0]]] order found
     set bench [dict get $found cap_b4]
 
     set results {}

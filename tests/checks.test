@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks extfile.tcl]
 set cases [file join $root tests cases checks]
 set scratch [file join $root build test checks]
 cd $root
@@ -56,13 +57,6 @@ proc lines {output rule} {
 
 proc verdict {output} {
     lindex [split $output \n] end
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc spill {path text} {
@@ -216,7 +210,7 @@ test checks-input-unlabelled "a supply without its label fails" -body {
 test checks-input-garbled-ext "a garbled device line of the extraction fails" -body {
     set work [file join $scratch work garbled]
     check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work $work
-    set text [slurp [file join $work ccp_n_abba_flat.ext]]
+    set text [extfile::slurp [file join $work ccp_n_abba_flat.ext]]
     regsub {(?n)^(device msubckt \S+ 1300 .*) \S+$} $text {\1} text
     spill [file join $scratch garbled.ext] $text
     check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work garbled2] \

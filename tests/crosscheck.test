@@ -4,25 +4,20 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks extfile.tcl]
 set cases [file join $root tests cases crosscheck]
 set scratch [file join $root build test crosscheck]
 set vdd 1.4 ;# V, every corner of signoff/tiles.limits.toml
 cd $root
 
 # HELPERS
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Total capacitance on a net of an extracted netlist. A capacitor counts when exactly one of its
 # ends lies on a piece of the net (NET or NET__*).
 proc net_capacitance {path net} {
     set total 0.0
     set count 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [extfile::slurp $path] \n] {
         if {![regexp -nocase {^c\S*\s} $line]} continue
         if {[llength $line] < 4} {
             error "$path: a capacitor without two nodes and a value: $line"
@@ -61,7 +56,7 @@ proc cell_figures {bench} {
     }
     set found {}
     set cell ""
-    foreach line [split [slurp [lindex $logs 0]] \n] {
+    foreach line [split [extfile::slurp [lindex $logs 0]] \n] {
         if {[regexp "^${bench}: (\\S+)\\s*$" $line -> cell]} {
             dict set found $cell {}
         } elseif {$cell ne "" && [regexp {^\s*([a-z_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -73,7 +68,7 @@ proc cell_figures {bench} {
 
 proc deck_parameter {name} {
     global root
-    set text [slurp [file join $root benches pair_offset.sp]]
+    set text [extfile::slurp [file join $root benches pair_offset.sp]]
     if {![regexp -line "^\\.param .*\\m$name=(\[0-9.\]+)(u?)\\M" $text -> value unit]} {
         error "no $name in the .param line of pair_offset"
     }
@@ -107,13 +102,13 @@ proc balance_run {name strip} {
         ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
         ".temp 27" ".param vdd=$vdd"]
     foreach cell {ccp_n_abba ccp_n_abba2 ccp_p_abba} {
-        set text [slurp [file join $root build extracted $cell.spice]]
+        set text [extfile::slurp [file join $root build extracted $cell.spice]]
         if {$strip} {
             set text [join [lsearch -all -inline -not -regexp [split $text \n] {^[Cc]}] \n]
         }
         lappend lines $text
     }
-    lappend lines {*}[lrange [split [slurp [file join $root benches pair_balance.sp]] \n] 1 end]
+    lappend lines {*}[lrange [split [extfile::slurp [file join $root benches pair_balance.sp]] \n] 1 end]
     set deck [file join $dir balance.sp]
     set channel [open $deck w]
     puts $channel [join $lines \n]
@@ -126,7 +121,7 @@ proc balance_run {name strip} {
     }
     set found {}
     set cell ""
-    foreach line [split [slurp [file join $dir balance.log]] \n] {
+    foreach line [split [extfile::slurp [file join $dir balance.log]] \n] {
         if {[regexp {^pair_balance: (\S+)\s*$} $line -> cell]} continue
         if {$cell ne "" && [regexp {^\s*(c[dg][ab]_ff)\s*=\s*(\S+)\s*$} $line -> key value]} {
             dict set found $cell $key $value
@@ -165,7 +160,7 @@ test crosscheck-3.0 {pair_offset: gm of ccp_p_abba at tt, 27 C against a square-
     set drain [expr {[deck_parameter itail]/2}]
 
     if {![regexp -line {^XA0 .* (sky130_fd_pr__pfet_01v8_lvt) w=(\S+) l=(\S+)} \
-            [slurp [file join $root spice ccp_p_abba.spice]] -> model width length]} {
+            [extfile::slurp [file join $root spice ccp_p_abba.spice]] -> model width length]} {
         error "no finger XA0 in spice/ccp_p_abba.spice"
     }
     file mkdir $scratch
@@ -196,7 +191,7 @@ test crosscheck-3.0 {pair_offset: gm of ccp_p_abba at tt, 27 C against a square-
     if {$status} {
         error "ngspice failed on $deck: $message"
     }
-    if {![regexp -line {^vt\s*=\s*(\S+)\s*$} [slurp $log] -> vt] || ![string is double -strict $vt]} {
+    if {![regexp -line {^vt\s*=\s*(\S+)\s*$} [extfile::slurp $log] -> vt] || ![string is double -strict $vt]} {
         error "no threshold in $log"
     }
 

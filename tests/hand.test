@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks extfile.tcl]
 set cases [file join $root tests cases hand]
 set scratch [file join $root build test hand]
 set vdd 1.4 ;# V, every corner of signoff/tiles.limits.toml
@@ -16,19 +17,12 @@ source [file join $root benches selftest common.tcl]
 set vout 0.1 ;# V
 
 # HELPERS
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Cell fingers of a DAC netlist by bit: gate G, source S, drain Ck. Bit k must hold 2^k times
 # the fingers of bit 0.
 proc cell_fingers {path cell} {
     set inside 0
     set found {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [extfile::slurp $path] \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
             set inside 1
         } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
@@ -133,7 +127,7 @@ proc bench_figures {} {
     if {[llength $logs] != 1} {
         error "expected one run log of idac_lin, found [llength $logs]"
     }
-    lassign [figures idac_lin [slurp [lindex $logs 0]]] order found
+    lassign [figures idac_lin [extfile::slurp [lindex $logs 0]]] order found
     if {$order ne "idac_n5"} {
         error "idac_lin printed the cells '$order'"
     }
@@ -146,7 +140,7 @@ proc hand_figures {} {
     global root scratch vdd vout env
     set netlist [file join $root spice idac_n5.spice]
     set fingers [cell_fingers $netlist idac_n5]
-    if {![regexp -line {^\.param .*\miunit=([0-9.]+)u\M} [slurp [file join $root benches idac_lin.sp]] \
+    if {![regexp -line {^\.param .*\miunit=([0-9.]+)u\M} [extfile::slurp [file join $root benches idac_lin.sp]] \
             -> unit]} {
         error "no iunit in the .param line of idac_lin"
     }
@@ -183,7 +177,7 @@ proc hand_figures {} {
     }
 
     set drains {}
-    foreach line [split [slurp $log] \n] {
+    foreach line [split [extfile::slurp $log] \n] {
         if {[regexp {^@m\.xidac_n5\.(\S+)\.m\S+\[id\]\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set drains $name $value
         }

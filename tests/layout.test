@@ -22,13 +22,6 @@ foreach path [glob -directory $cases *.tcl] {
     file copy $path [file join $scratch cells]
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc magic {work script} {
     global rcfile
     set path [file join $work run.tcl]
@@ -74,7 +67,7 @@ proc extract {cell} {
     if {[string first "layout test: extracted" $output] < 0} {
         error "extraction of $cell did not end: $output"
     }
-    return [extfile::parse [slurp [file join $work ${cell}_flat.ext]]]
+    return [extfile::parse [extfile::slurp [file join $work ${cell}_flat.ext]]]
 }
 
 # Node lines by net name, without the position and first layer.
@@ -121,7 +114,7 @@ proc sites {cell} {
 }
 
 proc intended {cell pattern} {
-    set text [slurp [file join $::scratch build spice $cell.spice]]
+    set text [extfile::slurp [file join $::scratch build spice $cell.spice]]
     return [regexp -all -line "^$pattern" $text]
 }
 
@@ -203,7 +196,7 @@ test layout-ring-note "an odd box gives one note line with the size drawn" -body
 # The source pin of a mirror or DAC lies on the middle line of the cell, as the LEF gives it, in
 # 0.005 um units. A .mag without a magscale line counts in 0.01 um.
 proc middle {cell} {
-    set lef [slurp [file join $::scratch build lef $cell.lef]]
+    set lef [extfile::slurp [file join $::scratch build lef $cell.lef]]
     regexp {ORIGIN (\S+) (\S+) ;} $lef -> - origin
     regexp {SIZE \S+ BY (\S+) ;} $lef -> height
     expr {round((-$origin + $height / 2.0) * 200)}
@@ -211,7 +204,7 @@ proc middle {cell} {
 
 foreach cell {mir_rows3_n mir_gap_p mir_inside_n idac_n3_rows idac_n2_given} {
     test layout-source-$cell "$cell: the source pin lies on the middle line" -body {
-        set mag [slurp [file join $scratch build mag $cell.mag]]
+        set mag [extfile::slurp [file join $scratch build mag $cell.mag]]
         set pin [expr {[string match *_p $cell] ? "SP" : "S"}]
         set scale 2
         if {[regexp -line {^magscale (\d+) (\d+)$} $mag -> numerator denominator]} {

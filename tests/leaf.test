@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks extfile.tcl]
 set cases [file join $root tests cases leaf]
 set scratch [file join $root build test leaf]
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -12,13 +13,6 @@ source [file join $root tiles grid.tcl]
 # Every device leaf of leaf/ is checked here, so a new one needs a line. The MIM unit, which has
 # no ports and so no subcircuit line of its own, is extracted by tests/caparray.test.
 set device_leaves {nlvt_u plvt_u nlvt_l4 nlvt_w4 plvt_w4 nnvt_u rxh_u}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # PROPERTIES
 # The property lines of any .mag, read by the library's own reader.
@@ -66,7 +60,7 @@ proc extract {path} {
     if {![file isfile $netlist]} {
         error "Magic wrote no netlist for $name"
     }
-    return [devices $name [slurp $netlist]]
+    return [devices $name [extfile::slurp $netlist]]
 }
 
 proc devices {name text} {
@@ -193,7 +187,7 @@ foreach {case message} {
 
 # NETLIST READER
 test leaf-reader-continued "a continuation line joins the device line before it" -body {
-    devices rxh_u [slurp [file join $cases continued.spice]]
+    devices rxh_u [extfile::slurp [file join $cases continued.spice]]
 } -result {{sky130_fd_pr__res_xhigh_po_0p35 {l 10}}}
 
 foreach {case message} {
@@ -201,7 +195,7 @@ foreach {case message} {
     no_ends     {rxh_u.spice is not one subcircuit of rxh_u: .subckt rxh_u}
 } {
     test leaf-reader-$case "the netlist $case fails" -body {
-        devices rxh_u [slurp [file join $cases $case.spice]]
+        devices rxh_u [extfile::slurp [file join $cases $case.spice]]
     } -returnCodes error -result $message
 }
 
