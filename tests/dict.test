@@ -351,7 +351,7 @@ foreach {name message} {
     bad_cap_leaf_kind
         "key dev, value nlvt_u: leaf is of kind nmos, and a caparray needs cap"
     bad_cap_leaf_no_device
-        "key dev, value mim_nodev: leaf gives no usable device"
+        "key dev, value mim_nodev: leaf gives no device"
     bad_cap_w_leaf
         "key w, value 5: must equal the unit W of leaf mim_u (10.0 um)"
     bad_cap_l_grid

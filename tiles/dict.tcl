@@ -320,12 +320,6 @@ proc tiles::dict::Caparray {raw leafcmd} {
     if {$kind ne "cap"} {
         Fail dev $leafname "leaf is of kind $kind, and a caparray needs cap"
     }
-    foreach key {device w l} {
-        if {![dict exists $leaf $key] || ($key ne "device" && (![Decimal [dict get $leaf $key]] ||
-                ![OnGrid [dict get $leaf $key]]))} {
-            Fail dev $leafname "leaf gives no usable $key"
-        }
-    }
     foreach key {w l} {
         set value [dict get $raw $key]
         if {[Nanometres $key $value] != [Steps [dict get $leaf $key]] * 5} {
@@ -431,7 +425,7 @@ proc tiles::dict::Leaf {leafcmd leafname {key dev}} {
     if {[catch {dict size $leaf}] || ![dict exists $leaf kind]} {
         Fail $key $leafname "leaf gives no kind"
     }
-    if {[dict get $leaf kind] in {nmos pmos}} {
+    if {[dict get $leaf kind] in {nmos pmos cap}} {
         if {![dict exists $leaf device]} {
             Fail $key $leafname "leaf gives no device"
         }
