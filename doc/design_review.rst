@@ -9,17 +9,22 @@ that covers it. The findings of the first review, with their fixes and covering 
 Findings of the plan's review
 -----------------------------
 
-"Design review of the plan" gives 29 findings. Findings 1 to 9 are in its section "Circuit", 10 to
-15 in "Benches and flow", 16 in "Budgets", 17 in "After the review: a study of finding 6", 18 to 23
-in "Second review of the plan, with the foundation's runs", 24 to 28 in "Review of the folded plan"
-and 29 in "After the review: a study of findings 21 and 25". The table gives each finding's failing
-case, its severity, the fix that the plan now carries and what covers it today. Finding 9 names a
-part that the review did not look at, so it has no failing case and no severity. Most findings
-wait for the transconductor. Issue 11 builds the folded core (``sizing.tcl``, the gm_core
-schematic, gm_thd, gm_integ, gm_op and gm_prog with their self-tests), issue 12 the tuning cell
-(gds servo, chopped master, trim and program DACs, bias distribution, gm_supply and gm_loops) and
-issue 13 gm_trim, gm_cm, gm_start, gm_pair and the trim calibration. The block's layout has no
-issue filed yet.
+"Design review of the plan" gives 55 findings, and this table holds the first 38. Findings 1 to 9
+are in its section "Circuit", 10 to 15 in "Benches and flow", 16 in "Budgets", 17 in "After the
+review: a study of finding 6", 18 to 23 in "Second review of the plan, with the foundation's runs",
+24 to 28 in "Review of the folded plan", 29 in "After the review: a study of findings 21 and 25",
+30 to 33 in "After the library landed: block assembly and a reading of the checks" and 34 to 38 in
+"Review of the block's layout plan". The table gives each finding's failing case, its severity, the
+fix that the plan now carries and what covers it today. Finding 9 names a part that the review did
+not look at, so it has no failing case and no severity.
+
+Most findings wait for the transconductor. Issue 11 builds the folded core (``sizing.tcl``, the
+gm_core schematic, gm_thd, gm_integ, gm_op and gm_prog with their self-tests), issue 19 the tuning
+cell (gds servo, chopped master, trim and program DACs, bias distribution, gm_supply and gm_loops)
+and issue 20 gm_trim, gm_cm, gm_start, gm_pair and the trim calibration. Issues 19 and 20 replace
+the earlier issues 12 and 13. The block's layout has no issue filed yet. Where a later finding
+changed the fix of an earlier one, the earlier row says so. Findings 39 to 55 concern the tuning
+cell and the core's sizes, and they join this table with the issues that build those parts.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +51,7 @@ issue filed yet.
      - S
      - The PMOS loads are biased by feed-forward from a replica steering pair on VTP and VTM fed
        by a copy of I_B, and the CMFB only trims.
-     - Not covered yet: issue 12 (bias) and issue 13 (gm_cm at P = 0, 7 and 15).
+     - Not covered yet: issue 19 (bias) and issue 20 (gm_cm at P = 0, 7 and 15).
    * - 3
      - The stage formula G = gds / (1 + 2 gds / gm) leaves out body effect and read 10 to 15 %
        above ac, while G = 1 / (2 / gm + (1 + gmb / gm) / gds) agreed within 1.7 %.
@@ -79,26 +84,26 @@ issue filed yet.
      - Coarse programming switches whole gm tiles with the same code in master and core, and
        one shared analog split near a = 0.85 does only the fine part. The master's steering
        devices have the core's area and sit interleaved with them.
-     - Not covered yet: issues 12 and 13 (gm_trim_mc).
+     - Not covered yet: issues 19 and 20 (gm_trim_mc).
    * - 7
      - With IREF 15 % low the trim must add 17.6 %, and its range ended at +18.75 %, which left
        1.1 % of margin.
      - M
      - The trim gain is 1 + (T - 14) x 1.25 %, from -17.5 % to +21.25 %.
-     - Not covered yet: issue 13 (gm_trim at iref_tol -0.15 and +0.15).
+     - Not covered yet: issue 20 (gm_trim at iref_tol -0.15 and +0.15).
    * - 8
      - The signal-current rule used the output current. The pair carries 6.3 uA / a, so I_B is
        at least 22 uA, and the supply budget still closes.
      - M
      - The rule takes the pair's current.
-     - Not covered yet: issue 12 (gm_supply, row idd).
+     - Not covered yet: issue 19 (gm_supply, row idd).
    * - 9
      - None. The plan showed no topology detail from which a latch state could be found, so
        start-up and loop stability were not reviewed.
      - None
      - A power-up bench gm_start and loop-gain probes of the master loop and the gds servo in
        gm_loops were added, each with a binding row.
-     - Not covered yet: issue 12 (gm_loops) and issue 13 (gm_start).
+     - Not covered yet: issue 19 (gm_loops) and issue 20 (gm_start).
    * - 10
      - gm_cm and gm_integ leave the differential output free. With 2 pF per output, an offset
        near 4 mV times a DC gain of 60 drives one output to a rail in a third of the samples, and
@@ -107,7 +112,7 @@ issue filed yet.
      - A DC servo of the differential mode, in the benches only, drives the input difference
        through a low-pass at f_u / 1000 or below and adds under 0.06 degrees at f_u. Its
        correction is printed as the offset.
-     - Not covered yet: issue 11 (gm_integ) and issue 13 (gm_cm).
+     - Not covered yet: issue 11 (gm_integ) and issue 20 (gm_cm).
    * - 11
      - Devices are renumbered in the extracted netlist, so the operating-point gm check worked
        only on the schematic. One ngspice error in it would also void range in the same deck.
@@ -142,7 +147,7 @@ issue filed yet.
      - M
      - The patch ties a switch gate of bit 4 to its on-level rail inside the DAC. That moves gm
        by 20 %, beyond the trim range, and the patch's notes give the arithmetic.
-     - Not covered yet: issue 12 (trim DAC), and for the lvs entry the block's layout (no issue
+     - Not covered yet: issue 19 (trim DAC), and for the lvs entry the block's layout (no issue
        filed yet).
    * - 15
      - The rule that every device lies inside the hole rejected the block wherever PMOS and NMOS
@@ -169,7 +174,7 @@ issue filed yet.
      - The plan takes switched tiles with one shared split and a chopped master as its
        reference (sigma 0.88 % and worst -1.9 % at P = 0), and requires a master that cancels
        its own offset.
-     - Not covered yet: issues 12 and 13 (gm_trim_mc).
+     - Not covered yet: issues 19 and 20 (gm_trim_mc).
    * - 18
      - Input and output common mode are both VCM, so the NMOS stack has Vgs - 0.15 V at any VCM.
        It was 28 to 36 mV short at ff 70 C for VCM 0.75 to 0.85 V, and the tail was short at
@@ -178,13 +183,13 @@ issue filed yet.
      - The output branch is folded, with an nfet steering pair at the input drain, a pfet fold
        source and cascode, and a cascoded nfet sink. The study kept every device 50 mV above
        vdsat for VCM 0.84 to 0.94 V at the three corners, for 13 to 16 uA more.
-     - Not covered yet: issue 11 (headroom table) and issue 12 (gm_supply).
+     - Not covered yet: issue 11 (headroom table) and issue 19 (gm_supply).
    * - 19
      - The trim corrected I_SET alone. With IREF 15 % high at ff 70 C the block drew about
        161 uA, and with IREF 15 % low the master needed a split of 1.0.
      - S
      - Every bias current is taken from the trim DAC's output.
-     - Not covered yet: issue 12 (gm_supply with IREF 15 % low, nominal and 15 % high).
+     - Not covered yet: issue 19 (gm_supply with IREF 15 % low, nominal and 15 % high).
    * - 20
      - With the clock frozen, an operating point sees the master's whole offset (-4.77 % with
        5 mV). A chopper that swaps VREF but not the outputs reads the same in an op, while in a
@@ -193,7 +198,7 @@ issue filed yet.
      - The master swaps its outputs in step with VREF. gm_trim settles the clocked loop in a
        transient and averages whole chop periods, and it takes the trim code from one settle
        and confirms it with its neighbours to stay near six settles a run.
-     - Not covered yet: issue 13 (gm_trim, and its self-test with unswapped outputs, which must
+     - Not covered yet: issue 20 (gm_trim, and its self-test with unswapped outputs, which must
        fail).
    * - 21
      - The folded study measured 0.77 % differential THD at I_B 22 uA and 0.49 % at 30 uA at tt,
@@ -209,7 +214,7 @@ issue filed yet.
      - S
      - Every error held by a maximum is the greatest magnitude over the run.
      - Not covered yet: issue 11 (self-tests with a known negative error, and with two unequal
-       errors in both orders) and issue 13.
+       errors in both orders) and issue 20.
    * - 23
      - With program bits 0 and 1 exchanged, codes 0, 7 and 15 do not change while P = 1 reads
        +33 % and P = 2 -25 %, so every row passes.
@@ -223,9 +228,11 @@ issue filed yet.
        3 sigma at P = 0.
      - S
      - The master keeps the core's gate area at a quarter of its current (half W, twice L, MR
-       at four times L), and the chopped Monte Carlo is rerun at that scale.
-     - Not covered yet: issue 12 (``sizing.tcl``, chopped Monte Carlo at that scale) and
-       issue 13 (gm_trim_mc at P = 0).
+       at four times L), and the chopped Monte Carlo is rerun at that scale. Finding 48 later
+       replaced that master by one drawn from the core's own units, because the scaled one
+       drifts by up to 1.4 to 1.8 %.
+     - Not covered yet: issue 19 (``sizing.tcl``, chopped Monte Carlo at that scale) and
+       issue 20 (gm_trim_mc at P = 0).
    * - 25
      - THD falls about as I_B^-1.46, so 0.4 % needs about 35 uA a side and 0.2 % about 55 uA.
        The servo row was understated, as a quarter-scale stage draws 11 to 15 uA rather than 6,
@@ -241,7 +248,8 @@ issue filed yet.
      - S
      - The hand analysis counts the MOS and the budget bench by bench, and the trim DAC's fixed
        part is one leg of wide fingers. Only gm_trim, gm_start and gm_thd run the clocked master
-       in a transient.
+       in a transient. Finding 35 later drew the fixed part from the DAC's own unit leaf, and
+       finding 36 starts gm_thd from an operating point with the clock held.
      - Not covered yet: issue 11 (``sizing.tcl``), with its runs recorded in
        ``doc/ci-time.md``.
    * - 27
@@ -250,14 +258,16 @@ issue filed yet.
        at P = 15.
      - M
      - The error amplifier is blanked after each edge or integrates over whole periods, and f_c
-       keeps the residue under 0.3 % at P = 0.
-     - Not covered yet: issue 12.
+       keeps the residue under 0.3 % at P = 0. Finding 52 later found 7 to 8 % of residue in the
+       master's base tile and requires a blanking of at least 100 ns, with no whole-period
+       option.
+     - Not covered yet: issue 19.
    * - 28
      - With its crossover at f_c / 10 at P = 15, the master loop crosses near 13 kHz at P = 0
        and settles to 1 % in about 56 us, against 30 us in the start-up row.
      - M
      - The error amplifier's gain scales with 17 / (P + 2), and gm_start runs at P = 0 and 15.
-     - Not covered yet: issue 12 (gm_loops) and issue 13 (gm_start at P = 0).
+     - Not covered yet: issue 19 (gm_loops) and issue 20 (gm_start at P = 0).
    * - 29
      - Making one part linear at a time at tt and 30 uA left 0.135 % with the fold linear and
        0.42 to 0.49 % with any other part linear, from 0.484 % all real. The fold cascode's
@@ -306,7 +316,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
        in a transient and takes gm as the mean over whole chop periods. No gm accuracy figure is
        taken from an op of the chopped master. The run count and time of gm_trim at tt are
        recorded against the 60 core-minute simulation budget.
-     - Not covered yet: issue 12 (master schematic), issue 13 (gm_trim).
+     - Not covered yet: issue 19 (master schematic), issue 20 (gm_trim).
    * - 2
      - Program bits exchanged among bits 0 to 2 pass every row, because gm is checked only at
        P = 0, 7 and 15 (0000, 0111, 1111) and gm_prog prints only the greatest over the least.
@@ -328,7 +338,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
        feed-forward and master) is taken from the trim DAC output, ahead of the program DAC.
        gm_supply runs at P = 15 after trimming with IREF 15 % low, nominal and 15 % high, and
        each stays at most 150 uA.
-     - Not covered yet: issue 12 (bias distribution, gm_supply).
+     - Not covered yet: issue 19 (bias distribution, gm_supply).
    * - 4
      - Input and output common mode are both VCM, so the NMOS stack between the input device's
        source and the output has Vgs - 0.15 V at input common mode +100 mV and output -50 mV,
@@ -356,7 +366,7 @@ row until the part that keeps its rule is built. Severity is S (serious) or M (m
        all input common modes and codes, and settle_err_pct the greatest over its nets.
        Self-tests with a known negative error (gm 3.5 % low, output common mode 12 mV low) must
        fail, and errors of opposite sign and unequal size give the same figure in both orders.
-     - Not covered yet: issue 13 (gm_trim, gm_cm, gm_start).
+     - Not covered yet: issue 20 (gm_trim, gm_cm, gm_start).
 
 Case 1, behavioural chopped master
 ----------------------------------
