@@ -1907,5 +1907,6 @@ port 5 nsew
 rlabel metal2 -186 285 -126 345 0 VSS
 port 6 nsew
 << properties >>
+string FIXED_BBOX -186 -247 17178 13517
 string generator tiles/build.tcl from cells/cap_b4.tcl
 << end >>

@@ -427,5 +427,6 @@ port 5 nsew
 rlabel metal2 -402 136 -342 196 0 VSS
 port 6 nsew
 << properties >>
+string FIXED_BBOX -402 -234 2162 1530
 string generator tiles/build.tcl from cells/ccp_n_abba.tcl
 << end >>

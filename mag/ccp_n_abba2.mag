@@ -720,5 +720,6 @@ port 5 nsew
 rlabel metal2 -202 136 -142 196 0 VSS
 port 6 nsew
 << properties >>
+string FIXED_BBOX -202 -256 2762 2708
 string generator tiles/build.tcl from cells/ccp_n_abba2.tcl
 << end >>

@@ -437,5 +437,6 @@ port 5 nsew
 rlabel metal2 -402 136 -342 196 0 VDD
 port 6 nsew
 << properties >>
+string FIXED_BBOX -445 -277 2205 1773
 string generator tiles/build.tcl from cells/ccp_p_abba.tcl
 << end >>

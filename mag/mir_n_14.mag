@@ -712,5 +712,6 @@ port 3 nsew
 rlabel metal2 -372 908 -312 968 0 VSS
 port 4 nsew
 << properties >>
+string FIXED_BBOX -372 -241 2592 2523
 string generator tiles/build.tcl from cells/mir_n_14.tcl
 << end >>

@@ -897,5 +897,6 @@ port 4 nsew
 rlabel metal2 -392 1204 -332 1264 0 VDD
 port 5 nsew
 << properties >>
+string FIXED_BBOX -435 -288 3415 3162
 string generator tiles/build.tcl from cells/mir_p_124.tcl
 << end >>

@@ -285,5 +285,6 @@ box 0 0 200 82
 rlabel metal2 -82 1170 -22 1230 0 VSS
 port 1 nsew
 << properties >>
+string FIXED_BBOX -82 -82 4082 2482
 string generator tiles/build.tcl from cells/ring_box.tcl
 << end >>

@@ -129,6 +129,10 @@ step "cells/$cell.tcl: layout: " {
     tiles::prim::[dict get $d prim] $d
     property generator "tiles/build.tcl from cells/$cell.tcl"
     select top cell
+
+    # The fixed box reaches the GDS as a 235/4 boundary, by which the layout checks find every
+    # instance of a primitive at any depth.
+    property FIXED_BBOX [box values]
     save $cell
     clean_mag $cell.mag
 }
