@@ -41,17 +41,19 @@ proc short {model} {
 }
 
 # ARGUMENTS
-set usage "usage: tclsh checks/invariant.tcl CELL GDS ?-work DIR? ?-ext FILE -scale UM?"
+set usage "usage: tclsh checks/invariant.tcl CELL GDS ?-work DIR? ?-shapes FILE? ?-ext FILE -scale UM?"
 if {[llength $argv] < 2 || [llength $argv] % 2} {
     finish $usage
 }
 set options [lassign $argv cell gds]
 set work [file join $root build check invariant $cell]
+set shapefile ""
 set extfile ""
 set scale ""
 foreach {option value} $options {
     switch -- $option {
         -work {set work [file normalize $value]}
+        -shapes {set shapefile [file normalize $value]}
         -ext {set extfile [file normalize $value]}
         -scale {set scale $value}
         default {finish $usage}
@@ -71,18 +73,24 @@ file delete -force $work
 file mkdir $work
 
 # SHAPES
-# Gates, tap rings and port labels of the flattened GDS, from checks/shapes.py.
-set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
-if {[auto_execok $python] eq ""} {
-    finish "$python is not on PATH"
+# Gates, cap units, site and scope boxes, tap rings and port labels of the GDS, from
+# checks/shapes.py, or from a listing that it wrote before, given with -shapes.
+if {$shapefile eq ""} {
+    set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
+    if {[auto_execok $python] eq ""} {
+        finish "$python is not on PATH"
+    }
+    set status [catch {
+        exec $python [file join $root checks shapes.py] $gds $cell > [file join $work shapes.txt] 2>@1
+    } message]
+    if {![file exists [file join $work shapes.txt]]} {
+        finish "checks/shapes.py did not run: [lindex [split $message \n] 0]"
+    }
+    set text [slurp [file join $work shapes.txt] "the output of checks/shapes.py"]
+} else {
+    set status 0
+    set text [slurp $shapefile "the shape listing $shapefile"]
 }
-set status [catch {
-    exec $python [file join $root checks shapes.py] $gds $cell > [file join $work shapes.txt] 2>@1
-} message]
-if {![file exists [file join $work shapes.txt]]} {
-    finish "checks/shapes.py did not run: [lindex [split $message \n] 0]"
-}
-set text [slurp [file join $work shapes.txt] "the output of checks/shapes.py"]
 if {[regexp -line {^error: (.*)$} $text -> reason]} {
     finish "shapes: $reason"
 }
@@ -93,6 +101,8 @@ if {$status} {
 set layers {}
 set gates {}
 set caps {}
+set site_boxes {}
+set scope_boxes {}
 set rings {}
 set ended 0
 set number 0
@@ -128,6 +138,17 @@ foreach line [split [string trimright $text \n] \n] {
             }
             if {$ok} {lappend ${kind}s $fields}
         }
+        site - scope {
+            set ok [expr {[llength $fields] == 4}]
+            foreach value $fields {
+                if {![string is integer -strict $value]} {set ok 0}
+            }
+            if {$ok} {
+                lassign $fields x0 y0 x1 y1
+                set ok [expr {$x0 < $x1 && $y0 < $y1}]
+            }
+            if {$ok} {lappend ${kind}_boxes $fields}
+        }
         ring {
             lassign $fields id type holes x y on labels
             set ok [expr {[llength $fields] == 7 && $type in {ptap ntap}
@@ -158,6 +179,13 @@ foreach line [split [string trimright $text \n] \n] {
 if {!$ended} {
     finish "shapes: the output of checks/shapes.py stops before its end line"
 }
+foreach name {diff tap poly capm boundary} {
+    if {![dict exists $layers $name]} {
+        finish "shapes: no layer line for $name"
+    }
+}
+set site_boxes [lsort -unique $site_boxes]
+set scope_boxes [lsort -unique $scope_boxes]
 
 # 5 nm grid in database units
 set grid [expr {0.005 / $dbu}]
@@ -337,6 +365,59 @@ proc dummy {device} {
     expr {$first eq $second || $gate eq [dict get $device substrate]}
 }
 
+# SCOPES AND SITES
+# A gate or cap unit belongs to the smallest scope box that holds it, the instance of its
+# primitive, or to the whole cell where no scope box holds it. Every scope box that holds it must
+# hold that smallest one too. Its site box, the fixed box of its leaf, bounds the gaps of its row.
+proc area {box} {
+    lassign $box x0 y0 x1 y1
+    expr {($x1 - $x0) * ($y1 - $y0)}
+}
+
+proc corner {box} {
+    place {*}[lrange $box 0 1]
+}
+
+set boundary [lindex [dict get $layers boundary] 1]
+if {!$boundary && [llength $mos] + [llength $mims]} {
+    violation dummies "the GDS has no shape on the boundary layer\
+        ([lindex [dict get $layers boundary] 0]), so no row can be judged"
+}
+
+proc situate {device} {
+    global scope_boxes site_boxes boundary
+    set bounds [dict get $device bounds]
+    set holders {}
+    foreach box $scope_boxes {
+        if {[inside $bounds $box]} {lappend holders [list [area $box] $box]}
+    }
+    set holders [lmap holder [lsort -integer -index 0 $holders] {lindex $holder 1}]
+    set scope [lindex $holders 0]
+    foreach box [lrange $holders 1 end] {
+        if {![inside $scope $box]} {
+            violation scope "[where $device] lies in two scope boxes that do not nest, with their\
+                lower left corners at [corner $scope] and [corner $box]"
+            break
+        }
+    }
+    dict set device scope $scope
+
+    set sites {}
+    foreach box $site_boxes {
+        if {[inside $bounds $box]} {lappend sites $box}
+    }
+    if {[llength $sites] == 1} {
+        dict set device site [lindex $sites 0]
+    } elseif {$boundary} {
+        set count [expr {[llength $sites] ? "[llength $sites] site boxes" : "no site box"}]
+        violation dummies "[where $device] lies in $count, so its row cannot be judged"
+    }
+    return $device
+}
+
+set mos [lmap device $mos {situate $device}]
+set mims [lmap device $mims {situate $device}]
+
 # RINGS
 # A closed ring is one tap polygon with one hole. A device belongs to each closed ring whose hole
 # holds its box.
@@ -395,26 +476,81 @@ foreach device [concat $mos $mims $others] {
 }
 
 # ROWS
-# A row is the gates of one placement row, one y span inside the same rings, sorted by x. Its
-# first and last device must be dummies: both diffusions on one net, or the gate on the body.
+# A row is the gates of one primitive instance on one y span inside the same rings, sorted by x,
+# and split at every gap between site boxes that is wider than an empty site. The first and last
+# device of each part must be dummies: both diffusions on one net, or the gate on the body.
 proc rings_of {device} {
     lmap id $::closed {expr {[inside [dict get $device at] [dict get $::rings $id hole]] ? $id : [continue]}}
 }
 
-# Each line, a dict from {rings low high} to {position device} pairs, must begin and end with a
-# dummy. The command named by message words the violation from the line's middle, the end and
-# the device.
-proc line_ends {lines message} {
+# The span of a device's site box along x for axis 0 and y for axis 1, or {} without a site box.
+proc site_span {device axis} {
+    if {![dict exists $device site]} {return {}}
+    set site [dict get $device site]
+    list [lindex $site $axis] [lindex $site [expr {$axis + 2}]]
+}
+
+# Sorts {position device} pairs and splits them at every gap between site boxes wider than the
+# narrower of the two sites, except at an empty site. An empty site is a gap of exactly one site,
+# or a gap with room for only one site where another line of the same instance has a site, given
+# as the spans in grid. The second form covers the strap channels between the rows of a cap array
+# and the spacing of its ring of dummy units. A device without a site box, already a violation,
+# splits nothing on either side. Returns the parts.
+proc split_line {members axis grid} {
+    set parts {}
+    set part {}
+    set last {}
+    foreach member [lsort -integer -index 0 $members] {
+        set span [site_span [lindex $member 1] $axis]
+        if {[llength $last] && [llength $span] && $span ne $last} {
+            lassign $last last_low last_high
+            lassign $span low high
+            set gap [expr {$low - $last_high}]
+            set narrow [expr {min($high - $low, $last_high - $last_low)}]
+            set filled 0
+            if {$gap < 2 * $narrow} {
+                foreach site $grid {
+                    lassign $site a b
+                    if {$a >= $last_high && $b <= $low && $b - $a >= $narrow} {set filled 1}
+                }
+            }
+            if {$gap > $narrow && !$filled} {
+                lappend parts $part
+                set part {}
+            }
+        }
+        lappend part $member
+        set last $span
+    }
+    if {[llength $part]} {lappend parts $part}
+    return $parts
+}
+
+# Each line, a dict from {scope rings low high} to {position device} pairs, is split into parts,
+# and each part must begin and end with a dummy. The command named by message words the violation
+# from the line's middle, the end and the device. Returns the count of parts.
+proc line_ends {lines axis message} {
+    set grids {}
     dict for {key members} $lines {
-        set members [lsort -integer -index 0 $members]
-        set at [um [expr {([lindex $key 1] + [lindex $key 2]) / 2.0}]]
-        foreach {end member} [list begins [lindex $members 0] ends [lindex $members end]] {
-            set device [lindex $member 1]
-            if {![dummy $device]} {
-                violation dummies [{*}$message $at $end $device]
+        foreach member $members {
+            set span [site_span [lindex $member 1] $axis]
+            if {[llength $span]} {dict lappend grids [lindex $key 0] $span}
+        }
+    }
+    set count 0
+    dict for {key members} $lines {
+        set at [um [expr {([lindex $key 2] + [lindex $key 3]) / 2.0}]]
+        foreach part [split_line $members $axis [lsort -unique [dict get $grids [lindex $key 0]]]] {
+            incr count
+            foreach {end member} [list begins [lindex $part 0] ends [lindex $part end]] {
+                set device [lindex $member 1]
+                if {![dummy $device]} {
+                    violation dummies [{*}$message $at $end $device]
+                }
             }
         }
     }
+    return $count
 }
 
 proc row_end {at end device} {
@@ -432,30 +568,30 @@ proc cap_end {line axis at end device} {
 set rows {}
 foreach device $mos {
     lassign [dict get $device bounds] x0 y0 x1 y1
-    dict lappend rows [list [rings_of $device] $y0 $y1] [list $x0 $device]
+    dict lappend rows [list [dict get $device scope] [rings_of $device] $y0 $y1] [list $x0 $device]
 }
-line_ends $rows row_end
+set row_count [line_ends $rows 0 row_end]
 
 # CAP ROWS AND COLUMNS
-# The cap units of one y span inside the same rings form a row, sorted by x, and those of one x
-# span a column, sorted by y. Each begins and ends with a dummy, a unit with both plates on one
-# net.
+# The cap units of one instance on one y span inside the same rings form a row, sorted by x, and
+# those on one x span a column, sorted by y, both split as MOS rows are. Each part begins and ends
+# with a dummy, a unit with both plates on one net.
 set cap_rows {}
 set cap_columns {}
 foreach device $mims {
     lassign [dict get $device bounds] x0 y0 x1 y1
-    set inner [rings_of $device]
-    dict lappend cap_rows [list $inner $y0 $y1] [list $x0 $device]
-    dict lappend cap_columns [list $inner $x0 $x1] [list $y0 $device]
+    set inner [list [dict get $device scope] [rings_of $device]]
+    dict lappend cap_rows [concat $inner [list $y0 $y1]] [list $x0 $device]
+    dict lappend cap_columns [concat $inner [list $x0 $x1]] [list $y0 $device]
 }
-line_ends $cap_rows {cap_end row y}
-line_ends $cap_columns {cap_end column x}
+set cap_row_count [line_ends $cap_rows 0 {cap_end row y}]
+set cap_column_count [line_ends $cap_columns 1 {cap_end column x}]
 
 # CENTROIDS
 # Active fingers are grouped by model, size, gate net and diffusion nets, and active cap units by
-# model, size, top plate and bottom plate. Two groups inside the same rings are matched when they
-# share a net. Their area-weighted centroids must coincide on the 5 nm grid: sum(area * 2x) of
-# one times the other's area, in whole grid steps.
+# model, size, top plate and bottom plate. Two groups of one primitive instance inside the same
+# rings are matched when they share a net. Their area-weighted centroids must coincide on the 5 nm
+# grid: sum(area * 2x) of one times the other's area, in whole grid steps.
 set groups {}
 foreach device [concat $mos $mims] {
     if {[dummy $device]} continue
@@ -464,8 +600,8 @@ foreach device [concat $mos $mims] {
         set terminals [list [lindex $terminals 0] [lsort [lrange $terminals 1 2]]]
     }
     lassign $terminals first rest
-    set key [list [rings_of $device] [dict get $device model] [dict get $device parameters] \
-        $first $rest]
+    set key [list [dict get $device scope] [rings_of $device] [dict get $device model] \
+        [dict get $device parameters] $first $rest]
     set area 0
     set mx 0
     set my 0
@@ -488,15 +624,15 @@ foreach device [concat $mos $mims] {
 }
 
 proc nets_of {key} {
-    concat [lindex $key 3] [lindex $key 4]
+    concat [lindex $key 4] [lindex $key 5]
 }
 
 # Names a group by the diffusion or bottom-plate nets that the other group lacks, else its gate
 # or top plate.
 proc label {key other} {
-    set own [lmap net [lindex $key 4] {expr {$net in [nets_of $other] ? [continue] : $net}}]
+    set own [lmap net [lindex $key 5] {expr {$net in [nets_of $other] ? [continue] : $net}}]
     if {[llength $own]} {return [join $own /]}
-    return "[expr {[kind_of [lindex $key 1]] eq "cap" ? "top plate" : "gate"}] [lindex $key 3]"
+    return "[expr {[kind_of [lindex $key 2]] eq "cap" ? "top plate" : "gate"}] [lindex $key 4]"
 }
 
 set keys [lsort [dict keys $groups]]
@@ -506,7 +642,7 @@ for {set i 0} {$i < [llength $keys]} {incr i} {
     for {set j [expr {$i + 1}]} {$j < [llength $keys]} {incr j} {
         set a [lindex $keys $i]
         set b [lindex $keys $j]
-        if {[lrange $a 0 2] ne [lrange $b 0 2]} continue
+        if {[lrange $a 0 3] ne [lrange $b 0 3]} continue
         set shared 0
         foreach net [nets_of $a] {
             if {$net in [nets_of $b]} {set shared 1}
@@ -541,29 +677,40 @@ foreach key $keys {
     if {![dict exists $partnered $key]} {
         set count [dict get $groups $key count]
         set several [lrepeat $count x]
-        if {[kind_of [lindex $key 1]] eq "cap"} {
-            set what "[extfile::plural $several unit units] on top plate [lindex $key 3] and bottom\
-                plate [lindex $key 4]"
+        if {[kind_of [lindex $key 2]] eq "cap"} {
+            set what "[extfile::plural $several unit units] on top plate [lindex $key 4] and bottom\
+                plate [lindex $key 5]"
         } else {
-            set what "[extfile::plural $several finger fingers] on gate [lindex $key 3] and\
-                diffusions [join [lindex $key 4] { and }]"
+            set what "[extfile::plural $several finger fingers] on gate [lindex $key 4] and\
+                diffusions [join [lindex $key 5] { and }]"
         }
-        violation centroid "the $count active [short [lindex $key 1]] $what\
+        violation centroid "the $count active [short [lindex $key 2]] $what\
             [extfile::plural $several has have] no matched group to compare"
     }
 }
 
 # VERDICT
 if {![llength $violations]} {
+    set scoped [concat $mos $mims]
+    set scopes [lmap device $scoped {dict get $device scope}]
+    set instances [llength [lsort -unique [lsearch -all -inline -not $scopes {}]]]
+    set outside [llength [lsearch -all $scopes {}]]
+    if {[llength $scoped]} {
+        say scope "pass ([llength $scoped] [extfile::plural $scoped device devices] in $instances\
+            primitive [extfile::plural [lrepeat $instances x] instance instances][expr {
+            $outside ? " and $outside in none" : ""}], each in one site box)"
+    } else {
+        say scope "pass (no MOS or cap device)"
+    }
     say centroid [expr {$pairs ? "pass ($pairs matched [extfile::plural [lrepeat $pairs x] pair pairs]\
         of active devices, centroids equal on the 5 nm grid)" : "pass (no active device)"}]
     set ends {}
-    if {[dict size $rows]} {
-        lappend ends "[dict size $rows] [extfile::plural [dict keys $rows] row rows]"
+    if {$row_count} {
+        lappend ends "$row_count [extfile::plural [lrepeat $row_count x] row rows]"
     }
-    if {[dict size $cap_rows]} {
-        lappend ends "[dict size $cap_rows] [extfile::plural [dict keys $cap_rows] row rows] and\
-            [dict size $cap_columns] [extfile::plural [dict keys $cap_columns] column columns] of\
+    if {$cap_row_count} {
+        lappend ends "$cap_row_count [extfile::plural [lrepeat $cap_row_count x] row rows] and\
+            $cap_column_count [extfile::plural [lrepeat $cap_column_count x] column columns] of\
             cap units"
     }
     say dummies [expr {[llength $ends] ? "pass ([join $ends {, }], a dummy at both ends of each)"

@@ -7,7 +7,7 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44), "boundary": (235, 4),
 }
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 LABEL, PIN = 5, 16
@@ -38,6 +38,49 @@ def name_ok(text):
     return text and not any(c.isspace() or c in '{}"\\' for c in text)
 
 
+def instance_boxes(layout, top):
+    """The 235/4 boxes of the hierarchy under top, in top's coordinates, as site boxes (a leaf
+    whose own shapes hold a gate or a MIM top plate) and scope boxes (a primitive, whose own
+    shapes hold neither but whose subcells do). Other boxes, such as ring pieces, are dropped."""
+    number, datatype = LAYERS["boundary"]
+    boundary = layout.find_layer(number, datatype)
+    if boundary is None:
+        return []
+
+    def own(cell, key):
+        index = layout.find_layer(*LAYERS[key])
+        return db.Region() if index is None else db.Region(cell.shapes(index))
+
+    def below(cell, key):
+        index = layout.find_layer(*LAYERS[key])
+        return db.Region() if index is None else db.Region(db.RecursiveShapeIterator(layout, cell, index))
+
+    kinds = {}
+
+    def kind_of(cell):
+        if cell.cell_index() not in kinds:
+            if not (own(cell, "poly") & own(cell, "diff")).is_empty() or not own(cell, "capm").is_empty():
+                kinds[cell.cell_index()] = "site"
+            elif not (below(cell, "poly") & below(cell, "diff")).is_empty() or not below(cell, "capm").is_empty():
+                kinds[cell.cell_index()] = "scope"
+            else:
+                kinds[cell.cell_index()] = None
+        return kinds[cell.cell_index()]
+
+    found = []
+    shapes = db.RecursiveShapeIterator(layout, top, boundary)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        cell = layout.cell(shapes.cell_index())
+        if not (shape.is_box() or (shape.is_polygon() and shape.polygon.is_box())):
+            fail("a boundary shape of cell %s at %s is not a box" % (cell.name, shape.bbox()))
+        kind = kind_of(cell)
+        if kind is not None:
+            found.append((kind, shape.bbox().transformed(shapes.trans())))
+        shapes.next()
+    return found
+
+
 def main(path, name):
     layout = db.Layout()
     try:
@@ -47,6 +90,7 @@ def main(path, name):
     if not layout.has_cell(name):
         fail("%s holds no cell %s" % (path, name))
     top = layout.cell(name)
+    boundaries = instance_boxes(layout, top)
     top.flatten(True)
     print("shapes %s dbu %.6f" % (name, layout.dbu))
 
@@ -82,6 +126,10 @@ def main(path, name):
             kind = "port" if not (spot & pin_region).is_empty() else "label"
             print("%s %s %s %d %d" % (kind, text.string, metal, point.x, point.y))
             ports.append((kind, text.string, metal, point))
+
+    # SITE AND SCOPE BOXES
+    for kind, box in boundaries:
+        print("%s %s" % (kind, flat([box])))
 
     # GATES
     gates = (region("poly") & region("diff")).merged()
