@@ -1,5 +1,5 @@
-# The centroid, dummy and ring checks on built cells and on copies of their GDS edited by the
-# recipes in tests/cases/checks.
+# The centroid, dummy and ring checks on built cells, on copies of their GDS edited by the recipes
+# in tests/cases/checks, and on cells composed from the dicts and recipes in tests/cases/scope.
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -39,13 +39,60 @@ proc python {} {
     expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}
 }
 
-# Writes the GDS of one recipe and checks CELL in it, in a work folder of its own.
-proc edited {recipe cell} {
+# Writes the GDS of one recipe and checks CELL in it, in a work folder of its own. Further
+# arguments go to the check.
+proc edited {recipe cell args} {
     global root cases scratch
     file mkdir $scratch
     set gds [file join $scratch $recipe.gds]
     exec [python] [file join $root tests gdsedit.py] $root [file join $cases $recipe.edit] $gds
-    check_with {} $cell $gds -work [file join $scratch work $recipe]
+    check_with {} $cell $gds -work [file join $scratch work $recipe] {*}$args
+}
+
+# The dicts of tests/cases/scope are built once, on first use, in a scratch copy of the library,
+# and the recipes there compose their GDS.
+set scope_project [file join $scratch scope]
+set scope_built 0
+
+proc scope_cells {} {
+    global root scope_project scope_built env
+    if {$scope_built} return
+    file delete -force $scope_project
+    file mkdir [file join $scope_project cells]
+    foreach folder {tiles leaf} {
+        file copy [file join $root $folder] [file join $scope_project $folder]
+    }
+    foreach path [lsort [glob -directory [file join $root tests cases scope] *.tcl]] {
+        set cell [file rootname [file tail $path]]
+        file copy $path [file join $scope_project cells]
+        set env(CELL) $cell
+        catch {
+            exec magic -dnull -noconsole \
+                -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+                [file join $scope_project tiles build.tcl] < /dev/null \
+                > [file join $scope_project $cell.out] 2>@1
+        }
+        unset env(CELL)
+        if {![file exists [file join $scope_project build gds $cell.gds]]} {
+            error "tests/cases/scope/$cell.tcl was not built, see [file join $scope_project $cell.out]"
+        }
+    }
+    set scope_built 1
+}
+
+proc composed {recipe cell args} {
+    global root scratch scope_project
+    scope_cells
+    set gds [file join $scratch $recipe.gds]
+    exec [python] [file join $root tests gdsedit.py] $scope_project \
+        [file join $root tests cases scope $recipe.edit] $gds
+    check_with {} $cell $gds -work [file join $scratch work $recipe] {*}$args
+}
+
+# The listing of checks/shapes.py from an earlier run, with each line passed through a command.
+proc relisted {work path command} {
+    set lines [split [string trimright [extfile::slurp [file join $work shapes.txt]] \n] \n]
+    spill $path "[join [{*}$command $lines] \n]\n"
 }
 
 # The lines of an output that name a rule, without the cell.
@@ -238,6 +285,210 @@ test checks-input-garbled-shapes "a shape listing with an unparsed line fails" -
 test checks-input-empty-shapes "an empty shape listing fails" -body {
     check_with {PYTHON_EXE true} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work true]
 } -result {1 {check ccp_n_abba: fail: shapes: the output of checks/shapes.py stops before its end line}}
+
+# SCOPES
+# Two inside pairs, 2 um apart at one height in one ring, are two primitive instances, so each
+# pair's row is judged on its own.
+test checks-scope-two-pairs "two inside pairs side by side in one ring pass as two rows" -body {
+    lassign [composed two_pairs two_pairs] status output
+    list $status [lines $output dummies] [verdict $output]
+} -result {0 {{pass (2 rows, a dummy at both ends of each)}} {check two_pairs: pass}}
+
+test checks-scope-two-pairs-end "the left pair without its right dummy fails on that row end" -body {
+    lassign [composed two_pairs_end two_pairs] status output
+    list $status [lines $output dummies] [verdict $output]
+} -result {1 {{the row at y 4.0400 um ends with an active device, nfet_01v8_lvt at (7.7500, 4.0400) um (gate left_0.GA, diffusions left_0.T and left_0.DA)}} {check two_pairs: fail: 1 violation}}
+
+# The pair's source T is the mirror's output drain, and both are nlvt_u of one size. Taken as one
+# scope, the check failed here on "the centroids of inside_pair_0.DA and inside_tail_0.S lie
+# 6.8659 um apart".
+test checks-scope-pair-tail "a pair on the output of its tail mirror in one ring passes" -body {
+    lassign [composed pair_tail pair_tail] status output
+    list $status [lines $output scope] [lines $output centroid] [verdict $output]
+} -result {0 {{pass (14 devices in 2 primitive instances, each in one site box)}} {{pass (2 matched pairs of active devices, centroids equal on the 5 nm grid)}} {check pair_tail: pass}}
+
+test checks-scope-nested "a box around the pair and the mirror leaves each gate in its own instance" -body {
+    lassign [composed pair_tail_boxed pair_tail] status output
+    list $status [lines $output scope] [verdict $output]
+} -result {0 {{pass (14 devices in 2 primitive instances, each in one site box)}} {check pair_tail: pass}}
+
+# The innermost box is picked by its area, so the order of the listing must not matter.
+proc scopes_reversed {lines} {
+    set scopes [lsearch -all -inline $lines {scope *}]
+    set others [lsearch -all -inline -not $lines {scope *}]
+    concat [lrange $others 0 end-1] [lreverse $scopes] [list [lindex $others end]]
+}
+
+test checks-scope-nested-order "the nested boxes listed in the opposite order give the same result" -body {
+    composed pair_tail_boxed pair_tail
+    set work [file join $scratch work pair_tail_boxed]
+    set listing [file join $scratch reversed.txt]
+    relisted $work $listing scopes_reversed
+    set before [lsearch -all -inline [split [extfile::slurp [file join $work shapes.txt]] \n] {scope *}]
+    set after [lsearch -all -inline [split [extfile::slurp $listing] \n] {scope *}]
+    lassign [check_with {} pair_tail [file join $scratch pair_tail_boxed.gds] \
+        -work [file join $scratch work reversed] -shapes $listing] status output
+    list [llength $before] [expr {$after eq [lreverse $before]}] $status [lines $output scope]
+} -result {3 1 0 {{pass (14 devices in 2 primitive instances, each in one site box)}}}
+
+test checks-scope-twice "the pair and mirror cell placed twice passes, two levels deep" -body {
+    lassign [composed pair_tail_twice pair_tail_twice] status output
+    list $status [lines $output scope] [lines $output centroid] [verdict $output]
+} -result {0 {{pass (28 devices in 4 primitive instances, each in one site box)}} {{pass (4 matched pairs of active devices, centroids equal on the 5 nm grid)}} {check pair_tail_twice: pass}}
+
+# One of the two B fingers moved by one 5 nm step moves B's centroid by half a step, 0.0025 um,
+# in both placements of the shared cell.
+test checks-scope-twice-moved "a pair unit moved by one step two levels deep fails by half a step" -body {
+    lassign [composed pair_tail_twice_moved pair_tail_twice] status output
+    set offsets [lmap line [lines $output centroid] {
+        expr {[regexp {^the centroids of (\S+) and (\S+) lie (\S+) um apart} $line -> a b offset]
+            ? [list [regsub {.*\.} $a {}] [regsub {.*\.} $b {}] [expr {abs($offset - 0.005 / 2) < 1e-9}]]
+            : [continue]}
+    }]
+    list $status $offsets [regexp {worst centroid offset 0.0025 um} [verdict $output]]
+} -result {1 {{DA DB 1} {DA DB 1}} 1}
+
+test checks-scope-overlap "a gate in two scope boxes that do not nest fails" -body {
+    lassign [edited scope_overlap overlapping] status output
+    list $status [lsort [lines $output scope]]
+} -result {1 {{nfet_01v8_lvt at (0.7500, 3.2400) um lies in two scope boxes that do not nest, with their lower left corners at (-4.5000, 2.0000) um and (-2.0100, -1.1700) um} {nfet_01v8_lvt at (2.2500, 3.2400) um lies in two scope boxes that do not nest, with their lower left corners at (-4.5000, 2.0000) um and (-2.0100, -1.1700) um}}}
+
+test checks-scope-no-site "a gate with no site box fails" -body {
+    edited no_site ccp_n_abba
+} -result {1 {check ccp_n_abba: dummies: nfet_01v8_lvt at (8.2500, 3.2400) um lies in no site box, so its row cannot be judged
+check ccp_n_abba: fail: 1 violation}}
+
+test checks-scope-no-boundary "a GDS without the boundary layer fails" -body {
+    lassign [edited no_boundary ccp_n_abba] status output
+    list $status [lines $output dummies]
+} -result {1 {{the GDS has no shape on the boundary layer (235/4), so no row can be judged}}}
+
+# gdsedit's rect step draws a second box around ccp_n_abba.
+test checks-scope-rect "a box drawn by gdsedit around a primitive is a scope box that nests" -body {
+    lassign [edited scope_box ccp_n_abba] status output
+    set listing [extfile::slurp [file join $scratch work scope_box shapes.txt]]
+    list $status [lsort [lsearch -all -inline [split $listing \n] {scope *}]] [verdict $output]
+} -result {0 {{scope -2010 -1170 10810 7650} {scope -3000 -2000 12000 9000}} {check ccp_n_abba: pass}}
+
+test checks-gdsedit-rect-no-cell "gdsedit's rect step in a cell that is not there fails" -body {
+    set status [catch {
+        exec [python] [file join $root tests gdsedit.py] $root [file join $cases rect_no_cell.edit] \
+            [file join $scratch rect_no_cell.gds]
+    } output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {gdsedit: no cell nokit}}
+
+# GAPS
+# Bare leaves in a box of their own: each is active, so every end of a row is a violation, and
+# the count of ends tells where the row was split.
+test checks-gap-one-site "an empty site keeps the row whole" -body {
+    lassign [edited gap_one_site gaps] status output
+    list $status [lines $output dummies]
+} -result {1 {{the row at y 0.5000 um begins with an active device, nfet_01v8_lvt at (0.7500, 0.5000) um (gate a_100_n26#, diffusions a_31_0# and a_200_0#)} {the row at y 0.5000 um ends with an active device, nfet_01v8_lvt at (5.2500, 0.5000) um (gate a_1000_n26#, diffusions a_931_0# and a_1100_0#)}}}
+
+test checks-gap-past-site "a gap one 5 nm step wider than a site splits the row" -body {
+    lassign [edited gap_past_site gaps] status output
+    list $status [lines $output dummies]
+} -result {1 {{the row at y 0.5000 um begins with an active device, nfet_01v8_lvt at (0.7500, 0.5000) um (gate a_100_n26#, diffusions a_31_0# and a_200_0#)} {the row at y 0.5000 um ends with an active device, nfet_01v8_lvt at (2.2500, 0.5000) um (gate a_400_n26#, diffusions a_331_0# and a_500_0#)} {the row at y 0.5000 um begins with an active device, nfet_01v8_lvt at (5.2550, 0.5000) um (gate a_1001_n26#, diffusions a_932_0# and a_1101_0#)} {the row at y 0.5000 um ends with an active device, nfet_01v8_lvt at (5.2550, 0.5000) um (gate a_1001_n26#, diffusions a_932_0# and a_1101_0#)}}}
+
+# The ends of the row of bare leaves at y 0.5 um, each as the end and the device's x in um.
+proc row_ends {output} {
+    lmap line [lines $output dummies] {
+        expr {[regexp {^the row at y 0.5000 um (begins|ends) with an active device, nfet_01v8_lvt at \((\S+),} \
+            $line -> end x] ? "$end $x" : [continue]}
+    }
+}
+
+# A 1.505 um gap between a 1.5 um and a 5.0 um site is judged against the narrower site in
+# either order.
+foreach {recipe first second} {gap_narrow_wide 0.7500 5.5050 gap_wide_narrow 2.5000 7.2550} {
+    test checks-$recipe "a gap just past the narrower of two sites splits the row ($recipe)" -body {
+        lassign [edited $recipe gaps] status output
+        list $status [row_ends $output]
+    } -result [list 1 [list "begins $first" "ends $first" "begins $second" "ends $second"]]
+}
+
+# A gap wider than one site with room for only one is an empty site when a leaf of another row
+# of the same instance has its site there, as at the strap channels and the dummy ring of a cap
+# array. The other row's leaf at y 5.5 um makes rows of its own.
+foreach {recipe ends} {
+    grid_fill     {{begins 0.7500} {ends 4.2500}}
+    grid_off      {{begins 0.7500} {ends 0.7500} {begins 4.2500} {ends 4.2500}}
+    grid_room_one {{begins 0.7500} {ends 5.2450}}
+    grid_room_two {{begins 0.7500} {ends 0.7500} {begins 5.2500} {ends 5.2500}}
+} {
+    test checks-$recipe "a gap that another row's site fills is judged as an empty site ($recipe)" -body {
+        lassign [edited $recipe gaps] status output
+        list $status [row_ends $output]
+    } -result [list 1 $ends]
+}
+
+# The units on the lowest row and the leftmost column, from the lower left unit.
+proc cap_line_ends {output} {
+    lmap line [lines $output dummies] {
+        expr {[regexp {^the (row of cap units at y 5.0000|column of cap units at x 5.0000) um (begins|ends) with an active unit, cap_mim_m3_1 at \((\S+), (\S+)\)} \
+            $line -> which end x y] ? "[lindex $which 0] $end $x $y" : [continue]}
+    }
+}
+
+test checks-cap-gap-one-site "an empty site keeps a row and a column of cap units whole" -body {
+    lassign [edited cap_gap_one_site gaps] status output
+    list $status [cap_line_ends $output]
+} -result {1 {{row begins 5.0000 5.0000} {row ends 39.4400 5.0000} {column begins 5.0000 5.0000} {column ends 5.0000 35.8400}}}
+
+test checks-cap-gap-past-site "a gap one step wider than a site splits a row and a column of cap units" -body {
+    lassign [edited cap_gap_past_site gaps] status output
+    list $status [cap_line_ends $output]
+} -result {1 {{row begins 5.0000 5.0000} {row ends 16.4800 5.0000} {row begins 39.4450 5.0000} {row ends 39.4450 5.0000} {column begins 5.0000 5.0000} {column ends 5.0000 15.2800} {column begins 5.0000 35.8450} {column ends 5.0000 35.8450}}}
+
+# SITE AND SCOPE LINES
+# The listing of ccp_n_abba as checks/shapes.py wrote it, with one line changed, given with -shapes.
+proc listing_check {name command} {
+    global scratch
+    set work [file join $scratch work ccp_n_abba]
+    check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work $work
+    set listing [file join $scratch $name.txt]
+    relisted $work $listing $command
+    check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work $name] -shapes $listing
+}
+
+proc first_replaced {pattern replacement lines} {
+    set index [lsearch -regexp $lines $pattern]
+    lreplace $lines $index $index [regsub $pattern [lindex $lines $index] $replacement]
+}
+
+proc unchanged {lines} {
+    return $lines
+}
+
+proc without_boundary {lines} {
+    lsearch -all -inline -not -regexp $lines {^layer boundary }
+}
+
+test checks-input-shapes-file "the listing given with -shapes is judged as the check's own" -body {
+    lindex [listing_check unchanged unchanged] 0
+} -result 0
+
+test checks-input-truncated-site "a site line cut short fails" -body {
+    listing_check truncated {first_replaced {^(site \S+ \S+ \S+) \S+$} {\1}}
+} -match glob -result {1 {check ccp_n_abba: fail: shapes: line * unparsed: site 0 2240 1500}}
+
+test checks-input-garbled-scope "a scope line with a word for a number fails" -body {
+    listing_check garbled_scope {first_replaced {^scope (\S+) } {scope nokit }}
+} -match glob -result {1 {check ccp_n_abba: fail: shapes: line * unparsed: scope nokit -1170 10810 7650}}
+
+test checks-input-empty-site "a site box of no width fails" -body {
+    listing_check empty_site {first_replaced {^site (\S+) (\S+) \S+ } {site \1 \2 \1 }}
+} -match glob -result {1 {check ccp_n_abba: fail: shapes: line * unparsed: site 0 2240 0 4240}}
+
+test checks-input-no-boundary-line "a listing without the boundary layer's line fails" -body {
+    listing_check no_boundary_line without_boundary
+} -result {1 {check ccp_n_abba: fail: shapes: no layer line for boundary}}
+
+test checks-input-no-listing "a missing listing fails" -body {
+    check_with {} ccp_n_abba build/gds/ccp_n_abba.gds -work [file join $scratch work nolisting] \
+        -shapes [file join $scratch nokit.txt]
+} -match glob -result {1 {check ccp_n_abba: fail: cannot read the shape listing */nokit.txt: *}}
 
 # HAND CALCULATION
 # Builds one cell of cells/ in a copy of the library with a planted fault's patch applied, and

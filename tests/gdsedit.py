@@ -33,7 +33,11 @@ def instance_at(layout, cell, x, y):
 def step(layout, root, words):
     verb, args = words[0], words[1:]
     if verb == "read":
-        layout.read(root + "/" + args[0])
+        # A cell that the layout already holds, such as a shared leaf, keeps its first definition;
+        # KLayout would otherwise add the second copy's shapes to it.
+        options = db.LoadLayoutOptions()
+        options.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
+        layout.read(root + "/" + args[0], options)
     elif verb == "move":
         cell = cell_of(layout, args[0])
         x, y, dx, dy = (int(value) for value in args[1:5])
@@ -55,6 +59,9 @@ def step(layout, root, words):
             fail("no shape of %s in %s touches %s" % (args[1], cell.name, box))
         for shape in doomed:
             shapes.erase(shape)
+    elif verb == "rect":
+        cell = cell_of(layout, args[0])
+        cell.shapes(layer_of(layout, args[1])).insert(db.Box(*(int(value) for value in args[2:6])))
     elif verb == "droplayer":
         number, datatype = (int(part) for part in args[0].split("/"))
         index = layout.find_layer(number, datatype)

@@ -1,0 +1,1 @@
+prim ring  name ring_pair_tail  ring ptap  box {16 14}
