@@ -378,6 +378,18 @@ test checks-gdsedit-rect-no-cell "gdsedit's rect step in a cell that is not ther
     list $status [lindex [split $output \n] 0]
 } -result {1 {gdsedit: no cell nokit}}
 
+# Both GDS files that pair_tail reads hold the leaf nlvt_u, which must keep one set of shapes.
+test checks-gdsedit-read-shared "a leaf that two read GDS files share keeps one fixed box" -body {
+    composed pair_tail pair_tail
+    exec [python] -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+print(layout.cell("nlvt_u").shapes(layout.find_layer(235, 4)).size())
+} [file join $scratch pair_tail.gds]
+} -result 1
+
 # GAPS
 # Bare leaves in a box of their own: each is active, so every end of a row is a violation, and
 # the count of ends tells where the row was split.

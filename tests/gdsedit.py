@@ -2,9 +2,9 @@ import sys
 
 import klayout.db as db
 
-# Edits a built GDS by the steps of a recipe in tests/cases/checks, one step a line, and writes
-# the result. Points and moves are in database units; a point names the one instance whose box
-# holds it. Paths are relative to the project's root.
+# Edits a built GDS by the steps of a recipe in tests/cases/checks or tests/cases/scope, one step
+# a line, and writes the result. Points and moves are in database units, and a point names the one
+# instance whose box holds it. Paths are relative to ROOT, the project or a scratch copy of it.
 
 
 def fail(message):
@@ -33,8 +33,8 @@ def instance_at(layout, cell, x, y):
 def step(layout, root, words):
     verb, args = words[0], words[1:]
     if verb == "read":
-        # A cell that the layout already holds, such as a shared leaf, keeps its first definition;
-        # KLayout would otherwise add the second copy's shapes to it.
+        # A cell that the layout already holds, such as a shared leaf, keeps its first definition.
+        # KLayout would otherwise add the second file's shapes to it.
         options = db.LoadLayoutOptions()
         options.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
         layout.read(root + "/" + args[0], options)
