@@ -303,38 +303,89 @@ within 2 %, and err_pct must match the one computed from the hand figures and th
 
 ## Layout checks
 
-`make check` runs `checks/invariant.tcl` on the GDS of every cell that make built. The check never
-reads the dict. KLayout's Python module (`checks/shapes.py`) reads the flattened GDS for the gates
-(poly over diffusion), the cap units (the merged capm areas, the MIM top plates), the merged p-tap
-and n-tap regions with their holes, the port labels (a text on a metal's label layer over a shape
-of its pin layer) and the net that joins each ring to the labels through tap, li and the metals.
-Magic reads the same GDS and extracts its flattened copy for each device's model, size and
-terminal nets. Each MOS device is matched to the one gate that holds the box that Magic gives for
-it, and each MIM device to the one capm area that holds it.
+`make check` runs `checks/invariant.tcl` on the GDS of every cell that make built, and the check
+never reads the dict. KLayout's Python module (`checks/shapes.py`) reads the GDS. Before it
+flattens the cell, it lists every box on the boundary layer 235/4 in the top cell's coordinates.
+From the flattened cell it takes the gates (poly over diffusion), the cap units (the merged capm
+areas, the MIM top plates), the merged p-tap and n-tap regions with their holes, the port labels (a
+text on a metal's label layer over a shape of its pin layer) and the net that joins each ring to
+the labels through tap, li and the metals. Magic reads the same GDS and extracts its flattened copy
+for each device's model, size and terminal nets. Each MOS device is matched to the one gate that
+holds the box that Magic gives for it, and each MIM device to the one capm area that holds it.
+
+We judge rows and centroids within one primitive instance at a time, at any depth of the
+hierarchy. Every leaf carries its site box as the FIXED_BBOX property, and `tiles/build.tcl` gives
+every cell it builds its bounding box as FIXED_BBOX too. Magic writes each of them into the GDS as
+a 235/4 box in that cell, so every placed instance brings its box along. The check sorts the boxes
+by what their cell holds:
+
+- A site box belongs to a cell that holds a gate or a capm area of its own, a leaf.
+- A scope box belongs to a cell that holds no such shape of its own but has devices below it, an
+  instance of a primitive.
+- The other boxes, such as those of the ring pieces, are dropped.
+
+Each gate and cap unit belongs to the smallest scope box that holds it, or to the whole cell where
+none does. Every other scope box that holds it must hold that smallest box too. Each gate and cap
+unit must also lie in exactly one site box, because its row cannot be judged without one. With
+these scopes a pair is not matched against the tail mirror that shares its ring and its tail node,
+and the tiles of a block are not matched against each other once the block is placed inside a
+larger one.
+
+Rows, cap rows and cap columns are split where their sites part. The gap between two neighbours is
+measured from the far edge of one site box to the near edge of the next. A gap wider than the
+narrower of the two sites splits the line unless it is an empty site, and each part must then
+begin and end with a dummy. An empty site is a gap of exactly one site, or a gap with room for one
+site but not two where another line of the same instance has a site. We need the second form for
+the cap array. Its rows keep strap channels between them (3.49 um in `cap_b4`) and its dummy
+columns stand 2.0 um off the pattern, so one missing unit there leaves a gap wider than its site.
+The dummies line of a passing cell counts the parts.
 
 | rule | passes when |
 |---|---|
-| centroid | Active fingers are grouped by model, W, L, gate net and diffusion nets, and active cap units by model, W, L, top-plate net and bottom-plate net. Two groups inside the same rings that share a net are matched, and their area-weighted centroids coincide. The comparison is done in integers on the 5 nm grid (the sum of area times twice the x of one group times the other group's area), so a single step of one unit fails. A group with no matched group fails, and so does a gate or a cap unit off the 5 nm grid. |
-| dummies | A row is the MOS gates of one placement row (one y span inside the same rings), sorted by x. Its first and last device are dummies, a device that cannot conduct between two nets: both diffusions on one net, or the gate on the device's body. Cap units form rows (one y span inside the same rings, sorted by x) and columns (one x span, sorted by y), and each begins and ends with a dummy, a unit with both plates on one net. |
+| scope | Every gate and cap unit lies in exactly one site box, and the scope boxes that hold it nest. |
+| centroid | Active fingers are grouped by model, W, L, gate net and diffusion nets, and active cap units by model, W, L, top-plate net and bottom-plate net. Two groups of one scope inside the same rings that share a net are matched, and their area-weighted centroids coincide. The comparison is done in integers on the 5 nm grid (the sum of area times twice the x of one group times the other group's area), so a single step of one unit fails. A group with no matched group fails, and so does a gate or a cap unit off the 5 nm grid. |
+| dummies | A row is the MOS gates of one scope on one y span inside the same rings, sorted by x and split at every gap wider than an empty site. Each part's first and last device is a dummy, a device that cannot conduct between two nets: both diffusions on one net, or the gate on the device's body. Cap units form rows (sorted by x) and columns (sorted by y) in the same way, and each part begins and ends with a dummy, a unit with both plates on one net. |
 | ring | Every merged tap region is a closed ring, one polygon with one hole. Each ring's net reaches a port whose name begins with VSS (p-tap) or VDD (n-tap). Every device lies inside the hole of exactly one ring of its type, an n-tap ring for a pfet and a p-tap ring for every other device. |
 
 Each violation is printed as `check CELL: RULE: ...` with its place in um, and the last line is
 `check CELL: pass` or `check CELL: fail: N violations`, with the worst centroid offset and its
-groups where there is one. A missing GDS, cell, tool or kit, a garbled line of the extraction or of
-the shape listing, or a GDS without the tap layer fails with its reason. `tests/checks.test` runs
-the check on the built cells and on copies of their GDS edited by the recipes in
-`tests/cases/checks/`, and `tests/layout.test` runs it on the nineteen test patterns that build.
-The recipes for `cap_b4` move the bit-0 unit by one 5 nm step (its centroid then lies 0.0050 um
-from those of the other bits), move one of the eight bit-3 units by one step (0.0006 um, an eighth
-of a step, which the integer comparison still finds), cut the via3 that ties the top plate of an
-edge dummy to its supply (its row or column then ends with an active unit) and place a unit
-outside the ring. Every pattern passes but `inside_aabb_n`, which has no ring of its own and is
-drawn AABB with `centroid no`, and `mir_inside_n`, which has no ring of its own and fails the ring
-rule alone. Two more cases ask the generator for what it cannot make, `mir_refused_n` a mirror of
-1:3 with one finger in one row and `idac_refused_n` a DAC with a unit of one finger in one row
-(counts 1, 1 and 2), and the build of each stops on one line.
+groups where there is one. A missing GDS, cell, tool or kit, a garbled or truncated line of the
+extraction or of the shape listing, or a GDS without the tap layer fails with its reason. A GDS
+without the boundary layer fails the dummies rule, because no row can be judged.
 
-The check's offset was compared with a hand calculation. The planted fault `abba_to_aabb` draws
+`tests/checks.test` runs the check on the built cells, on copies of their GDS edited by the
+recipes in `tests/cases/checks/`, and on cells composed by the recipes in `tests/cases/scope/`
+from the dicts there, which it builds in a scratch copy of the library. The composed cells are:
+
+- Two `ring none` pairs at one height in one ring, 2 um apart. They pass as two rows, and with the
+  right dummy of the left pair deleted they fail on that row's end.
+- A pair whose source net T is the output drain of its 1:2 tail mirror, both `nlvt_u` of one
+  size, in one ring. It passes. Before the check took scopes it failed here on "the centroids of
+  inside_pair_0.DA and inside_tail_0.S lie 6.8659 um apart".
+- The same cell with a box of its own around both, which passes with the boxes listed in either
+  order.
+- That cell placed twice in a top cell, which passes two levels deep. With one B unit of the pair
+  moved by one 5 nm step it fails by 0.0025 um, half a step, in both placements.
+
+Rows of bare leaves in a box of their own hold the limits of the gap rule. A gap of exactly one
+site keeps a row whole and one 5 nm step more splits it, in MOS rows and in cap rows and columns.
+A gap of 1.505 um between a 1.5 um and a 5.0 um site splits the row in either order. A gap with
+room for one site is an empty site when another row's site fits in it, and not when that site
+ends 5 nm past the gap or when the gap has room for two. A gate in two scope boxes that do not
+nest, a gate with no site box and a GDS without the boundary layer fail.
+
+`tests/layout.test` runs the check on the nineteen test patterns that build. The recipes for
+`cap_b4` move the bit-0 unit by one 5 nm step (its centroid then lies 0.0050 um from those of the
+other bits), move one of the eight bit-3 units by one step (0.0006 um, an eighth of a step, which
+the integer comparison still finds), cut the via3 that ties the top plate of an edge dummy to its
+supply (its row or column then ends with an active unit) and place a unit outside the ring. Every
+pattern passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with
+`centroid no`, and `mir_inside_n`, which has no ring of its own and fails the ring rule alone. Two
+more cases ask the generator for what it cannot make, `mir_refused_n` a mirror of 1:3 with one
+finger in one row and `idac_refused_n` a DAC with a unit of one finger in one row (counts 1, 1 and
+2), and the build of each stops on one line.
+
+We compared the check's offset with a hand calculation. The planted fault `abba_to_aabb` draws
 `ccp_n_abba` as AABB, so A's fingers sit on sites 1 and 2 and B's on sites 3 and 4 of the 1.50 um
 pitch of `nlvt_u`. The centroids are then 2 x 1.50 = 3.00 um apart, and the check reports 3.0000 um
 (tests/checks.test, checks-hand-aabb). The fault `mirror_swap` moves one of the two reference
