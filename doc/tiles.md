@@ -362,10 +362,9 @@ from the dicts there, which it builds in a scratch copy of the library. The comp
 - A pair whose source net T is the output drain of its 1:2 tail mirror, both `nlvt_u` of one
   size, in one ring. It passes. Before the check took scopes it failed here on "the centroids of
   inside_pair_0.DA and inside_tail_0.S lie 6.8659 um apart".
-- The same cell with a box of its own around both, which passes with the boxes listed in either
-  order.
-- That cell placed twice in a top cell, which passes two levels deep. With one B unit of the pair
-  moved by one 5 nm step it fails by 0.0025 um, half a step, in both placements.
+- The same cell with a box of its own around both passes, with the boxes listed in either order.
+- That cell placed twice in a top cell passes two levels deep. With one B unit of the pair moved
+  by one 5 nm step it fails by 0.0025 um, half a step, in both placements.
 
 Rows of bare leaves in a box of their own hold the limits of the gap rule. A gap of exactly one
 site keeps a row whole and one 5 nm step more splits it, in MOS rows and in cap rows and columns.
@@ -374,16 +373,19 @@ room for one site is an empty site when another row's site fits in it, and not w
 ends 5 nm past the gap or when the gap has room for two. A gate in two scope boxes that do not
 nest, a gate with no site box and a GDS without the boundary layer fail.
 
-`tests/layout.test` runs the check on the nineteen test patterns that build. The recipes for
-`cap_b4` move the bit-0 unit by one 5 nm step (its centroid then lies 0.0050 um from those of the
-other bits), move one of the eight bit-3 units by one step (0.0006 um, an eighth of a step, which
-the integer comparison still finds), cut the via3 that ties the top plate of an edge dummy to its
-supply (its row or column then ends with an active unit) and place a unit outside the ring. Every
-pattern passes but `inside_aabb_n`, which has no ring of its own and is drawn AABB with
-`centroid no`, and `mir_inside_n`, which has no ring of its own and fails the ring rule alone. Two
-more cases ask the generator for what it cannot make, `mir_refused_n` a mirror of 1:3 with one
-finger in one row and `idac_refused_n` a DAC with a unit of one finger in one row (counts 1, 1 and
-2), and the build of each stops on one line.
+The recipes for `cap_b4` move the bit-0 unit by one 5 nm step (its centroid then lies 0.0050 um
+from those of the other bits), move one of the eight bit-3 units by one step (0.0006 um, an eighth
+of a step, which the integer comparison still finds), cut the via3 that ties the top plate of an
+edge dummy to its supply (its row or column then ends with an active unit) and place a unit
+outside the ring. The units that move leave an empty site in the array, which splits no row or
+column.
+
+`tests/layout.test` runs the check on the nineteen test patterns that build. Every pattern passes
+but `inside_aabb_n`, which has no ring of its own and is drawn AABB with `centroid no`, and
+`mir_inside_n`, which has no ring of its own and fails the ring rule alone. Two more cases ask the
+generator for what it cannot make, `mir_refused_n` a mirror of 1:3 with one finger in one row and
+`idac_refused_n` a DAC with a unit of one finger in one row (counts 1, 1 and 2), and the build of
+each stops on one line.
 
 We compared the check's offset with a hand calculation. The planted fault `abba_to_aabb` draws
 `ccp_n_abba` as AABB, so A's fingers sit on sites 1 and 2 and B's on sites 3 and 4 of the 1.50 um
