@@ -34,7 +34,7 @@ help:
 	@echo "make check    centroid, dummy and ring checks of every built cell, read from its GDS"
 	@echo "make fuzz     SEED=n COUNT=m random valid dicts through the checks and signoff drc and lvs"
 	@echo "make review    run the stack headroom decks of design/review in build/review"
-	@echo "make wirecell  extraction check of the bare ring, standing in for signoff's lvs there"
+	@echo "make wirecell  extraction check of each bare ring, standing in for signoff's lvs there"
 	@echo "make signoff   signoff run on each configuration in signoff/"
 	@echo "make clean     remove build/"
 
@@ -108,8 +108,13 @@ review:
 	    fi; \
 	done
 
+# Each bare ring of cells/ is checked on the supply of its own validated dict.
 wirecell: build
-	$(TCLSH) checks/wirecell.tcl ring_box VSS build/mag/ring_box.mag build/spice/ring_box.spice
+	@rings=$$($(TCLSH) checks/rings.tcl) || exit 1; \
+	status=0; set -- $$rings; while [ $$# -gt 0 ]; do \
+	    $(TCLSH) checks/wirecell.tcl $$1 $$2 build/mag/$$1.mag build/spice/$$1.spice || status=1; \
+	    shift 2; \
+	done; exit $$status
 
 signoff: build
 	@status=0; for config in signoff/*.toml; do \

@@ -218,6 +218,86 @@ foreach target {help clean} {
     } -result {0 1 {}}
 }
 
+# BARE RINGS
+# A copy that holds only the given dicts in cells/, with checks/ for make wirecell.
+proc rings_project {case cells} {
+    global root scratch
+    set dir [file join $scratch $case]
+    file delete -force $dir
+    file mkdir [file join $dir cells]
+    foreach item {Makefile leaf tiles checks} {
+        file copy [file join $root $item] $dir
+    }
+    dict for {cell text} $cells {
+        spill [file join $dir cells $cell.tcl] "$text\n"
+    }
+    return $dir
+}
+
+proc wirecell_lines {out} {
+    lsearch -all -inline -glob $out "wirecell *"
+}
+
+set ring_p [string trim [slurp [file join $root cells ring_box.tcl]]]
+set ring_n {prim ring  name ring_box  ring ntap  box {20 12}}
+
+test make-wirecell-ptap "make wirecell passes the committed p-tap ring_box on VSS" -body {
+    set dir [rings_project wirecell_ptap [list ring_box $ring_p]]
+    lassign [run $dir {} wirecell] status out err
+    list $status [wirecell_lines $out] $err
+} -result {0 {{wirecell ring_box: pass (flat, no device, port VSS as in build/spice/ring_box.spice,\
+    p-taps and substrate on VSS, no other net)}} {}}
+
+test make-wirecell-ntap "make wirecell passes an n-tap ring_box on VDD" -body {
+    set dir [rings_project wirecell_ntap [list ring_box $ring_n]]
+    lassign [run $dir {} wirecell] status out err
+    list $status [wirecell_lines $out] $err
+} -result {0 {{wirecell ring_box: pass (flat, no device, port VDD as in build/spice/ring_box.spice,\
+    n-taps and their n-well on VDD, substrate on no port, no other net)}} {}}
+
+test make-wirecell-supply "make wirecell follows a supply that the dict names" -body {
+    set dir [rings_project wirecell_supply [list ring_box "$ring_p  supply VSSA"]]
+    lassign [run $dir {} wirecell] status out err
+    list $status [wirecell_lines $out] $err
+} -result {0 {{wirecell ring_box: pass (flat, no device, port VSSA as in build/spice/ring_box.spice,\
+    p-taps and substrate on VSSA, no other net)}} {}}
+
+# ccp_n_abba is built and left out, since signoff's lvs judges a cell with devices.
+test make-wirecell-each "make wirecell checks each bare ring on its own supply and no other cell" -body {
+    set dir [rings_project wirecell_each [list ring_box $ring_p ring_n [string map {ring_box ring_n} $ring_n] \
+        ccp_n_abba [string trim [slurp [file join $root cells ccp_n_abba.tcl]]]]]
+    lassign [run $dir {} wirecell] status out err
+    list $status [lsearch -inline $out "built ccp_n_abba"] [wirecell_lines $out] $err
+} -result {0 {built ccp_n_abba} {{wirecell ring_box: pass (flat, no device, port VSS as in\
+    build/spice/ring_box.spice, p-taps and substrate on VSS, no other net)} {wirecell ring_n: pass\
+    (flat, no device, port VDD as in build/spice/ring_n.spice, n-taps and their n-well on VDD,\
+    substrate on no port, no other net)}} {}}
+
+# Without the tie via both rings fail, and the second is still checked after the first.
+test make-wirecell-untied "make wirecell fails when a ring fails, after checking every ring" -body {
+    set dir [rings_project wirecell_untied [list ring_box $ring_p ring_n [string map {ring_box ring_n} $ring_n]]]
+    edit $dir tiles/ring.tcl {tiles::strap::via m2contact $tiles::strap::via1} {list}
+    lassign [run $dir {} wirecell] status out err
+    list $status [wirecell_lines $out] [lindex $err end]
+} -match glob -result {2 {{wirecell ring_box: fail: substrate node a_*# is not on VSS}\
+    {wirecell ring_n: fail: n-tap node w_*# is not on VDD}} {make: \*\*\* * Error 1}}
+
+test make-wirecell-none "make wirecell without a bare ring in cells/ fails on one line" -body {
+    set dir [rings_project wirecell_none [list ccp_n_abba [string trim [slurp [file join $root cells ccp_n_abba.tcl]]]]]
+    lassign [run $dir {} wirecell] status out err
+    list $status [wirecell_lines $out] [lindex $err 0]
+} -result {2 {} {wirecell: no bare ring in cells/}}
+
+test make-wirecell-bad-dict "checks/rings.tcl fails on a dict that does not validate" -body {
+    set dir [rings_project wirecell_bad [list ring_box {prim ring  name ring_box  ring xtap  box {20 12}}]]
+    execute $dir [list [info nameofexecutable] [file join $dir checks rings.tcl]]
+} -result {1 {} {{wirecell: cells/ring_box.tcl: key ring, value xtap: must be ptap or ntap for prim ring}}}
+
+test make-wirecell-garbled-dict "checks/rings.tcl fails on a dict that is no Tcl list" -body {
+    set dir [rings_project wirecell_garbled [list ring_box "prim ring  name ring_box  ring ptap  box \{20 12"]]
+    execute $dir [list [info nameofexecutable] [file join $dir checks rings.tcl]]
+} -match glob -result {1 {} {{wirecell: cells/ring_box.tcl: key -, value *: file is not a well-formed Tcl list (*)}}}
+
 # CI
 # The copy of .ci/run finds a stand-in apt-get first on PATH, which marks that it was called, so
 # that a check that lets the run through installs nothing.
