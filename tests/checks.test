@@ -278,4 +278,11 @@ test checks-hand-mirror-swap "the offset of mirror_swap agrees with the hand fig
     list $status [expr {abs($offset - (1.5 / 2 + 1.5 / 8)) <= 0.005}]
 } -result {1 1}
 
+# The DAC's inner nets C0 to C4 carry plain labels, so that a centroid message names the bit. One
+# of the two bit-0 fingers moved by 5 nm puts bit 0 half a step off every other cell group.
+test checks-idac-named "a bit-0 cell finger of idac_n5 moved by one step is named by its net C0" -body {
+    lassign [edited idac_c0_moved idac_n5] status output
+    list $status [lines $output centroid] [verdict $output]
+} -result {1 {{the centroids of C0 and C1 lie 0.0025 um apart (C0 at (25.5025, 35.7650) um, C1 at (25.5000, 35.7650) um)} {the centroids of C0 and C2 lie 0.0025 um apart (C0 at (25.5025, 35.7650) um, C2 at (25.5000, 35.7650) um)} {the centroids of C0 and C3 lie 0.0025 um apart (C0 at (25.5025, 35.7650) um, C3 at (25.5000, 35.7650) um)} {the centroids of C0 and C4 lie 0.0025 um apart (C0 at (25.5025, 35.7650) um, C4 at (25.5000, 35.7650) um)} {the centroids of C0 and gate G lie 0.0025 um apart (C0 at (25.5025, 35.7650) um, gate G at (25.5000, 35.7650) um)}} {check idac_n5: fail: 5 violations, the worst centroid offset 0.0025 um (C0 and C1)}}
+
 cleanupTests

@@ -230,9 +230,11 @@ proc tiles::array::draw {rows ports rail ring feed} {
     }
     set left [lindex $outer 0]
 
-    # TRACKS AND PINS
+    # TRACKS, PINS AND LABELS
     # A net's pin lies on its lowest drain or source track, or else on its lowest track, and that
-    # track runs out to the left edge. Rail tracks run out to the ring, which ties them.
+    # track runs out to the left edge. Rail tracks run out to the ring, which ties them. An inner
+    # net (the DAC's C0 to C4) takes a plain label on its lowest track, so that the layout checks
+    # name it.
     set pins [dict create $feed $axis]
     foreach net $ports {
         if {$net eq $feed} continue
@@ -249,6 +251,9 @@ proc tiles::array::draw {rows ports rail ring feed} {
         }
     }
     tiles::strap::track $left [expr {$feed_x + $tiles::strap::spine_width / 2}] $axis $stub
+    foreach net [lsort -unique $inner] {
+        tiles::strap::name $net 0 [lindex [tiles::prim::Centres $tracks $net] 0]
+    }
     set index 1
     foreach net $ports {
         tiles::strap::pin $net $index $left [dict get $pins $net]

@@ -89,6 +89,15 @@ proc tiles::strap::spine {x y0 y1 tracks {width ""}} {
     }
 }
 
+# A plain label, no port, at the left end of an inner net's met2 track. It names the net in the
+# extraction and adds no pin.
+proc tiles::strap::name {net x y} {
+    variable track_width
+    set half [expr {$track_width / 2}]
+    box values $x [expr {$y - $half}] [expr {$x + $track_width}] [expr {$y + $half}]
+    label $net c metal2
+}
+
 # A port label on the met2 stub that ends at the cell's left edge.
 proc tiles::strap::pin {net index x y} {
     variable track_width

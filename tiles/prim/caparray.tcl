@@ -1,14 +1,3 @@
-# Unit-capacitor array: the pattern's MIM units inside whole rings of dummy units, and the guard
-# ring. Each bottom plate hangs a met3 tab down into the channel below its row and drops a via2
-# onto its net's met2 track there. Met3 spines right of the array join a net's tracks across
-# channels. Top plates are joined on met4 alone, by a strap through the middle of each pattern row
-# and a spine in a wider gap left of the pattern, which runs down to the top plate's track below
-# the array.
-#
-# Top-plate metal crosses no bottom-plate wire except where the spine crosses a pin track, and it
-# covers the same area of every unit's own plate, so that its extracted coupling to each bottom
-# plate follows the weights. A dummy's top plate is tied by a via3 to its own tab, so both of its
-# plates sit on the supply's track.
 namespace eval tiles::prim {}
 namespace eval tiles::prim::cap {
     variable below 130          ;# plate edge to the channel's highest track
@@ -106,6 +95,7 @@ proc tiles::prim::caparray {d} {
             set origin_x [expr {$x - $box_x}]
             set net [dict get $nets $letter]
             tiles::strap::drop $tab $origin_x $origin_y [dict get $track_of $r $net] metal3 via2
+            # A dummy's top plate is tied by a via3 to its own tab, so both plates sit on the supply.
             if {$letter eq "*"} {
                 set middle [expr {$origin_x + ($tab_x0 + $tab_x1) / 2}]
                 set tie_y [expr {$y - $cap::tie}]
@@ -119,8 +109,11 @@ proc tiles::prim::caparray {d} {
     }
 
     # TOP PLATE
-    # Each strap reaches the middle of the gap right of its row's last unit, so that the last
-    # unit has as much strap over its plate as the others.
+    # Top plates are joined on met4 alone, by a strap through each pattern row and a spine in the
+    # widened gap, which runs down to the top plate's track below the array. This metal crosses
+    # bottom-plate wires only at the pin tracks and covers the same area of every unit's plate, so
+    # that its extracted coupling to each bottom plate follows the weights. Each strap therefore
+    # reaches the middle of the gap right of its row's last unit.
     set half [expr {$cap::strap / 2}]
     set strap_y {}
     set pattern_rows [llength [dict get $d pattern]]

@@ -1,9 +1,7 @@
-# Binary current DAC: the reference and the cells of every bit in rows of the cell leaf, and the
-# switch rows split evenly below and above them. Cell k drains into Ck, and bit k's on switch
-# takes Ck to OUT, its off switch to OUTB. The rows are drawn by tiles/array.tcl.
 namespace eval tiles::prim {}
 
 proc tiles::prim::idac {d} {
+    # NETS: cell k drains into Ck, and its switches take Ck to OUT and OUTB
     set cells [dict create A {D G G G S S}]
     set switches {}
     for {set k 0} {$k < [dict get $d bits]} {incr k} {

@@ -1,5 +1,3 @@
-# Ratioed mirror: device A is the diode-connected reference, and every device takes its gate from
-# A's and shares A's source. The rows are drawn by tiles/array.tcl.
 namespace eval tiles::prim {}
 
 proc tiles::prim::mirror {d} {

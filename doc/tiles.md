@@ -143,9 +143,11 @@ the left and right of the centre are mirror images. A point-symmetric pattern th
 share of each device on both sides of each drop. In both mirror cells and in `idac_n5` every source
 track carries the current of the same number of rows, so the via2s at the spine drop alike too.
 Other nets with more than one track are joined by met3 spines right of the rows, ports in order
-first, then the DAC's inner nets C0 to C4. Pins are met2 stubs at the cell's left edge, on each
-net's lowest track that carries drain or source current, else on its lowest track. Rail tracks run
-out to the ring's left side, which ties them.
+first, then the DAC's inner nets C0 to C4. Each inner net carries a plain met2 label on its lowest
+track. The label is no port, so the extraction and `make check` name the net while the pins and the
+LEF stay as they were. Pins are met2 stubs at the cell's left edge, on each net's lowest track that
+carries drain or source current, else on its lowest track. Rail tracks run out to the ring's left
+side, which ties them.
 
 The drawing was compared with the schematic on the rc extraction of the same layouts. Scratch decks
 (not committed, and apart from the benches `mirror_ratio` and `idac_lin`) were run with `signoff
