@@ -278,6 +278,13 @@ test checks-hand-mirror-swap "the offset of mirror_swap agrees with the hand fig
     list $status [expr {abs($offset - (1.5 / 2 + 1.5 / 8)) <= 0.005}]
 } -result {1 1}
 
+# cap_unit_step exchanges a bit-1 unit of cap_b4 with the bit-3 unit one 11.48 um site to its right.
+# Bit 1 has two units and bit 3 eight, so their centroids part by 11.48/2 + 11.48/8 = 7.175 um in x.
+test checks-hand-cap-step "the offset of cap_unit_step agrees with the hand figure of 7.175 um" -body {
+    lassign [faulted cap_unit_step cap_b4] status offset
+    list $status [expr {abs($offset - (11.48 / 2 + 11.48 / 8)) <= 0.005}]
+} -result {1 1}
+
 # The DAC's inner nets C0 to C4 carry plain labels, so that a centroid message names the bit. One
 # of the two bit-0 fingers moved by 5 nm puts bit 0 half a step off every other cell group.
 test checks-idac-named "a bit-0 cell finger of idac_n5 moved by one step is named by its net C0" -body {

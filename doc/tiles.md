@@ -357,6 +357,14 @@ given.
 | `ring_untied` | leaves out the via1 that ties the ring to its supply track | the p-tap ring of `ring_box` reaches no labelled port |
 | `no_end_dummy` | drops the dummy at the right end of every row | the row of `ccp_n_abba` ends with an active device |
 | `mirror_swap` | exchanges the first reference finger of a mirror's bottom row with the output finger on its left, in `tiles/prim/mirror.tcl` | the centroids of DB and gate G of `mir_n_14` 0.9375 um apart |
+| `idac_spur_loose` | draws the middle tap spur of `idac_n5` without the piece that joins it to the ring, in `tiles/ring.tcl` | the p-tap region of `idac_n5` at (-0.3, 35.56) um is not a closed ring |
+| `cap_unit_step` | exchanges the bit-1 unit of `cap_b4`'s lowest pattern row with the bit-3 unit on its right, in `tiles/prim/caparray.tcl` | the centroids of B1 and B3 of `cap_b4` 7.1750 um apart |
+
+The loose strip of `idac_spur_loose` still taps the substrate, so signoff's drc and lvs pass it and
+only the ring check finds it. A spur left out whole would keep every ring closed and tied, and the
+distance from a finger to its tap is judged by signoff's drc (LU.2), which we do not repeat. In
+`cap_unit_step` no units overlap and every row and column still ends in dummies, so the centroid
+check alone reports it.
 
 ### Random dicts
 
