@@ -23,39 +23,25 @@ proc array {errors {extra {}}} {
     return [join $lines \n]
 }
 
-proc expected {errors} {
-    set figures {}
-    set k 0
-    foreach error $errors {
-        set c$k [expr {(1 << $k) * 200.0 * (1 + $error / 100.0)}]
-        dict set figures c$k [set c$k]
-        incr k
-    }
-    set worst 0.0
-    for {set k 1} {$k < 4} {incr k} {
-        set worst [expr {max($worst, abs([set c$k] / ((1 << $k) * $c0) - 1) * 100)}]
-    }
-    dict set figures err $worst
-    return $figures
-}
-
 proc five_ports {} {
     return ".subckt cap_b4 T B0 B1 B2 VSS\nCT0 B0 T 200f\nCT1 B1 T 400f\nCT2 B2 T 800f\n.ends"
 }
 
 # CASES
-# name, stand-in, and the expected figures or the failure with a piece of its message. Errors are
-# in % of each bit's weight, bit 0 first. A capacitor of 1e305 F draws an infinite current at
-# 1 MHz.
+# name, stand-in, and the expected figures in fF and % or the failure with a piece of its message.
+# Errors are in % of each bit's weight, bit 0 first, so bit 2 at +0.26 % reads 800 x 1.0026 =
+# 802.08 fF and an err_pct of 0.26, just past the row's 0.25 %. With bit 0 at +0.3 % every other
+# bit reads low against it, by 1 - 1/1.003 = 0.2991 %. A capacitor of 1e305 F draws an infinite
+# current at 1 MHz.
 set cases [list \
-    [list exact [array {0 0 0 0}] [expected {0 0 0 0}]] \
-    [list bit2_plus_0_26 [array {0 0 0.26 0}] [expected {0 0 0.26 0}]] \
-    [list bit1_minus_0_4 [array {0 -0.4 0 0}] [expected {0 -0.4 0 0}]] \
-    [list bit0_plus_0_3 [array {0.3 0 0 0}] [expected {0.3 0 0 0}]] \
-    [list bit1_plus_bit3_minus [array {0 0.2 0 -0.5}] [expected {0 0.2 0 -0.5}]] \
-    [list bit1_minus_bit3_plus [array {0 -0.5 0 0.2}] [expected {0 -0.5 0 0.2}]] \
-    [list bit2_greater [array {0 0 0.3 0.1}] [expected {0 0 0.3 0.1}]] \
-    [list bit3_greater [array {0 0 0.1 0.3}] [expected {0 0 0.1 0.3}]] \
+    [list exact [array {0 0 0 0}] {c0 200 c1 400 c2 800 c3 1600 err 0}] \
+    [list bit2_plus_0_26 [array {0 0 0.26 0}] {c0 200 c1 400 c2 802.08 c3 1600 err 0.26}] \
+    [list bit1_minus_0_4 [array {0 -0.4 0 0}] {c0 200 c1 398.4 c2 800 c3 1600 err 0.4}] \
+    [list bit0_plus_0_3 [array {0.3 0 0 0}] {c0 200.6 c1 400 c2 800 c3 1600 err 0.2991}] \
+    [list bit1_plus_bit3_minus [array {0 0.2 0 -0.5}] {c0 200 c1 400.8 c2 800 c3 1592 err 0.5}] \
+    [list bit1_minus_bit3_plus [array {0 -0.5 0 0.2}] {c0 200 c1 398 c2 800 c3 1603.2 err 0.5}] \
+    [list bit2_greater [array {0 0 0.3 0.1}] {c0 200 c1 400 c2 802.4 c3 1601.6 err 0.3}] \
+    [list bit3_greater [array {0 0 0.1 0.3}] {c0 200 c1 400 c2 800.8 c3 1604.8 err 0.3}] \
     [list bit1_negative [array {0 -200 0 0}] \
         {fails {capacitance of B1 to T in cap_b4 is not positive and finite}}] \
     [list bit0_not_finite [array {0 0 0 0} {"CHUGE B0 T 1e305"}] \
