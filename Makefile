@@ -7,7 +7,6 @@ TCLSH ?= tclsh
 CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 HELPERS := common mim mos res ring
 LEAVES  := $(filter-out $(HELPERS),$(sort $(basename $(notdir $(wildcard leaf/draw/*.tcl)))))
-DECKS   := $(sort $(basename $(notdir $(wildcard design/review/stack_*.sp))))
 LIBRARY := $(wildcard tiles/*.tcl tiles/prim/*.tcl)
 BUILT   := $(foreach cell,$(CELLS),build/mag/$(cell).mag)
 
@@ -90,20 +89,59 @@ COUNT ?= 10
 fuzz:
 	$(TCLSH) checks/fuzz.tcl $(SEED) $(COUNT)
 
+# REVIEW
 # The decks name the model library by its file name only. They run on copies in build/review,
-# next to a link to the kit's library and an ngspice start file that keeps one thread.
+# next to a link to the kit's library and an ngspice start file that keeps one thread. The array
+# decks run in build/review/arrays on signoff's extraction and on the intended netlists, with the
+# start file of signoff's own runs. Its hsa compatibility mode moves the DAC's full scale by more
+# than the DNL being judged. A deck counts as run only when it printed its last figure, which is
+# named below after the first word of the deck's name.
+STACKS   := $(sort $(basename $(notdir $(wildcard design/review/stack_*.sp))))
+PLAN     := $(STACKS) chop_master
+ARRAYS   := $(filter-out $(PLAN),$(sort $(basename $(notdir $(wildcard design/review/*.sp)))))
+REVIEWED := mir_n_14 mir_p_124 idac_n5
+LAST_stack   := tail_slack_mv_85
+LAST_chop    := tran_err_pct_vref_only_no_offset
+LAST_arrays  := inl_idac_n5_lsb
+LAST_sources := vs_feed_uv
+LAST_finger  := id_err_pct
+
 review:
 	@rm -rf build/review
-	@mkdir -p build/review
-	@cp $(DECKS:%=design/review/%.sp) design/review/stack_headroom.cir build/review/
-	@ln -s $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice build/review/sky130.lib.spice
+	@mkdir -p build/review/arrays/extracted build/review/arrays/intended
+	@cp $(PLAN:%=design/review/%.sp) design/review/stack_headroom.cir build/review/
+	@cp $(ARRAYS:%=design/review/%.sp) design/review/arrays.cir build/review/arrays/
+	@cp $(REVIEWED:%=spice/%.spice) build/review/arrays/intended/
+	@for dir in build/review build/review/arrays; do \
+	    ln -s $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $$dir/sky130.lib.spice; \
+	done
 	@printf '* written by make review\nset num_threads=1\n' > build/review/.spiceinit
-	@cd build/review && for deck in $(DECKS); do \
-	    if ngspice -b $$deck.sp > $$deck.out 2>&1 && grep -q '^tail_slack_mv_85 = ' $$deck.out; then \
+	@printf '* written by make review\nset num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' \
+	    > build/review/arrays/.spiceinit
+	@if signoff extract -j 1 --out build/review/signoff --to build/review/arrays/extracted \
+	        signoff/tiles.toml $(REVIEWED) > build/review/extract.out 2>&1; then \
+	    echo "review extracted $(REVIEWED)"; \
+	else \
+	    echo "review: signoff extract stopped, see build/review/extract.out" >&2; \
+	    exit 1; \
+	fi
+	@$(TCLSH) design/review/dac_fingers.tcl build/review/arrays/extracted/idac_n5.spice idac_n5 xidac_n5 \
+	    > build/review/arrays/dac_fingers.inc
+	@for pair in $(foreach deck,$(PLAN) $(ARRAYS),$(deck):$(LAST_$(firstword $(subst _, ,$(deck))))); do \
+	    deck=$${pair%%:*}; last=$${pair#*:}; \
+	    case " $(PLAN) " in *" $$deck "*) dir=build/review;; *) dir=build/review/arrays;; esac; \
+	    if [ -z "$$last" ]; then \
+	        echo "review $$deck: the Makefile names no last figure for this deck" >&2; \
+	        exit 1; \
+	    fi; \
+	    if (cd $$dir && ngspice -b $$deck.sp > $$deck.out 2>&1) && grep -q "^$$last = " $$dir/$$deck.out; then \
 	        echo "review $$deck"; \
-	        grep -E '^(vgs_in_hi|stack_(avail|need|slack)|tail_(avail|slack))_mv_' $$deck.out; \
+	        case $$deck in \
+	        stack_*) grep -E '^(vgs_in_hi|stack_(avail|need|slack)|tail_(avail|slack))_mv_' $$dir/$$deck.out;; \
+	        *) grep -E '^[a-z][a-z0-9_]* = [^ ]+$$' $$dir/$$deck.out;; \
+	        esac; \
 	    else \
-	        echo "review $$deck: ngspice stopped before the last figure, see build/review/$$deck.out" >&2; \
+	        echo "review $$deck: ngspice stopped before the last figure, see $$dir/$$deck.out" >&2; \
 	        exit 1; \
 	    fi; \
 	done
