@@ -24,8 +24,6 @@ set num_threads=1
 set strict_errorhandling
 
 * ONE AC ANALYSIS A BIT
-* A missing vector makes every comparison false and leaves a let's old value in place, so each
-* check names the good case and quits in its else branch.
 foreach bit 0 1 2 3
   alter vb$bit acmag = 1
   ac lin 1 1meg 1meg

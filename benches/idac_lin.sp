@@ -46,8 +46,6 @@ set num_threads=1
 set strict_errorhandling
 
 * ONE OP A CODE
-* A missing vector makes every comparison false and leaves a let's old value in place, so each
-* check names the good case and quits in its else branch.
 let high = @vdd[dc]
 let iout = vector(32)*0
 let ioutb = vector(32)*0

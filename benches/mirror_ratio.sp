@@ -43,8 +43,6 @@ op
 set sim = $curplot
 setplot const
 
-* A missing vector makes every comparison false and leaves a let's old value in place, so each
-* check names the good case and quits in its else branch.
 * REFERENCES
 let vgs_mir_n_14 = {$sim}.v(g_mir_n_14) - {$sim}.v(vss)
 let vgs_mir_p_124 = {$sim}.v(vdd) - {$sim}.v(g_mir_p_124)

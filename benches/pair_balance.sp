@@ -49,8 +49,6 @@ set num_threads=1
 set strict_errorhandling
 
 * ONE AC ANALYSIS A PORT, ALL CELLS AT ONCE
-* A missing vector makes every comparison false and leaves a let's old value in place, so each
-* check names the good case and quits in its else branch.
 foreach port da db ga gb
   foreach cell ccp_n_abba ccp_n_abba2 ccp_p_abba
     alter v{$port}_$cell acmag = 1

@@ -67,8 +67,6 @@ op
 set sim = $curplot
 setplot const
 
-* A missing vector makes every comparison false and leaves a let's old value in place, so each
-* check names the good case and quits in its else branch.
 foreach cell ccp_n_abba ccp_n_abba2 ccp_p_abba
   let gm_$cell = ({$sim}.i(vdb_$cell) - {$sim}.i(vda_$cell) - imbalance_$cell)/step
   if (gm_$cell > 0) & (gm_$cell*0 = 0)

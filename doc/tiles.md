@@ -467,6 +467,15 @@ ports of the intended netlist and no others, each on a net of its own, no net wi
 substrate, and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring,
 every n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (below).
 
+### How the benches are written
+
+We write each bench as a plain ngspice deck, which signoff runs with its own models, corners and
+start file. Every deck sets `strict_errorhandling`, so that a failed analysis ends ngspice with exit
+code 1. A missing vector in ngspice makes every comparison false and leaves the old value of a `let`
+in place. Each check in a deck therefore names the good case in its `if` and quits with an error
+line in its `else` branch, and no figure is printed after a failed check. The array decks of
+`design/review/` follow the same rule.
+
 ## Second paths
 
 `tests/crosscheck.test` runs in `make test` and compares two kinds of figure with a second path on
