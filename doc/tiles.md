@@ -147,21 +147,33 @@ first, then the DAC's inner nets C0 to C4. Pins are met2 stubs at the cell's lef
 net's lowest track that carries drain or source current, else on its lowest track. Rail tracks run
 out to the ring's left side, which ties them.
 
-The drawing was compared with the schematic on the rc extraction of the same layouts. Scratch decks
-(not committed, and apart from the benches `mirror_ratio` and `idac_lin`) were run with `signoff
-sim` on a scratch configuration, with 5 uA a unit into G and S at ground, at tt and 27 C and at ss
-and ff at 0, 27 and 70 C:
+We compared the drawing with the schematic on the rc extraction of the same layouts. The decks
+`design/review/arrays_*.sp` feed 5 uA a unit into G, hold S on its supply and run the mirrors and
+the DAC at tt and 27 C and at ss and ff at 0, 27 and 70 C. `make review` runs them on the netlists
+that `signoff extract` writes, and `arrays_intended.sp` runs the intended netlists at tt and 27 C.
+These decks stand apart from the benches `mirror_ratio` and `idac_lin`. The figures below are those
+of `make review` at commit 2cf0e89.
 
-| cell | what was run | extracted, tt | extracted, worst | schematic, tt |
+| cell | what is run | extracted, tt | extracted, worst | intended, tt |
 |---|---|---|---|---|
-| `mir_n_14` | DB held at V(G), I(DB) / 4 I(G) - 1 | -0.0017 % | -0.0019 % (ff, 0 C) | 0 |
-| `mir_p_124` | DB and DC held at V(G), I(DB) / 2 I(G) - 1 and I(DC) / 4 I(G) - 1 | -0.0047 % and -0.0078 % | -0.0101 % on DC (ff, 70 C) | 0 |
+| `mir_n_14` | DB held at V(G), I(DB) / 4 I(G) - 1 | -0.0017 % | -0.0019 % (ff, 0 C) | below 1e-10 % |
+| `mir_p_124` | DB and DC held at V(G), I(DB) / 2 I(G) - 1 and I(DC) / 4 I(G) - 1 | -0.0047 % and -0.0078 % | -0.0101 % on DC (ff, 70 C) | below 1e-10 % |
 | `idac_n5` | OUT and OUTB at 0.7 V, 32 codes, DNL and INL against (I(31) - I(0)) / 31 | 0.0025 and 0.0023 LSB | 0.0028 and 0.0025 LSB (ss, 0 C) | 0.0018 and 0.0017 LSB |
 
-The wiring adds about 0.0007 LSB to the DAC's DNL at tt, against the limit of 0.1 LSB. With all
-bits on and 159 uA through S at tt, the mean source voltage of each bit's cell fingers lies between
-985 and 997 uV and the reference's at 1002 uV. The 0.54 mV at the lowest source piece of the
-extraction, across the feed's via and bar, is common to every finger.
+The wiring adds about 0.0007 LSB to the DAC's DNL at tt, against the limit of 0.1 LSB.
+
+`design/review/sources_tt.sp` runs the extracted DAC at tt and 27 C with all bits on and OUT at
+1.0 V, where 159 uA flow through S. We take the mean source voltage of each group of fingers.
+
+| fingers | mean source voltage (uV) |
+|---|---|
+| reference | 1023 |
+| bits 0 to 4 | 994, 1008, 984, 1000 and 998 |
+| lowest piece of S | 544 |
+
+The 544 uV of the lowest piece drop across the S pin's via and bar and are common to every finger.
+The fingers are found in the extraction by their terminal nets (`design/review/dac_fingers.tcl`),
+and `make review` writes the deck's list of source nodes from each new extraction.
 
 ## mirror: ratioed current mirror
 
@@ -432,9 +444,12 @@ adds about 0.0007 LSB. The other figures of the bench over the same six runs are
 | spread of I(OUT) + I(OUTB) over the codes | 3.8e-5 LSB | 9.0e-5 LSB (ff, 70 C) |
 
 The offset is the leakage of the off switches at 1.0 V. The LSB sits below the reference unit
-mainly because most cells' drains stand below the reference's, by up to 0.17 V. At tt and 0 C one
-cell finger at the reference's VGS of 0.747 V carries 0.5 % less at a VDS of 0.65 V than at 0.747 V
-(a scratch run of the kit's model), against an LSB 0.56 % low.
+mainly because most cells' drains stand below the reference's, by up to 0.17 V. We checked the size
+of this effect on the kit's model alone with `design/review/finger_tt0.sp` (`make review` at commit
+2cf0e89). At tt and 0 C a finger diode-connected at 2.5 uA, half the reference unit, sits at a VGS
+of 0.747 V, and a second finger on the same gate carries 0.50 % less with its drain at 0.65 V. At
+the same corner and commit the LSB of `idac_lin` is 0.55 % below the unit (`signoff sim signoff/tiles.toml
+idac_lin --corner tt --samples 0 --at temp=0`).
 
 The DAC's sizing was checked against idac_dnl_mc on the intended netlist alone, with `signoff sim
 signoff/tiles.toml idac_lin --schematic --corner tt --samples 30`. The worst of the 30 samples was
