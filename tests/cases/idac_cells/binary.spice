@@ -1,4 +1,4 @@
-* idac_n5 with a bit 2 finger that lacks its body node, written for tests/hand.test
+* idac_n5 in the form of an intended netlist, one unit a finger, written for tests/idac_cells.test
 .subckt idac_n5 G OUT OUTB B0 B1 B2 B3 B4 BN0 BN1 BN2 BN3 BN4 S VSS
 XA0 G G S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XC0_0 C0 G S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
@@ -43,5 +43,4 @@ XC4_15 C4 G S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
 XON4 OUT B4 C4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XOFF4 OUTB BN4 C4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XDUMMY0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
-XC2_9 C2 G S sky130_fd_pr__nfet_01v8_lvt
 .ends

@@ -24,7 +24,9 @@ runs of pair_balance that load the kit's models, and one threshold run), `tests/
 cell of 35 MIM units) and `tests/caparray.test` about 10 s (one Magic extraction of the leaf, two
 cells built by make and checked in a scratch copy, one `signoff extract` and one `signoff sim` at
 tt). `tests/hand.test` took 7.6 s (one `signoff sim` run of idac_lin on the intended netlist and
-one ngspice run that loads the kit's models).
+one ngspice run that loads the kit's models). That file is now `tests/idac_cells.test`. With its
+point on the extraction (one `signoff extract`, one more `signoff sim` run and one more ngspice
+run) it took about 28 s alone.
 
 ## Simulation runs
 

@@ -495,24 +495,38 @@ line in its `else` branch, and no figure is printed after a failed check. The ar
 
 `tests/crosscheck.test` runs in `make test` and compares two kinds of figure with a second path on
 `ccp_n_abba` and `ccp_p_abba` at tt. `tests/caparray.test` does the same for `cap_b4`, and
-`tests/hand.test` for the DNL of `idac_n5`.
+`tests/idac_cells.test` for the DNL of `idac_n5`.
 
 | figure | bench | second path |
 |---|---|---|
 | wiring capacitance of DA, DB, GA, GB of `ccp_n_abba` | 3.790, 3.796, 5.092, 5.066 fF (pair_balance on the extracted cell, less the same run with every extracted capacitor removed) | 3.783, 3.789, 5.090, 5.063 fF (sum of the extracted capacitors on the net) |
 | gm of `ccp_p_abba` at 27 C | 83.3 uS | 103.3 uS by the square law from the bench's VSG and the kit's threshold of one finger |
-| DNL of `idac_n5` at 27 C, OUT and OUTB at 0.1 V | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA (idac_lin on the intended netlist) | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA from the bit currents 2.8179, 5.4621, 10.9242, 21.8485 and 43.6970 uA |
+| DNL of `idac_n5`, intended netlist, tt, 27 C, OUT and OUTB at 0.1 V | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA (idac_lin with `--schematic`) | the same from a second simulation of the intended netlist, bit currents 2.8179, 5.4621, 10.9242, 21.8485 and 43.6970 uA |
+| DNL of `idac_n5`, rc extraction, ss, 0 C, OUT and OUTB at 1.0 V | -0.002972 LSB, INL 0.002423 LSB, LSB 4.9572 uA (idac_lin) | -0.002976 LSB, INL 0.002415 LSB, LSB 4.9572 uA from the cell fingers' currents 4.9681, 9.9132, 19.8300, 39.6545 and 79.3083 uA in one op of the extraction |
 | capacitance of B0 to B3 of `cap_b4` | 208.78, 417.48, 834.90, 1670.21 fF (cap_ratio) | 208.78, 417.48, 834.90, 1670.21 fF (units by hand from the kit's model, plus the extracted capacitors between T and the bit) |
 
 The square law reads high in moderate inversion, so the test allows 30 % there. The capacitance
 comparison must agree within 2 %.
 
-`tests/hand.test` computes the DAC's DNL from one operating point of the intended netlist with
-every bit on, loaded with the kit's models by ngspice itself. Each bit's current is the sum of the
-drain currents of its cell fingers, found by their nets (drain Ck, gate G, source S). The step
-into a code turns one bit on and the bits below it off, so each bit's DNL is its current less
-those of the bits below it, over the LSB, less one, and the INL follows from the sums of the bits
-of each code. At 0.1 V every cell is in triode. Bit 0, whose switches are twice as wide for their
-current, keeps more of its drain voltage and carries 3 % more than half of bit 1, which makes the
-DNL clearly non-zero. The test runs idac_lin through `signoff sim --schematic` at the same point and
-requires the DNL, its sign, the INL and the LSB to agree within 2 %.
+`tests/idac_cells.test` finds the DAC's cell fingers in a netlist by their terminal nets. A cell
+finger has its gate on G, one diffusion on S and the other on a cell net, which takes its bit from
+the on switch (gate Bk) that meets it. No cell net is known by name, and the pieces of a net in an
+rc extraction (NET__*) count as the net. The test runs one operating point with every bit on, wired
+as in idac_lin, in ngspice with the kit's combined models and signoff's start file, hsa mode
+included. Each bit's current is the sum of its cell fingers' drain currents. The step into a code
+turns one bit on and the bits below it off, so each bit's DNL is its current less those of the bits
+below it, over the LSB, less one. The INL follows from the sums of the bits of each code. Both paths
+simulate the same netlist with the same models, so only this arithmetic is independent of the
+bench.
+
+We run the comparison at two points.
+
+- resim-2.0 takes the intended netlist at tt and 27 C with OUT at 0.1 V, where every cell is in
+  triode. Bit 0, whose switches are twice as wide for their current, keeps more of its drain voltage
+  and carries 3 % more than half of bit 1, so the DNL is clearly non-zero. The DNL, its sign, the
+  INL and the LSB must agree within 2 %.
+- resim-3.0 takes the netlist that `signoff extract` writes, at ss and 0 C with OUT at the bench's
+  own 1.0 V, against idac_lin run by `signoff sim` on its extraction. Every cell is saturated there
+  and its current does not depend on the code, so one operating point gives every step. The signed
+  DNL must agree within 10 %, which a factor of 2 or a swapped sign fails, and the LSB within 1 %.
+  The two DNL figures differ by 0.14 %.
