@@ -94,10 +94,10 @@ fuzz:
 # next to a link to the kit's library and an ngspice start file that keeps one thread. The array
 # decks run in build/review/arrays on signoff's extraction and on the intended netlists, with the
 # start file of signoff's own runs. Its hsa compatibility mode moves the DAC's full scale by more
-# than the DNL being judged. A deck counts as run only when it printed its last figure, which is
-# named below after the first word of the deck's name.
+# than the DNL being judged. A deck counts as run only when ngspice ends without an error and the
+# deck printed its last figure, which is named below after the first word of the deck's name.
 STACKS   := $(sort $(basename $(notdir $(wildcard design/review/stack_*.sp))))
-PLAN     := $(STACKS) chop_master
+PLAN     := $(STACKS) $(sort $(basename $(notdir $(wildcard design/review/chop_*.sp))))
 ARRAYS   := $(filter-out $(PLAN),$(sort $(basename $(notdir $(wildcard design/review/*.sp)))))
 REVIEWED := mir_n_14 mir_p_124 idac_n5
 LAST_stack   := tail_slack_mv_85
@@ -105,8 +105,31 @@ LAST_chop    := tran_err_pct_vref_only_no_offset
 LAST_arrays  := inl_idac_n5_lsb
 LAST_sources := vs_feed_uv
 LAST_finger  := id_err_pct
+last_of = $(LAST_$(firstword $(subst _, ,$(1))))
+
+# $(call review_decks,FOLDER,DECKS) runs the decks in FOLDER and prints their figures. The stack
+# decks print only the lines of the headroom table.
+define review_decks
+for pair in $(foreach deck,$(2),$(deck):$(call last_of,$(deck))); do \
+    deck=$${pair%%:*}; last=$${pair#*:}; \
+    if (cd $(1) && ngspice -b $$deck.sp > $$deck.out 2>&1) && grep -q "^$$last = " $(1)/$$deck.out; then \
+        echo "review $$deck"; \
+        case $$deck in \
+        stack_*) grep -E '^(vgs_in_hi|stack_(avail|need|slack)|tail_(avail|slack))_mv_' $(1)/$$deck.out;; \
+        *) grep -E '^[a-z][a-z0-9_]* = [^ ]+$$' $(1)/$$deck.out;; \
+        esac; \
+    else \
+        echo "review $$deck: ngspice stopped before the last figure, see $(1)/$$deck.out" >&2; \
+        exit 1; \
+    fi; \
+done
+endef
 
 review:
+	@for deck in $(foreach deck,$(PLAN) $(ARRAYS),$(if $(call last_of,$(deck)),,$(deck))); do \
+	    echo "review $$deck: the Makefile names no last figure for this deck" >&2; \
+	    exit 1; \
+	done
 	@rm -rf build/review
 	@mkdir -p build/review/arrays/extracted build/review/arrays/intended
 	@cp $(PLAN:%=design/review/%.sp) design/review/stack_headroom.cir build/review/
@@ -118,6 +141,7 @@ review:
 	@printf '* written by make review\nset num_threads=1\n' > build/review/.spiceinit
 	@printf '* written by make review\nset num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' \
 	    > build/review/arrays/.spiceinit
+	@$(call review_decks,build/review,$(PLAN))
 	@if signoff extract -j 1 --out build/review/signoff --to build/review/arrays/extracted \
 	        signoff/tiles.toml $(REVIEWED) > build/review/extract.out 2>&1; then \
 	    echo "review extracted $(REVIEWED)"; \
@@ -127,24 +151,7 @@ review:
 	fi
 	@$(TCLSH) design/review/dac_fingers.tcl build/review/arrays/extracted/idac_n5.spice idac_n5 xidac_n5 \
 	    > build/review/arrays/dac_fingers.inc
-	@for pair in $(foreach deck,$(PLAN) $(ARRAYS),$(deck):$(LAST_$(firstword $(subst _, ,$(deck))))); do \
-	    deck=$${pair%%:*}; last=$${pair#*:}; \
-	    case " $(PLAN) " in *" $$deck "*) dir=build/review;; *) dir=build/review/arrays;; esac; \
-	    if [ -z "$$last" ]; then \
-	        echo "review $$deck: the Makefile names no last figure for this deck" >&2; \
-	        exit 1; \
-	    fi; \
-	    if (cd $$dir && ngspice -b $$deck.sp > $$deck.out 2>&1) && grep -q "^$$last = " $$dir/$$deck.out; then \
-	        echo "review $$deck"; \
-	        case $$deck in \
-	        stack_*) grep -E '^(vgs_in_hi|stack_(avail|need|slack)|tail_(avail|slack))_mv_' $$dir/$$deck.out;; \
-	        *) grep -E '^[a-z][a-z0-9_]* = [^ ]+$$' $$dir/$$deck.out;; \
-	        esac; \
-	    else \
-	        echo "review $$deck: ngspice stopped before the last figure, see $$dir/$$deck.out" >&2; \
-	        exit 1; \
-	    fi; \
-	done
+	@$(call review_decks,build/review/arrays,$(ARRAYS))
 
 wirecell: build
 	$(TCLSH) checks/wirecell.tcl ring_box VSS build/mag/ring_box.mag build/spice/ring_box.spice
