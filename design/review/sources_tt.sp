@@ -34,8 +34,8 @@ op
 * MEAN SOURCE VOLTAGE OF EACH GROUP OF FINGERS, AND THE PIECES OF S
 .include dac_fingers.inc
 
-* i(vs) is the current that leaves S for ground. vs_feed_uv is the lowest piece of S, which every
-* finger's current reaches through the S pin's via and bar.
+* i(vs) is the current that leaves S for ground. vs_feed is the lowest voltage on any piece of S,
+* the drop between the pin and the rest of the net that every finger shares.
 .control
 let vs_feed = 1
 foreach node $source_pieces
