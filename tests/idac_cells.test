@@ -115,6 +115,16 @@ test hand-1.13 {an intended netlist has no pieces of S} -body {
     dacfingers::source_pieces [file join $cases binary.spice] idac_n5
 } -returnCodes error -match glob -result {*net S of idac_n5 comes in no pieces}
 
+test hand-1.14 {the review deck's include averages each group's source nodes and lists the pieces of S} -body {
+    set lines [split [dacfingers::include [file join $cases extracted.spice] idac_n5 xidac_n5] \n]
+    set bit2 [lsearch -all -inline -glob $lines "let vs_bit2 = *"]
+    set listed 0
+    foreach line [lsearch -all -inline -glob $lines "set source_pieces = ( \$source_pieces *"] {
+        incr listed [expr {[llength $line] - 6}]
+    }
+    list [llength $bit2] [string match *v(xidac_n5.s__label13xt33)* [lindex $bit2 0]] [lindex $bit2 end] $listed
+} -result {2 1 {let vs_bit2 = vs_bit2/4} 32}
+
 # SECOND SIMULATIONS
 # ngspice runs with the start file of signoff's runs, hsa compatibility mode included, because
 # the DAC's full scale moves between modes by more than the DNL being compared.

@@ -43,7 +43,7 @@ foreach node $source_pieces
     let vs_feed = v($node)
   end
 end
-if (i(vs) > 0) & (vs_feed < 1) & (vs_reference > 0) & (vs_bit4 > 0)
+if (i(vs) > 0) & (vs_feed < 1) & (vs_reference > 0) & (vs_bit0 > 0) & (vs_bit1 > 0) & (vs_bit2 > 0) & (vs_bit3 > 0) & (vs_bit4 > 0)
 else
   echo Error: sources: no current through S or no source voltage
   quit 1
