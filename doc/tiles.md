@@ -152,7 +152,7 @@ We compared the drawing with the schematic on the rc extraction of the same layo
 the DAC at tt and 27 C and at ss and ff at 0, 27 and 70 C. `make review` runs them on the netlists
 that `signoff extract` writes, and `arrays_intended.sp` runs the intended netlists at tt and 27 C.
 These decks stand apart from the benches `mirror_ratio` and `idac_lin`. The figures below are those
-of `make review` at commit 2cf0e89.
+of `make review` at commit 96e43d1, which took 2 min 10 s on one core from a fresh clone.
 
 | cell | what is run | extracted, tt | extracted, worst | intended, tt |
 |---|---|---|---|---|
@@ -446,7 +446,7 @@ adds about 0.0007 LSB. The other figures of the bench over the same six runs are
 The offset is the leakage of the off switches at 1.0 V. The LSB sits below the reference unit
 mainly because most cells' drains stand below the reference's, by up to 0.17 V. We checked the size
 of this effect on the kit's model alone with `design/review/finger_tt0.sp` (`make review` at commit
-2cf0e89). At tt and 0 C a finger diode-connected at 2.5 uA, half the reference unit, sits at a VGS
+96e43d1). At tt and 0 C a finger diode-connected at 2.5 uA, half the reference unit, sits at a VGS
 of 0.747 V, and a second finger on the same gate carries 0.50 % less with its drain at 0.65 V. At
 the same corner and commit the LSB of `idac_lin` is 0.55 % below the unit (`signoff sim signoff/tiles.toml
 idac_lin --corner tt --samples 0 --at temp=0`).
