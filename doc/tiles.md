@@ -171,7 +171,8 @@ The wiring adds about 0.0007 LSB to the DAC's DNL at tt, against the limit of 0.
 | bits 0 to 4 | 994, 1008, 984, 1000 and 998 |
 | lowest piece of S | 544 |
 
-The 544 uV of the lowest piece drop across the S pin's via and bar and are common to every finger.
+The 544 uV of the lowest piece drop across the one resistor of 3.41 Ohm that joins the S pin to the
+rest of the net in the extraction, and every finger shares them.
 The fingers are found in the extraction by their terminal nets (`design/review/dac_fingers.tcl`),
 and `make review` writes the deck's list of source nodes from each new extraction.
 
