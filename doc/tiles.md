@@ -149,21 +149,34 @@ LEF stay as they were. Pins are met2 stubs at the cell's left edge, on each net'
 carries drain or source current, else on its lowest track. Rail tracks run out to the ring's left
 side, which ties them.
 
-The drawing was compared with the schematic on the rc extraction of the same layouts. Scratch decks
-(not committed, and apart from the benches `mirror_ratio` and `idac_lin`) were run with `signoff
-sim` on a scratch configuration, with 5 uA a unit into G and S at ground, at tt and 27 C and at ss
-and ff at 0, 27 and 70 C:
+We compared the drawing with the schematic on the rc extraction of the same layouts. The decks
+`design/review/arrays_*.sp` feed 5 uA a unit into G, hold S on its supply and run the mirrors and
+the DAC at tt and 27 C and at ss and ff at 0, 27 and 70 C. `make review` runs them on the netlists
+that `signoff extract` writes, and `arrays_intended.sp` runs the intended netlists at tt and 27 C.
+These decks stand apart from the benches `mirror_ratio` and `idac_lin`. The figures below are those
+of `make review` at commit 96e43d1, which took 2 min 10 s on one core from a fresh clone.
 
-| cell | what was run | extracted, tt | extracted, worst | schematic, tt |
+| cell | what is run | extracted, tt | extracted, worst | intended, tt |
 |---|---|---|---|---|
-| `mir_n_14` | DB held at V(G), I(DB) / 4 I(G) - 1 | -0.0017 % | -0.0019 % (ff, 0 C) | 0 |
-| `mir_p_124` | DB and DC held at V(G), I(DB) / 2 I(G) - 1 and I(DC) / 4 I(G) - 1 | -0.0047 % and -0.0078 % | -0.0101 % on DC (ff, 70 C) | 0 |
+| `mir_n_14` | DB held at V(G), I(DB) / 4 I(G) - 1 | -0.0017 % | -0.0019 % (ff, 0 C) | below 1e-10 % |
+| `mir_p_124` | DB and DC held at V(G), I(DB) / 2 I(G) - 1 and I(DC) / 4 I(G) - 1 | -0.0047 % and -0.0078 % | -0.0101 % on DC (ff, 70 C) | below 1e-10 % |
 | `idac_n5` | OUT and OUTB at 0.7 V, 32 codes, DNL and INL against (I(31) - I(0)) / 31 | 0.0025 and 0.0023 LSB | 0.0028 and 0.0025 LSB (ss, 0 C) | 0.0018 and 0.0017 LSB |
 
-The wiring adds about 0.0007 LSB to the DAC's DNL at tt, against the limit of 0.1 LSB. With all
-bits on and 159 uA through S at tt, the mean source voltage of each bit's cell fingers lies between
-985 and 997 uV and the reference's at 1002 uV. The 0.54 mV at the lowest source piece of the
-extraction, across the feed's via and bar, is common to every finger.
+The wiring adds about 0.0007 LSB to the DAC's DNL at tt, against the limit of 0.1 LSB.
+
+`design/review/sources_tt.sp` runs the extracted DAC at tt and 27 C with all bits on and OUT at
+1.0 V, where 159 uA flow through S. We take the mean source voltage of each group of fingers.
+
+| fingers | mean source voltage (uV) |
+|---|---|
+| reference | 1023 |
+| bits 0 to 4 | 994, 1008, 984, 1000 and 998 |
+| lowest piece of S | 544 |
+
+The 544 uV of the lowest piece drop across the one resistor of 3.41 Ohm that joins the S pin to the
+rest of the net in the extraction, and every finger shares them.
+The fingers are found in the extraction by their terminal nets (`design/review/dac_fingers.tcl`),
+and `make review` writes the deck's list of source nodes from each new extraction.
 
 ## mirror: ratioed current mirror
 
@@ -495,9 +508,12 @@ adds about 0.0007 LSB. The other figures of the bench over the same six runs are
 | spread of I(OUT) + I(OUTB) over the codes | 3.8e-5 LSB | 9.0e-5 LSB (ff, 70 C) |
 
 The offset is the leakage of the off switches at 1.0 V. The LSB sits below the reference unit
-mainly because most cells' drains stand below the reference's, by up to 0.17 V. At tt and 0 C one
-cell finger at the reference's VGS of 0.747 V carries 0.5 % less at a VDS of 0.65 V than at 0.747 V
-(a scratch run of the kit's model), against an LSB 0.56 % low.
+mainly because most cells' drains stand below the reference's, by up to 0.17 V. We checked the size
+of this effect on the kit's model alone with `design/review/finger_tt0.sp` (`make review` at commit
+96e43d1). At tt and 0 C a finger diode-connected at 2.5 uA, half the reference unit, sits at a VGS
+of 0.747 V, and a second finger on the same gate carries 0.50 % less with its drain at 0.65 V. At
+the same corner and commit the LSB of `idac_lin` is 0.55 % below the unit (`signoff sim signoff/tiles.toml
+idac_lin --corner tt --samples 0 --at temp=0`).
 
 The DAC's sizing was checked against idac_dnl_mc on the intended netlist alone, with `signoff sim
 signoff/tiles.toml idac_lin --schematic --corner tt --samples 30`. The worst of the 30 samples was
@@ -530,28 +546,51 @@ ports of the intended netlist and no others, each on a net of its own, no net wi
 substrate, and the ring's body on the supply net (the substrate and every p-tap for a p-tap ring,
 every n-tap and n-well for an n-tap ring). Ring closure is checked by `make check` (below).
 
+### How the benches are written
+
+We write each bench as a plain ngspice deck, which signoff runs with its own models, corners and
+start file. Every deck sets `strict_errorhandling`, so that a failed analysis ends ngspice with exit
+code 1. A missing vector in ngspice makes every comparison false and leaves the old value of a `let`
+in place. Each check in a deck therefore names the good case in its `if` and quits with an error
+line in its `else` branch, and no figure is printed after a failed check. The array decks of
+`design/review/` follow the same rule.
+
 ## Second paths
 
 `tests/crosscheck.test` runs in `make test` and compares two kinds of figure with a second path on
 `ccp_n_abba` and `ccp_p_abba` at tt. `tests/caparray.test` does the same for `cap_b4`, and
-`tests/hand.test` for the DNL of `idac_n5`.
+`tests/idac_cells.test` for the DNL of `idac_n5`.
 
 | figure | bench | second path |
 |---|---|---|
 | wiring capacitance of DA, DB, GA, GB of `ccp_n_abba` | 3.790, 3.796, 5.092, 5.066 fF (pair_balance on the extracted cell, less the same run with every extracted capacitor removed) | 3.783, 3.789, 5.090, 5.063 fF (sum of the extracted capacitors on the net) |
 | gm of `ccp_p_abba` at 27 C | 83.3 uS | 103.3 uS by the square law from the bench's VSG and the kit's threshold of one finger |
-| DNL of `idac_n5` at 27 C, OUT and OUTB at 0.1 V | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA (idac_lin on the intended netlist) | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA from the bit currents 2.8179, 5.4621, 10.9242, 21.8485 and 43.6970 uA |
+| DNL of `idac_n5`, intended netlist, tt, 27 C, OUT and OUTB at 0.1 V | -0.03278 LSB, INL 0.03073 LSB, LSB 2.7339 uA (idac_lin with `--schematic`) | the same from a second simulation of the intended netlist, bit currents 2.8179, 5.4621, 10.9242, 21.8485 and 43.6970 uA |
+| DNL of `idac_n5`, rc extraction, ss, 0 C, OUT and OUTB at 1.0 V | -0.002972 LSB, INL 0.002423 LSB, LSB 4.9572 uA (idac_lin) | -0.002976 LSB, INL 0.002415 LSB, LSB 4.9572 uA from the cell fingers' currents 4.9681, 9.9132, 19.8300, 39.6545 and 79.3083 uA in one op of the extraction |
 | capacitance of B0 to B3 of `cap_b4` | 208.78, 417.48, 834.90, 1670.21 fF (cap_ratio) | 208.78, 417.48, 834.90, 1670.21 fF (units by hand from the kit's model, plus the extracted capacitors between T and the bit) |
 
 The square law reads high in moderate inversion, so the test allows 30 % there. The capacitance
 comparison must agree within 2 %.
 
-`tests/hand.test` computes the DAC's DNL from one operating point of the intended netlist with
-every bit on, loaded with the kit's models by ngspice itself. Each bit's current is the sum of the
-drain currents of its cell fingers, found by their nets (drain Ck, gate G, source S). The step
-into a code turns one bit on and the bits below it off, so each bit's DNL is its current less
-those of the bits below it, over the LSB, less one, and the INL follows from the sums of the bits
-of each code. At 0.1 V every cell is in triode. Bit 0, whose switches are twice as wide for their
-current, keeps more of its drain voltage and carries 3 % more than half of bit 1, which makes the
-DNL clearly non-zero. The test runs idac_lin through `signoff sim --schematic` at the same point and
-requires the DNL, its sign, the INL and the LSB to agree within 2 %.
+`tests/idac_cells.test` finds the DAC's cell fingers in a netlist by their terminal nets. A cell
+finger has its gate on G, one diffusion on S and the other on a cell net, which takes its bit from
+the on switch (gate Bk) that meets it. No cell net is known by name, and the pieces of a net in an
+rc extraction (NET__*) count as the net. The test runs one operating point with every bit on, wired
+as in idac_lin, in ngspice with the kit's combined models and signoff's start file, hsa mode
+included. Each bit's current is the sum of its cell fingers' drain currents. The step into a code
+turns one bit on and the bits below it off, so each bit's DNL is its current less those of the bits
+below it, over the LSB, less one. The INL follows from the sums of the bits of each code. Both paths
+simulate the same netlist with the same models, so only this arithmetic is independent of the
+bench.
+
+We run the comparison at two points.
+
+- resim-2.0 takes the intended netlist at tt and 27 C with OUT at 0.1 V, where every cell is in
+  triode. Bit 0, whose switches are twice as wide for their current, keeps more of its drain voltage
+  and carries 3 % more than half of bit 1, so the DNL is clearly non-zero. The DNL, its sign, the
+  INL and the LSB must agree within 2 %.
+- resim-3.0 takes the netlist that `signoff extract` writes, at ss and 0 C with OUT at the bench's
+  own 1.0 V, against idac_lin run by `signoff sim` on its extraction. Every cell is saturated there
+  and its current does not depend on the code, so one operating point gives every step. The signed
+  DNL must agree within 10 %, which a factor of 2 or a swapped sign fails, and the LSB within 1 %.
+  The two DNL figures differ by 0.14 %.
