@@ -331,6 +331,47 @@ foreach {name message} [list \
     } -returnCodes error -match exact -result $message
 }
 
+# DEVICES THAT THE LAYOUT CHECKS WOULD COUNT AS DUMMIES
+foreach {name message} {
+    bad_ccp_gate_vss
+        "key nets, value {A {D DA G VSS S S} B {D DB G GB S S}}: the gate of device A is on the supply VSS, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_gate_vdd
+        "key nets, value {A {D DA G VDD S S} B {D DB G GB S S}}: the gate of device A is on the supply VDD, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_drain_source
+        "key nets, value {A {D DA G GA S S} B {D S G GB S S}}: device B has its drain and source on one net S, and the layout checks take such a device for a dummy"
+    bad_ccp_gate_key
+        "key nets, value {A {D DA G GA S S} B {D DB G VSS_PAIR S S}}: the gate of device B is on the supply VSS_PAIR, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_gate_inside
+        "key nets, value {A {D DA G VDD S S} B {D DB G VDD S S}}: the gate of device A is on the supply VDD, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_gate_inside_key
+        "key nets, value {A {D DA G VSS_IN S S} B {D DB G GB S S}}: the gate of device A is on the supply VSS_IN, and the layout checks take a device gated on its supply for a dummy"
+    bad_mir_supply_vdd
+        "key nets, value {A {D VDD G VDD S S} B {D DB G VDD S S}}: net VDD is the ring's supply, which only bodies and dummies take"
+    bad_mir_supply_inside
+        "key nets, value {A {D GM G GM S VSS_MIR} B {D OUT G GM S VSS_MIR}}: net VSS_MIR is the ring's supply, which only bodies and dummies take"
+    bad_cap_bottom_supply
+        "key bottom, value {B0 B1 VSS_CAP B3}: net VSS_CAP is used twice among top, bottom and supply"
+} {
+    test dict-dummy-$name "$name fails in one line" -body {
+        build $name
+    } -returnCodes error -match exact -result $message
+}
+
+# A source or drain on the supply, a gate on another rail or on the other device's drain, and a
+# gate on the source leave a device that conducts.
+foreach {name supply} {
+    ccp_n_source_vss  VSS
+    ccp_p_source_vdd  VDD
+    ccp_n_drain_vss   VSS
+    ccp_n_gate_other  VSS_PAIR
+    ccp_n_diode       VSS
+    ccp_n_gate_source VSS
+} {
+    test dict-active-$name "$name passes with supply $supply" -body {
+        dict get [build $name] supply
+    } -result $supply
+}
+
 # CAPARRAY
 test dict-cap-1.0 {binary 4 in 3 rows gets the point-symmetric pattern with bit 0 at the centre} -body {
     set complete [build cap_b4]

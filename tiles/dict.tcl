@@ -179,6 +179,19 @@ proc tiles::dict::Ccpair {raw leafcmd} {
 
     lassign [Enclosure $raw $leaf] inside supply
 
+    # devices that the layout checks would count as dummies
+    foreach letter $devices {
+        set drain [dict get $nets $letter D]
+        if {[dict get $nets $letter G] eq $supply} {
+            Fail nets $nets "the gate of device $letter is on the supply $supply, and the layout checks\
+                take a device gated on its supply for a dummy"
+        }
+        if {$drain eq [dict get $nets $letter S]} {
+            Fail nets $nets "device $letter has its drain and source on one net $drain, and the layout\
+                checks take such a device for a dummy"
+        }
+    }
+
     dict replace $raw fingers $fingers dummies $dummies ratio $ratio centroid $centroid \
         inside $inside supply $supply
 }

@@ -1,0 +1,3 @@
+prim ccpair  name bad_ccp_gate_inside  dev plvt_u  w 2.0  l 0.5  fingers 2  ratio {1 1}
+pattern {ABBA}  dummies 1  ring none  inside yes
+nets {A {D DA G VDD S S} B {D DB G VDD S S}}

@@ -1,0 +1,3 @@
+prim ccpair  name bad_ccp_gate_vss  dev nlvt_u  w 1.0  l 0.5  fingers 2  ratio {1 1}
+pattern {ABBA}  dummies 1  ring ptap
+nets {A {D DA G VSS S S} B {D DB G GB S S}}
