@@ -5,6 +5,7 @@ package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root checks extfile.tcl]
 
 proc stop {message} {
     puts "fuzz: fail: $message"
@@ -18,12 +19,8 @@ proc spill {path text} {
     close $channel
 }
 
-proc pick {list} {
-    lindex $list [expr {int(rand() * [llength $list])}]
-}
-
-proc between {low high} {
-    expr {$low + int(rand() * ($high - $low + 1))}
+proc plural {count one many} {
+    return "$count [expr {$count == 1 ? $one : $many}]"
 }
 
 # ARGUMENTS
@@ -36,13 +33,18 @@ foreach {name value} [list SEED $seed COUNT $count] {
         stop "$name=$value must be a whole number of at least 1"
     }
 }
+
+# TOOLS
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     stop "PDK_ROOT is not set"
+}
+set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+if {![file isfile $rcfile]} {
+    stop "no $rcfile"
 }
 foreach tool {magic signoff} {
     if {[auto_execok $tool] eq ""} {stop "$tool is not on PATH"}
 }
-set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 # SCRATCH LIBRARY
 set work [file join $root build fuzz]
@@ -52,87 +54,390 @@ foreach folder {tiles leaf} {
     file copy [file join $root $folder] [file join $work $folder]
 }
 source [file join $root tiles pattern.tcl]
+source [file join $root tiles grid.tcl]
+
+# RANDOM DRAWS
+# Every draw comes from Tcl's rand after srand(SEED), in a fixed order, so a seed gives the same
+# dicts on every run.
+proc pick {list} {
+    lindex $list [expr {int(rand() * [llength $list])}]
+}
+
+proc between {low high} {
+    expr {$low + int(rand() * ($high - $low + 1))}
+}
+
+proc chance {share} {
+    expr {rand() < $share}
+}
+
+# A net name not used before in the dict.
+proc fresh {} {
+    global serial
+    incr serial
+    return "[pick {N X OUT IN BIAS TAIL}]$serial"
+}
+
+# The supply key of a dict, or nothing for the ring's own name.
+proc renamed {rail} {
+    expr {[chance 0.25] ? "${rail}_[pick {A PAIR LOC 1}]" : ""}
+}
+
+proc other {rail} {
+    expr {$rail eq "VSS" ? "VDD" : "VSS"}
+}
+
+# The first pattern that the generator finds for the site counts in one of the row counts.
+proc arrange {counts tries} {
+    foreach rows $tries {
+        if {![catch {tiles::pattern::generate $counts $rows} pattern]} {
+            return [list $rows $pattern]
+        }
+    }
+    return {}
+}
+
+proc size {dev {prefix ""}} {
+    set unit [tiles::grid::unit $dev]
+    set words {}
+    foreach key {w l} {
+        lappend words "$prefix$key [string trimright [string trimright [dict get $unit $key] 0] .]"
+    }
+    return [join $words "  "]
+}
+
+proc options {supply {inside no}} {
+    set text ""
+    if {$supply ne ""} {append text "  supply $supply"}
+    if {$inside} {append text "  inside yes"}
+    return $text
+}
+
+set leaves {nmos {nlvt_u nlvt_l4 nlvt_w4 nnvt_u} pmos {plvt_u plvt_w4}}
+set taps {nmos ptap pmos ntap}
+set rails {nmos VSS pmos VDD}
+
+# A device gated on the supply or with its drain on its source is drawn to be refused. Without a
+# ring of its own a cell fails the ring check, so ring none is drawn only with a gate on the
+# supply.
+proc draw_ccpair {name} {
+    global leaves taps rails
+    set polarity [pick {nmos pmos}]
+    set dev [pick [dict get $leaves $polarity]]
+    set rail [dict get $rails $polarity]
+    set ring [dict get $taps $polarity]
+    set supply [renamed $rail]
+    set power [expr {$supply eq "" ? $rail : $supply}]
+
+    # pattern
+    set fingers [between 1 3]
+    set ratio [pick {{1 1} {1 1} {2 2} {1 2} {2 1} {1 3}}]
+    set rows [between 1 3]
+    if {$fingers == 1 && $ratio eq {1 1}} {
+        set fingers 2
+        set pattern {AB BA}
+    } else {
+        set found {}
+        while {![llength $found]} {
+            set found [arrange [lmap share $ratio {expr {$share * $fingers}}] [list $rows 1 2 3]]
+            if {![llength $found]} {incr fingers}
+        }
+        set pattern [lindex $found 1]
+    }
+
+    # wiring
+    lassign [list [fresh] [fresh] [fresh] [fresh] [fresh]] da db ga gb source
+    set wiring [pick {plain plain sources source_rail drain_rail shared_gate shared_drain diode cross
+        gate_source gate_other gate_rail gate_rail drain_source}]
+    set expect build
+    set inside no
+    switch -- $wiring {
+        sources {set nets [list A "D $da G $ga S $source" B "D $db G $gb S [fresh]"]}
+        source_rail {set nets [list A "D $da G $ga S $power" B "D $db G $gb S $power"]}
+        drain_rail {set nets [list A "D $power G $ga S $source" B "D $db G $gb S $source"]}
+        shared_gate {set nets [list A "D $da G $ga S $source" B "D $db G $ga S $source"]}
+        shared_drain {set nets [list A "D $da G $ga S $source" B "D $da G $gb S $source"]}
+        diode {set nets [list A "D $da G $da S $source" B "D $db G $da S $source"]}
+        cross {set nets [list A "D $da G $db S $source" B "D $db G $da S $source"]}
+        gate_source {set nets [list A "D $da G $source S $source" B "D $db G $gb S $source"]}
+        gate_other {
+            set gate [expr {$supply eq "" ? [other $rail] : $rail}]
+            set nets [list A "D $da G $gate S $source" B "D $db G $gb S $source"]
+        }
+        gate_rail {
+            set expect refuse
+            set nets [list A "D $da G $ga S $source" B "D $db G $gb S $source"]
+            foreach letter [pick {A B {A B}}] {
+                dict set nets $letter G $power
+            }
+            if {[chance 0.3]} {
+                set ring none
+                set inside yes
+            }
+        }
+        drain_source {
+            set expect refuse
+            set nets [list A "D $da G $ga S $source" B "D $db G $gb S $source"]
+            dict set nets [pick {A B}] D $source
+        }
+        default {set nets [list A "D $da G $ga S $source" B "D $db G $gb S $source"]}
+    }
+
+    set text "prim ccpair  name $name  dev $dev  [size $dev]  fingers $fingers  ratio {$ratio}\n"
+    append text "pattern {$pattern}  dummies [between 1 2]  ring $ring[options $supply $inside]\n"
+    append text "nets {$nets}\n"
+    list text $text wiring $wiring expect $expect
+}
+
+# Every terminal of a mirror but the bodies must stay off the supply, and every output must be
+# a net of its own.
+proc draw_mirror {name} {
+    global leaves taps rails
+    set polarity [pick {nmos pmos}]
+    set dev [pick [dict get $leaves $polarity]]
+    set rail [dict get $rails $polarity]
+    set ring [dict get $taps $polarity]
+    set supply [renamed $rail]
+    set power [expr {$supply eq "" ? $rail : $supply}]
+
+    # ratio and pattern
+    set devices [between 2 4]
+    set ratio [list [pick {1 1 2}]]
+    for {set k 1} {$k < $devices} {incr k} {
+        lappend ratio [between 1 4]
+    }
+    set fingers [between 1 2]
+    set rows [between 1 3]
+    set found {}
+    while {![llength $found]} {
+        set found [arrange [lmap share $ratio {expr {$share * $fingers}}] [list $rows 1 2 3 4]]
+        if {![llength $found]} {incr fingers}
+    }
+    lassign $found rows pattern
+    set arrangement [expr {[chance 0.5] ? "rows $rows" : "pattern {$pattern}"}]
+
+    # wiring
+    set gate [fresh]
+    set source [fresh]
+    set wiring [pick {plain plain plain plain plain plain gate_other source_rail gate_rail output_rail
+        drain_gate shared_output own_gate}]
+    set expect [expr {$wiring in {plain gate_other} ? "build" : "refuse"}]
+    set inside no
+    if {$wiring eq "gate_other"} {
+        set gate [expr {$supply eq "" ? [other $rail] : $rail}]
+    }
+    if {$wiring eq "gate_rail"} {
+        set gate $power
+    }
+    if {$wiring eq "source_rail"} {
+        set source $power
+        if {[chance 0.3]} {
+            set ring none
+            set inside yes
+        }
+    }
+    set nets [list A "D $gate G $gate S $source"]
+    set letters [lrange {A B C D} 1 $devices-1]
+    foreach letter $letters {
+        dict set nets $letter "D [fresh] G $gate S $source"
+    }
+    set last [lindex $letters end]
+    switch -- $wiring {
+        output_rail {dict set nets $last D $power}
+        drain_gate {dict set nets $last D $gate}
+        shared_output {dict set nets $last D [dict get $nets [lindex {A B} [expr {$devices > 2}]] D]}
+        own_gate {dict set nets $last G [fresh]}
+    }
+
+    set text "prim mirror  name $name  dev $dev  [size $dev]  fingers $fingers  ratio {$ratio}\n"
+    append text "$arrangement  dummies [between 1 2]  ring $ring[options $supply $inside]\n"
+    append text "nets {$nets}\n"
+    list text $text wiring $wiring expect $expect
+}
+
+# The DAC's nets are fixed, so it is drawn in size and leaves only. Sizes stay small, because
+# every bit doubles the cells.
+proc draw_idac {name} {
+    global leaves taps rails
+    set polarity [pick {nmos pmos}]
+    set dev [pick [dict get $leaves $polarity]]
+    set switch [pick [dict get $leaves $polarity]]
+    set ring [dict get $taps $polarity]
+    set supply [renamed [dict get $rails $polarity]]
+
+    set bits [between 1 3]
+    set fingers [between 1 2]
+    set rows [between 1 4]
+    set found {}
+    while {![llength $found]} {
+        set counts [list $fingers]
+        for {set k 0} {$k < $bits} {incr k} {
+            lappend counts [expr {$fingers << $k}]
+        }
+        set found [arrange $counts [list $rows 1 2 3 4]]
+        if {![llength $found]} {incr fingers}
+    }
+    lassign $found rows pattern
+    set cells [expr {[chance 0.7] ? "rows $rows" : "pattern {$pattern}"}]
+
+    set sizes {}
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend sizes [between 1 2]
+    }
+    set found {}
+    while {![llength $found]} {
+        set found [arrange [concat {*}[lmap size $sizes {list $size $size}]] [list [pick {2 4}] 2 4]]
+        if {![llength $found]} {set sizes [lmap size $sizes {expr {2 * $size}}]}
+    }
+    lassign $found switch_rows switch_pattern
+    set switches [expr {[chance 0.7] ? "switch_rows $switch_rows" : "switch_pattern {$switch_pattern}"}]
+
+    set text "prim idac  name $name  bits $bits  dev $dev  [size $dev]  fingers $fingers  $cells\n"
+    append text "switch $switch  [size $switch switch_]"
+    append text "  switch_fingers {$sizes}  $switches\n"
+    append text "dummies [between 1 2]  ring $ring[options $supply]\n"
+    list text $text wiring fixed expect build
+}
+
+# MIM units are large, so the arrays hold at most 8 units and a second ring of dummies only
+# around 4 or fewer.
+proc draw_caparray {name} {
+    set supply [renamed VSS]
+    set power [expr {$supply eq "" ? "VSS" : $supply}]
+
+    set found {}
+    while {![llength $found]} {
+        set given [pick {{binary 2} {binary 3} whole whole}]
+        if {$given eq "whole"} {
+            set given {}
+            foreach k [lrange {0 1 2} 0 [between 1 2]] {
+                lappend given [between 1 3]
+            }
+            set weights $given
+        } else {
+            set weights [lrange {1 2 4} 0 [lindex $given 1]-1]
+        }
+        set found [arrange $weights [list [between 1 3] 1 2 3]]
+    }
+    lassign $found rows pattern
+    set units [tcl::mathop::+ {*}$weights]
+    set dummies [expr {$units <= 4 && [chance 0.3] ? 2 : 1}]
+    set arrangement [expr {[chance 0.6] ? "rows $rows" : "pattern {$pattern}"}]
+
+    # wiring
+    set top [fresh]
+    set bottom [lmap weight $weights {fresh}]
+    set wiring [pick {plain plain plain plain plain bottom_twice bottom_top top_rail bottom_rail}]
+    set expect [expr {$wiring eq "plain" ? "build" : "refuse"}]
+    set last [expr {[llength $bottom] - 1}]
+    switch -- $wiring {
+        bottom_twice {lset bottom $last [lindex $bottom 0]}
+        bottom_top {lset bottom $last $top}
+        top_rail {set top $power}
+        bottom_rail {lset bottom $last $power}
+    }
+
+    set text "prim caparray  name $name  dev mim_u  [size mim_u]  weights {$given}  $arrangement\n"
+    append text "dummies $dummies  ring ptap[options $supply]  top $top  bottom {$bottom}\n"
+    list text $text wiring $wiring expect $expect
+}
+
+proc draw_ring {name} {
+    set ring [pick {ptap ntap}]
+    set rail [expr {$ring eq "ptap" ? "VSS" : "VDD"}]
+    set supply [renamed $rail]
+    set box [list [format %.3f [expr {[between 1 6000] * 0.005}]] \
+        [format %.3f [expr {[between 1 6000] * 0.005}]]]
+    set text "prim ring  name $name  ring $ring  box {$box}[options $supply]\n"
+    list text $text wiring bare expect build supply [expr {$supply eq "" ? $rail : $supply}]
+}
 
 # DICTS
-# A ccpair of either polarity with 1 to 3 rows, 1 to 3 fingers, ratio {1 1} or {2 2}, 1 or 2
-# dummies and one of three wirings, or a bare ring of a random box.
+set primitives {ccpair mirror idac caparray ring}
+set shares {ccpair 7 mirror 5 idac 3 caparray 3 ring 2}
+set wheel {}
+dict for {prim share} $shares {
+    lappend wheel {*}[lrepeat $share $prim]
+}
 expr {srand($seed)}
 set cells {}
-set supplies {}
+set drawn {}
 for {set i 1} {$i <= $count} {incr i} {
     set name fuzz${seed}_$i
-    if {rand() < 0.2} {
-        set ring [pick {ptap ntap}]
-        set box [list [format %.3f [expr {[between 200 6000] * 0.005}]] \
-            [format %.3f [expr {[between 200 6000] * 0.005}]]]
-        set text "prim ring  name $name  ring $ring  box {$box}\n"
-        dict set supplies $name [expr {$ring eq "ptap" ? "VSS" : "VDD"}]
-    } else {
-        lassign [pick {{nlvt_u 1.0 ptap VSS} {plvt_u 2.0 ntap VDD}}] dev w ring rail
-        set fingers [between 1 3]
-        set ratio [pick {1 2}]
-        set rows [between 1 3]
-        # The drawn row count is taken when the generator finds a centroid-true pattern for it,
-        # else the first of 1 to 3 rows where it finds one, else the next finger count. For one
-        # finger of ratio 1 it finds none, so that draw becomes two fingers as AB/BA.
-        set pattern ""
-        if {$ratio * $fingers == 1} {
-            set fingers 2
-            set pattern "AB BA"
-        }
-        while {$pattern eq "" && $fingers <= 6} {
-            set sites [expr {$ratio * $fingers}]
-            foreach tried [list $rows 1 2 3] {
-                if {![catch {tiles::pattern::generate [list $sites $sites] $tried} pattern]} break
-                set pattern ""
-            }
-            if {$pattern eq ""} {incr fingers}
-        }
-        if {$pattern eq ""} {
-            stop "no centroid-true pattern for ratio {$ratio $ratio} up to 6 fingers"
-        }
-        set nets [pick [list \
-            {A {D DA G GA S S} B {D DB G GB S S}} \
-            "A {D DA G GA S $rail} B {D DB G GB S $rail}" \
-            "A {D X G X S $rail} B {D Y G X S $rail}"]]
-        set text "prim ccpair  name $name  dev $dev  w $w  l 0.5  fingers $fingers  ratio {$ratio $ratio}\n"
-        append text "pattern {$pattern}  dummies [between 1 2]  ring $ring\n"
-        append text "nets {$nets}\n"
-    }
-    spill [file join $work cells $name.tcl] $text
+    set serial 0
+    set prim [pick $wheel]
+    set draw [draw_$prim $name]
+    dict set draw prim $prim
+    spill [file join $work cells $name.tcl] [dict get $draw text]
+    dict set drawn $name $draw
     lappend cells $name
 }
 
-# BUILD AND CHECK
-set built {}
-set checked {}
+# GENERATOR AND CHECK
+# A refusal is the dict rules' one line. A dict that they accept and that is then not drawn is
+# a fault of the generator, and counts as a survivor at the build.
+set results {}
+set unrun {}
 foreach cell $cells {
+    set prim [dict get $drawn $cell prim]
+    set label "$cell $prim ([dict get $drawn $cell wiring])"
+    set log [file join $work $cell.build.out]
     set env(CELL) $cell
-    set status [catch {
+    catch {
         exec magic -dnull -noconsole -rcfile $rcfile [file join $work tiles build.tcl] < /dev/null \
-            > [file join $work $cell.build.out] 2>@1
-    }]
+            > $log 2>@1
+    }
     unset env(CELL)
-    if {![file exists [file join $work build gds $cell.gds]]} {
-        puts "fuzz: $cell: not built, see build/fuzz/$cell.build.out"
+    set output [extfile::slurp $log]
+    set views [lmap {view extension} {mag mag spice spice gds gds} {file join $work build $view $cell.$extension}]
+    if {[regexp -line "^built $cell\$" $output] && [llength [lmap path $views {
+            expr {[file isfile $path] ? $path : [continue]}}]] == 3} {
+        dict set results $cell build built
+    } elseif {[regexp -line "^tiles: cells/$cell\\.tcl: (key .*)\$" $output -> line]} {
+        dict set results $cell build refused
+        dict set results $cell refusal $line
+        puts "$label: refused: $line"
+        continue
+    } else {
+        set line "magic stopped before the views were written"
+        regexp -line {^tiles: (.*)$} $output -> line
+        dict set results $cell build failed
+        dict set results $cell build_text $line
+        puts "$label: accepted and not built: $line"
         continue
     }
-    lappend built $cell
+
     set status [catch {
         exec [info nameofexecutable] [file join $root checks invariant.tcl] $cell \
-            [file join $work build gds $cell.gds] -work [file join $work check $cell] 2>@1
+            [lindex $views 2] -work [file join $work check $cell] 2>@1
     } output]
-    puts $output
-    if {!$status} {lappend checked $cell}
+    regsub {\n?child process exited abnormally$} $output {} output
+    spill [file join $work $cell.check.out] $output\n
+    set last [lindex [split [string trim $output] \n] end]
+    if {!$status && $last eq "check $cell: pass"} {
+        dict set results $cell check passed
+    } elseif {[regexp "^check $cell: fail: \\d+ violations?" $last]} {
+        set first [lsearch -inline -regexp [split $output \n] "^check $cell: (?!fail: )\\S+: (?!pass)"]
+        dict set results $cell check failed
+        dict set results $cell check_text [expr {$first eq "" ? $last : $first}]
+    } else {
+        dict set results $cell check unrun
+        lappend unrun "$cell make check: $last"
+    }
+    puts "$label: built, make check [dict get $results $cell check]"
 }
+set built [lmap cell $cells {expr {[dict get $results $cell build] eq "built" ? $cell : [continue]}}]
 
 # SIGN-OFF DRC AND LVS
-# signoff's lvs refuses a schematic without a device, so a bare ring's lvs is the wirecell check
-# that stands in for it in CI.
-set rings [lmap cell $built {expr {[dict exists $supplies $cell] ? $cell : [continue]}}]
-set config [file join $work fuzz.toml]
-set quoted [join [lmap cell $built {format {"%s"} $cell}] {, }]
-spill $config [format {kind = "analog"
+# The cells are judged in batches of 25, each by a configuration of its own, so that one run that
+# cannot finish leaves the other batches' results. Every cell gives signoff the port order of its
+# schematic.
+set batch 0
+for {set first 0} {$first < [llength $built]} {incr first 25} {
+    incr batch
+    set group [lrange $built $first [expr {$first + 24}]]
+    set quoted [join [lmap cell $group {format {"%s"} $cell}] {, }]
+    set text [format {kind = "analog"
 kit = "sky130"
 
 [library]
@@ -140,49 +445,157 @@ cells = [%s]
 layout = "build/fuzz/build/mag/{cell}.mag"
 mag_path = ["build/fuzz/leaf"]
 schematic = "build/fuzz/build/spice/{cell}.spice"
-parasitics = "rc"
 } $quoted]
-set signed {}
-if {[llength $built]} {
-    catch {exec signoff run build/fuzz/fuzz.toml --only drc,lvs > [file join $work signoff.out] 2>@1}
-    set report [file join $root build signoff fuzz report.json]
+    foreach cell $group {
+        if {[catch {extfile::subckt [extfile::slurp [file join $work build spice $cell.spice]] $cell} ports]} {
+            stop "build/fuzz/build/spice/$cell.spice: $ports"
+        }
+        append text [format "\n\[\[cell\]\]\nname = \"%s\"\nports = \"%s\"\n" $cell $ports]
+    }
+    set config fuzz_$batch
+    spill [file join $work $config.toml] $text
+    set report [file join $root build signoff $config report.json]
+    file delete -force $report
+    catch {exec signoff run build/fuzz/$config.toml --only drc,lvs > [file join $work $config.out] 2>@1}
     if {![file exists $report]} {
-        stop "signoff wrote no report, see build/fuzz/signoff.out"
+        stop "signoff wrote no report for build/fuzz/$config.toml, see build/fuzz/$config.out"
     }
-    set channel [open $report r]
-    set data [json::json2dict [read $channel]]
-    close $channel
-    set failed {}
+    file copy -force $report [file join $work $config.json]
+    if {[catch {json::json2dict [extfile::slurp $report]} data] || [catch {dict size $data}]} {
+        stop "the signoff report of build/fuzz/$config.toml cannot be read (build/fuzz/$config.json)"
+    }
+
+    # items
     foreach check {drc lvs} {
-        if {![dict exists $data checks $check items]} {
-            stop "the signoff report has no $check items, see build/fuzz/signoff.out"
+        if {[catch {dict get $data checks $check items} items] || ![llength $items]} {
+            stop "the signoff report of build/fuzz/$config.toml has no $check items"
         }
-        foreach item [dict get $data checks $check items] {
-            set cell [lindex [split [dict get $item name] /] 0]
-            if {$check eq "lvs" && $cell in $rings} continue
-            if {[dict get $item status] ne "pass"} {
-                dict lappend failed $cell "$check [dict get $item name]: [dict get $item text]"
+        set found {}
+        foreach item $items {
+            if {[catch {dict get $item name} item_name] || [catch {dict get $item status} status]} {
+                stop "the signoff report of build/fuzz/$config.toml has a $check item without name or status"
             }
+            set text [expr {[dict exists $item text] ? [dict get $item text] : ""}]
+            set cell [lindex [split $item_name /] 0]
+            if {$cell ni $group} {
+                if {$status ne "pass"} {
+                    lappend unrun "$config $check: $item_name $status: $text"
+                }
+                continue
+            }
+            dict lappend found $cell [list $status "$item_name: $text"]
         }
-    }
-    foreach cell $rings {
-        set status [catch {
-            exec [info nameofexecutable] [file join $root checks wirecell.tcl] $cell \
-                [dict get $supplies $cell] [file join $work build mag $cell.mag] \
-                [file join $work build spice $cell.spice] 2>@1
-        } output]
-        if {$status} {dict lappend failed $cell "lvs stand-in: $output"}
-    }
-    foreach cell $built {
-        if {[dict exists $failed $cell]} {
-            foreach line [dict get $failed $cell] {puts "fuzz: $cell: $line"}
-        } else {
-            lappend signed $cell
+        foreach cell $group {
+            if {$check eq "lvs" && [dict get $drawn $cell prim] eq "ring"} continue
+            if {![dict exists $found $cell]} {
+                dict set results $cell $check unrun
+                lappend unrun "$cell $check: the signoff report has no item for it"
+                continue
+            }
+            set outcome passed
+            foreach entry [dict get $found $cell] {
+                lassign $entry status text
+                if {$status eq "pass"} continue
+                if {$status eq "fail" && $outcome ne "unrun"} {
+                    if {$outcome eq "passed"} {dict set results $cell ${check}_text $text}
+                    set outcome failed
+                } elseif {$status ne "fail"} {
+                    set outcome unrun
+                    lappend unrun "$cell $check: $status $text"
+                }
+            }
+            dict set results $cell $check $outcome
         }
     }
 }
 
-set survivors [lmap cell $checked {expr {$cell in $signed ? $cell : [continue]}}]
-puts "fuzz: seed $seed, $count dicts: [llength $built] built, [llength $checked] passed make check,\
-    [llength $signed] passed drc and lvs, [llength $survivors] survived"
+# BARE RINGS
+# signoff's lvs refuses a schematic with no device, so a bare ring's lvs is the extraction check
+# that stands in for it in CI.
+foreach cell $built {
+    if {[dict get $drawn $cell prim] ne "ring"} continue
+    set status [catch {
+        exec [info nameofexecutable] [file join $root checks wirecell.tcl] $cell \
+            [dict get $drawn $cell supply] [file join $work build mag $cell.mag] \
+            [file join $work build spice $cell.spice] 2>@1
+    } output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    spill [file join $work $cell.wirecell.out] $output\n
+    set last [lindex [split [string trim $output] \n] end]
+    if {!$status && [string match "wirecell $cell: pass*" $last]} {
+        dict set results $cell lvs passed
+    } elseif {[string match "wirecell $cell: fail: *" $last]} {
+        dict set results $cell lvs failed
+        dict set results $cell lvs_text $last
+    } else {
+        dict set results $cell lvs unrun
+        lappend unrun "$cell lvs stand-in: $last"
+    }
+}
+
+# SUMMARY
+set lines [list "fuzz: seed $seed, [plural $count dict dicts], run folder build/fuzz"]
+set refusals {}
+set survivors {}
+set unexpected {}
+foreach prim [concat $primitives all] {
+    set tally [dict create drawn 0 refused 0 built 0 failed 0]
+    foreach check {check drc lvs} {
+        dict set tally $check {passed 0 failed 0}
+    }
+    foreach cell $cells {
+        if {$prim ne "all" && [dict get $drawn $cell prim] ne $prim} continue
+        dict incr tally drawn
+        dict incr tally [dict get $results $cell build]
+        foreach check {check drc lvs} {
+            if {[dict exists $results $cell $check] && [dict get $results $cell $check] ne "unrun"} {
+                dict set tally $check [dict get $results $cell $check] \
+                    [expr {[dict get $tally $check [dict get $results $cell $check]] + 1}]
+            }
+        }
+    }
+    set line "fuzz: $prim: [dict get $tally drawn] drawn, [dict get $tally refused] refused,\
+        [dict get $tally built] built, [dict get $tally failed] not built"
+    foreach check {check drc lvs} word {{make check} drc lvs} {
+        append line ", $word [dict get $tally $check passed] passed [dict get $tally $check failed] failed"
+    }
+    lappend lines $line
+}
+foreach cell $cells {
+    set label "$cell ([dict get $drawn $cell prim], [dict get $drawn $cell wiring])"
+    set expect [dict get $drawn $cell expect]
+    set build [dict get $results $cell build]
+    if {$build eq "refused"} {
+        lappend refusals "$label: [dict get $results $cell refusal]"
+        if {$expect ne "refuse"} {
+            lappend unexpected "fuzz: refused though drawn to be accepted: $label"
+        }
+        continue
+    }
+    if {$expect eq "refuse"} {
+        lappend unexpected "fuzz: accepted though drawn to be refused: $label"
+    }
+    if {$build eq "failed"} {
+        lappend survivors "fuzz: survivor $label, build: [dict get $results $cell build_text]"
+        continue
+    }
+    foreach check {check drc lvs} word {{make check} drc lvs} {
+        if {[dict exists $results $cell $check] && [dict get $results $cell $check] eq "failed"} {
+            lappend survivors "fuzz: survivor $label, $word: [dict get $results $cell ${check}_text]"
+        }
+    }
+}
+spill [file join $work refused.txt] [join [concat $refusals {{}}] \n]
+set names [lsort -unique [lmap line $survivors {lindex $line 2}]]
+lappend lines {*}$survivors {*}$unexpected
+foreach step $unrun {
+    lappend lines "fuzz: could not run: $step"
+}
+lappend lines "fuzz: seed $seed, [plural $count dict dicts]: [llength $refusals] refused,\
+    [llength $built] built, [plural [llength $names] survivor survivors]"
+spill [file join $work summary.txt] [join $lines \n]\n
+puts [join $lines \n]
+if {[llength $unrun]} {
+    stop "[plural [llength $unrun] step steps] could not run"
+}
 exit 0
