@@ -4,6 +4,7 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tiles dict.tcl]
+source [file join $here .. tiles grid.tcl]
 set cases [file join $here cases]
 
 # LEAF STUBS
@@ -370,6 +371,41 @@ foreach {name supply} {
     test dict-active-$name "$name passes with supply $supply" -body {
         dict get [build $name] supply
     } -result $supply
+}
+
+# PAIRS THAT THE LAYOUT CHECKS CAN COMPARE, AND THAT THE CHANNELS CAN CARRY
+foreach {name message} {
+    bad_ccp_swapped
+        "key nets, value {A {D X G Y S Z} B {D Z G Y S X}}: devices A and B have the same gate and diffusion nets, so the layout checks see one device with no partner to compare"
+    bad_ccp_parallel
+        "key nets, value {A {D X G Y S Z} B {D X G Y S Z}}: devices A and B have the same gate and diffusion nets, so the layout checks see one device with no partner to compare"
+    bad_ccp_rows_sources
+        "key nets, value {A {D DA G X S VSS} B {D DB G X S SB}}: devices A and B must have one source net in a pattern of more than one row, because each channel between rows carries one source track for both"
+} {
+    test dict-pair-$name "$name fails in one line" -body {
+        build $name
+    } -returnCodes error -match exact -result $message
+}
+
+foreach name {ccp_n_sources_row ccp_n_swapped_gate} {
+    test dict-pair-$name "$name passes" -body {
+        dict get [build $name] supply
+    } -result VSS
+}
+
+# Survivors of make fuzz SEED=7321 COUNT=200 at commit 7bb5f9c, refused since. Their leaves are
+# the library's own.
+foreach {name message} {
+    fuzz7321_47
+        "key nets, value {A {D TAIL1 G IN3 S X5} B {D N2 G X4 S TAIL6}}: devices A and B share no net, and the layout checks compare two devices only through a net that they share"
+    fuzz7321_136
+        "key nets, value {A {D IN1 G X3 S X5} B {D N2 G IN4 S BIAS6}}: devices A and B share no net, and the layout checks compare two devices only through a net that they share"
+    fuzz7321_142
+        "key nets, value {A {D BIAS1 G OUT3 S TAIL5} B {D BIAS2 G N4 S X6}}: devices A and B share no net, and the layout checks compare two devices only through a net that they share"
+} {
+    test dict-fuzz-$name "$name fails in one line" -body {
+        build $name tiles::grid::unit
+    } -returnCodes error -match exact -result $message
 }
 
 # CAPARRAY

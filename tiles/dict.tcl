@@ -192,6 +192,25 @@ proc tiles::dict::Ccpair {raw leafcmd} {
         }
     }
 
+    # devices that the layout checks can compare
+    set a [dict get $nets A]
+    set b [dict get $nets B]
+    if {![llength [lmap net [dict values $a] {expr {$net in [dict values $b] ? $net : [continue]}}]]} {
+        Fail nets $nets "devices A and B share no net, and the layout checks compare two devices only\
+            through a net that they share"
+    }
+    if {[dict get $a G] eq [dict get $b G] && [lsort [list [dict get $a D] [dict get $a S]]] eq
+            [lsort [list [dict get $b D] [dict get $b S]]]} {
+        Fail nets $nets "devices A and B have the same gate and diffusion nets, so the layout checks\
+            see one device with no partner to compare"
+    }
+
+    # one source track between rows
+    if {[llength [tiles::pattern::rows $pattern]] > 1 && [dict get $a S] ne [dict get $b S]} {
+        Fail nets $nets "devices A and B must have one source net in a pattern of more than one row,\
+            because each channel between rows carries one source track for both"
+    }
+
     dict replace $raw fingers $fingers dummies $dummies ratio $ratio centroid $centroid \
         inside $inside supply $supply
 }

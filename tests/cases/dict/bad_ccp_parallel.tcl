@@ -1,0 +1,3 @@
+prim ccpair  name bad_ccp_parallel  dev nlvt_u  w 1.0  l 0.5  fingers 4  ratio {1 1}
+pattern {ABBA BAAB}  dummies 1  ring ptap
+nets {A {D X G Y S Z} B {D X G Y S Z}}
