@@ -106,10 +106,13 @@ proc size {dev {prefix ""}} {
     return [join $words "  "]
 }
 
-proc options {supply {inside no}} {
+# The optional keys: supply, inside where it is needed, and now and then inside or centroid at
+# their accepted values where the primitive takes them.
+proc options {supply inside takes} {
     set text ""
     if {$supply ne ""} {append text "  supply $supply"}
-    if {$inside} {append text "  inside yes"}
+    if {$inside || ("inside" in $takes && [chance 0.1])} {append text "  inside yes"}
+    if {"centroid" in $takes && [chance 0.1]} {append text "  centroid yes"}
     return $text
 }
 
@@ -117,9 +120,9 @@ set leaves {nmos {nlvt_u nlvt_l4 nlvt_w4 nnvt_u} pmos {plvt_u plvt_w4}}
 set taps {nmos ptap pmos ntap}
 set rails {nmos VSS pmos VDD}
 
-# A device gated on the supply or with its drain on its source is drawn to be refused. Without a
-# ring of its own a cell fails the ring check, so ring none is drawn only with a gate on the
-# supply.
+# A pair that the layout checks could not compare, a device gated on the supply or with its drain
+# on its source, and sources apart over more than one row are drawn to be refused. Without a ring
+# of its own a cell fails the ring check, so ring none is drawn only with a gate on the supply.
 proc draw_ccpair {name} {
     global leaves taps rails
     set polarity [pick {nmos pmos}]
@@ -130,16 +133,19 @@ proc draw_ccpair {name} {
     set power [expr {$supply eq "" ? $rail : $supply}]
 
     # pattern
-    set fingers [between 1 3]
-    set ratio [pick {{1 1} {1 1} {2 2} {1 2} {2 1} {1 3}}]
-    set rows [between 1 3]
+    set fingers [between 1 6]
+    set ratio [pick {{1 1} {1 1} {2 2} {1 2} {2 1} {1 3} {3 3} {1 4} {4 4}}]
+    while {$fingers > 1 && $fingers * [tcl::mathop::+ {*}$ratio] > 48} {
+        incr fingers -1
+    }
+    set rows [between 1 4]
     if {$fingers == 1 && $ratio eq {1 1}} {
         set fingers 2
         set pattern {AB BA}
     } else {
         set found {}
         while {![llength $found]} {
-            set found [arrange [lmap share $ratio {expr {$share * $fingers}}] [list $rows 1 2 3]]
+            set found [arrange [lmap share $ratio {expr {$share * $fingers}}] [list $rows 1 2 3 4]]
             if {![llength $found]} {incr fingers}
         }
         set pattern [lindex $found 1]
@@ -147,12 +153,18 @@ proc draw_ccpair {name} {
 
     # wiring
     lassign [list [fresh] [fresh] [fresh] [fresh] [fresh]] da db ga gb source
-    set wiring [pick {plain plain sources source_rail drain_rail shared_gate shared_drain diode cross
-        gate_source gate_other gate_rail gate_rail drain_source}]
-    set expect build
+    set wiring [pick {plain plain plain source_rail drain_rail shared_gate shared_drain diode cross
+        gate_source gate_other sources sources_apart swapped parallel gate_rail drain_source}]
+    set expect [expr {$wiring in {sources_apart swapped parallel} ? "refuse" : "build"}]
     set inside no
     switch -- $wiring {
-        sources {set nets [list A "D $da G $ga S $source" B "D $db G $gb S [fresh]"]}
+        sources {
+            if {[llength $pattern] > 1} {set expect refuse}
+            set nets [list A "D $da G $ga S $source" B "D $db G $ga S [fresh]"]
+        }
+        sources_apart {set nets [list A "D $da G $ga S $source" B "D $db G $gb S [fresh]"]}
+        swapped {set nets [list A "D $da G $ga S $source" B "D $source G $ga S $da"]}
+        parallel {set nets [list A "D $da G $ga S $source" B "D $da G $ga S $source"]}
         source_rail {set nets [list A "D $da G $ga S $power" B "D $db G $gb S $power"]}
         drain_rail {set nets [list A "D $power G $ga S $source" B "D $db G $gb S $source"]}
         shared_gate {set nets [list A "D $da G $ga S $source" B "D $db G $ga S $source"]}
@@ -184,7 +196,7 @@ proc draw_ccpair {name} {
     }
 
     set text "prim ccpair  name $name  dev $dev  [size $dev]  fingers $fingers  ratio {$ratio}\n"
-    append text "pattern {$pattern}  dummies [between 1 2]  ring $ring[options $supply $inside]\n"
+    append text "pattern {$pattern}  dummies [between 1 3]  ring $ring[options $supply $inside {inside centroid}]\n"
     append text "nets {$nets}\n"
     list text $text wiring $wiring expect $expect
 }
@@ -201,16 +213,19 @@ proc draw_mirror {name} {
     set power [expr {$supply eq "" ? $rail : $supply}]
 
     # ratio and pattern
-    set devices [between 2 4]
-    set ratio [list [pick {1 1 2}]]
+    set devices [between 2 5]
+    set ratio [list [pick {1 1 2 3}]]
     for {set k 1} {$k < $devices} {incr k} {
         lappend ratio [between 1 4]
     }
-    set fingers [between 1 2]
-    set rows [between 1 3]
+    set fingers [between 1 3]
+    while {$fingers > 1 && $fingers * [tcl::mathop::+ {*}$ratio] > 40} {
+        incr fingers -1
+    }
+    set rows [between 1 4]
     set found {}
     while {![llength $found]} {
-        set found [arrange [lmap share $ratio {expr {$share * $fingers}}] [list $rows 1 2 3 4]]
+        set found [arrange [lmap share $ratio {expr {$share * $fingers}}] [list $rows 1 2 3 4 5 6]]
         if {![llength $found]} {incr fingers}
     }
     lassign $found rows pattern
@@ -237,7 +252,7 @@ proc draw_mirror {name} {
         }
     }
     set nets [list A "D $gate G $gate S $source"]
-    set letters [lrange {A B C D} 1 $devices-1]
+    set letters [lrange {A B C D E} 1 $devices-1]
     foreach letter $letters {
         dict set nets $letter "D [fresh] G $gate S $source"
     }
@@ -250,13 +265,14 @@ proc draw_mirror {name} {
     }
 
     set text "prim mirror  name $name  dev $dev  [size $dev]  fingers $fingers  ratio {$ratio}\n"
-    append text "$arrangement  dummies [between 1 2]  ring $ring[options $supply $inside]\n"
+    append text "$arrangement  dummies [between 1 3]  ring $ring[options $supply $inside {inside centroid}]\n"
     append text "nets {$nets}\n"
     list text $text wiring $wiring expect $expect
 }
 
-# The DAC's nets are fixed, so it is drawn in size and leaves only. Sizes stay small, because
-# every bit doubles the cells.
+# The DAC's nets are fixed, so it is drawn in size and leaves only. One finger gives the reference
+# and bit 0 one site each, for which the generator finds no pattern, so the least is two. Rows
+# hold at most 16 cells or 24 switches, because every bit doubles the cells.
 proc draw_idac {name} {
     global leaves taps rails
     set polarity [pick {nmos pmos}]
@@ -265,16 +281,20 @@ proc draw_idac {name} {
     set ring [dict get $taps $polarity]
     set supply [renamed [dict get $rails $polarity]]
 
-    set bits [between 1 3]
-    set fingers [between 1 2]
-    set rows [between 1 4]
+    set bits [between 1 5]
+    set fingers [expr {$bits > 3 ? 2 : [pick {2 2 4}]}]
+    set least [expr {max(1, ($fingers << $bits) / 16)}]
+    set tries [list [between $least [expr {$least + 3}]]]
+    for {set rows $least} {$rows <= $least + 5} {incr rows} {
+        lappend tries $rows
+    }
     set found {}
     while {![llength $found]} {
         set counts [list $fingers]
         for {set k 0} {$k < $bits} {incr k} {
             lappend counts [expr {$fingers << $k}]
         }
-        set found [arrange $counts [list $rows 1 2 3 4]]
+        set found [arrange $counts $tries]
         if {![llength $found]} {incr fingers}
     }
     lassign $found rows pattern
@@ -282,11 +302,14 @@ proc draw_idac {name} {
 
     set sizes {}
     for {set k 0} {$k < $bits} {incr k} {
-        lappend sizes [between 1 2]
+        lappend sizes [between 1 3]
     }
     set found {}
     while {![llength $found]} {
-        set found [arrange [concat {*}[lmap size $sizes {list $size $size}]] [list [pick {2 4}] 2 4]]
+        set sites [expr {2 * [tcl::mathop::+ {*}$sizes]}]
+        set least [expr {max(2, 2 * (($sites + 47) / 48))}]
+        set found [arrange [concat {*}[lmap size $sizes {list $size $size}]] \
+            [list [pick [list $least [expr {$least + 2}]]] $least [expr {$least + 2}] [expr {$least + 4}]]]
         if {![llength $found]} {set sizes [lmap size $sizes {expr {2 * $size}}]}
     }
     lassign $found switch_rows switch_pattern
@@ -295,33 +318,33 @@ proc draw_idac {name} {
     set text "prim idac  name $name  bits $bits  dev $dev  [size $dev]  fingers $fingers  $cells\n"
     append text "switch $switch  [size $switch switch_]"
     append text "  switch_fingers {$sizes}  $switches\n"
-    append text "dummies [between 1 2]  ring $ring[options $supply]\n"
+    append text "dummies [between 1 3]  ring $ring[options $supply no inside]\n"
     list text $text wiring fixed expect build
 }
 
-# MIM units are large, so the arrays hold at most 8 units and a second ring of dummies only
-# around 4 or fewer.
+# MIM units are large, so the arrays hold at most 31 units and a second ring of dummies only
+# around 6 or fewer.
 proc draw_caparray {name} {
     set supply [renamed VSS]
     set power [expr {$supply eq "" ? "VSS" : $supply}]
 
     set found {}
     while {![llength $found]} {
-        set given [pick {{binary 2} {binary 3} whole whole}]
+        set given [pick {{binary 2} {binary 3} {binary 4} {binary 5} whole whole whole}]
         if {$given eq "whole"} {
             set given {}
-            foreach k [lrange {0 1 2} 0 [between 1 2]] {
+            foreach k [lrange {0 1 2 3} 0 [between 1 3]] {
                 lappend given [between 1 3]
             }
             set weights $given
         } else {
-            set weights [lrange {1 2 4} 0 [lindex $given 1]-1]
+            set weights [lrange {1 2 4 8 16} 0 [lindex $given 1]-1]
         }
         set found [arrange $weights [list [between 1 3] 1 2 3]]
     }
     lassign $found rows pattern
     set units [tcl::mathop::+ {*}$weights]
-    set dummies [expr {$units <= 4 && [chance 0.3] ? 2 : 1}]
+    set dummies [expr {$units <= 6 && [chance 0.3] ? 2 : 1}]
     set arrangement [expr {[chance 0.6] ? "rows $rows" : "pattern {$pattern}"}]
 
     # wiring
@@ -338,7 +361,7 @@ proc draw_caparray {name} {
     }
 
     set text "prim caparray  name $name  dev mim_u  [size mim_u]  weights {$given}  $arrangement\n"
-    append text "dummies $dummies  ring ptap[options $supply]  top $top  bottom {$bottom}\n"
+    append text "dummies $dummies  ring ptap[options $supply no centroid]  top $top  bottom {$bottom}\n"
     list text $text wiring $wiring expect $expect
 }
 
@@ -346,15 +369,15 @@ proc draw_ring {name} {
     set ring [pick {ptap ntap}]
     set rail [expr {$ring eq "ptap" ? "VSS" : "VDD"}]
     set supply [renamed $rail]
-    set box [list [format %.3f [expr {[between 1 6000] * 0.005}]] \
-        [format %.3f [expr {[between 1 6000] * 0.005}]]]
-    set text "prim ring  name $name  ring $ring  box {$box}[options $supply]\n"
+    set box [list [format %.3f [expr {[between 1 12000] * 0.005}]] \
+        [format %.3f [expr {[between 1 12000] * 0.005}]]]
+    set text "prim ring  name $name  ring $ring  box {$box}[options $supply no {}]\n"
     list text $text wiring bare expect build supply [expr {$supply eq "" ? $rail : $supply}]
 }
 
 # DICTS
 set primitives {ccpair mirror idac caparray ring}
-set shares {ccpair 7 mirror 5 idac 3 caparray 3 ring 2}
+set shares {ccpair 8 mirror 5 idac 3 caparray 4 ring 2}
 set wheel {}
 dict for {prim share} $shares {
     lappend wheel {*}[lrepeat $share $prim]
@@ -429,9 +452,8 @@ foreach cell $cells {
 set built [lmap cell $cells {expr {[dict get $results $cell build] eq "built" ? $cell : [continue]}}]
 
 # SIGN-OFF DRC AND LVS
-# The cells are judged in batches of 25, each by a configuration of its own, so that one run that
-# cannot finish leaves the other batches' results. Every cell gives signoff the port order of its
-# schematic.
+# signoff judges the cells in batches of 25, each under a configuration of its own, so that a run
+# that times out costs one batch. Every cell gives signoff the port order of its schematic.
 set batch 0
 for {set first 0} {$first < [llength $built]} {incr first 25} {
     incr batch
