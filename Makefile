@@ -32,7 +32,7 @@ help:
 	@echo "make build     build every view under build/ only (GDS stays there)"
 	@echo "make test      library, build and layout tests, bench selftests and second-path comparisons"
 	@echo "make check    centroid, dummy and ring checks of every built cell, read from its GDS"
-	@echo "make fuzz     SEED=n COUNT=m random valid dicts through the checks and signoff drc and lvs"
+	@echo "make fuzz     SEED=n COUNT=m random dicts of every primitive through the dict rules, the checks and signoff drc and lvs"
 	@echo "make review    run the stack headroom decks of design/review in build/review"
 	@echo "make wirecell  extraction check of the bare ring, standing in for signoff's lvs there"
 	@echo "make signoff   signoff run on each configuration in signoff/"
@@ -84,7 +84,8 @@ check: build
 	    $(TCLSH) checks/invariant.tcl $$cell build/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
-# A score for reviews, not a gate: random valid dicts built and run through the checks, drc and lvs.
+# A score for reviews, not a gate: random dicts of every primitive through the dict rules, the checks,
+# drc and lvs. It fails only where a step could not run.
 SEED  ?= 1
 COUNT ?= 10
 fuzz:

@@ -358,14 +358,78 @@ given.
 
 ### Random dicts
 
-`make fuzz SEED=n COUNT=m` draws m random valid dicts from the seed (ccpairs of either polarity
-with 1 to 3 rows, 1 to 3 fingers, ratio 1 or 2, 1 or 2 dummies and three kinds of wiring, and bare
-rings of random size), builds them in a copy of the library under `build/fuzz`, and runs each
-through `make check`'s check and `signoff run --only drc,lvs` on a configuration written for the
-draw. A bare ring takes `checks/wirecell.tcl` in place of signoff's lvs. The last line counts the
-survivors. It is a score for reviews and not a CI gate. `make fuzz SEED=1 COUNT=20` gave 20
-built, 20 passed the check and 20 passed drc and lvs. Where the pattern generator finds no
-centroid-true pattern for a draw (one finger of ratio 1, or three), the draw takes one finger more.
+`make fuzz SEED=n COUNT=m` draws m dicts with Tcl's `srand(SEED)` and `rand()`, so that a seed gives
+the same dicts on every run of one commit. It writes them to `build/fuzz/cells` and passes each
+through the stages below in a copy of the library under `build/fuzz`. Every primitive is drawn, in
+the shares 8 ccpair, 5 mirror, 3 idac, 4 caparray and 2 ring. Pairs, mirrors and DACs are drawn in
+both polarities with every MOS leaf of each, and rings as p-tap and n-tap.
+
+| primitive | sizes drawn |
+|---|---|
+| ccpair | 1 to 6 fingers (at most 48 sites), ratio 1:1, 2:2, 1:2, 2:1, 1:3, 3:3, 1:4 or 4:4, 1 to 4 rows, 1 to 3 dummies |
+| mirror | 2 to 5 devices, a reference of 1 to 3 units and outputs of 1 to 4, 1 to 3 fingers (at most 40 sites), `rows` or `pattern`, 1 to 3 dummies |
+| idac | 1 to 5 bits, 2 or 4 fingers (2 above three bits), 1 to 3 switch fingers a bit (doubled where no switch pattern exists), at most 16 cells or 24 switches a row, `rows` or `pattern` for both, 1 to 3 dummies |
+| caparray | `binary` 2 to 5, or 2 to 4 whole weights of 1 to 3, 1 to 3 rows, one ring of dummy units (two around 6 units or fewer) |
+| ring | a p-tap or n-tap ring around a box of 0.005 to 60 um on each side |
+
+Where the generator finds no pattern for the drawn rows, the draw tries other row counts and then
+more fingers (new weights for a capacitor array). One dict in four renames its supply with the
+`supply` key, and one in ten sets `inside yes` or `centroid yes` where the primitive takes them. We
+draw no `centroid no`, because the centroid check then fails by design, and `ring none` only where
+the dict must be refused, because a cell without its own ring fails the ring check on its own.
+
+The nets are drawn as wirings. A pair is wired plain, with its sources on the supply, one drain on
+the supply, a shared gate, a shared drain, one device's drain on the other's gate (one way, or both
+ways as a latch), a gate on its source, a gate on a rail that is not its supply, or with separate
+sources. Its dict must be refused where a gate is on the supply (also with `ring none`), a drain is
+on its own source, the two devices share no net or have the same gate and diffusion nets, or the
+sources differ in a pattern of more than one row. A mirror is wired plain or with its gate on a rail
+that is not its supply, and must be refused with its gate, source or an output on the supply (also
+with `ring none`), an output on the gate, an output on another device's drain, or a device whose
+gate is not the reference's. A capacitor array must be refused with its top plate or a bottom plate
+on the supply, a bottom plate on the top plate, or two bottom plates on one net. The DAC's nets are
+fixed. The summary names every dict that was refused though drawn to be accepted, or accepted though
+drawn to be refused.
+
+| stage | passed | failed |
+|---|---|---|
+| dict rules | the dict is refused in one line, kept in `build/fuzz/refused.txt` | (a refusal is a pass of the generator) |
+| build | `tiles/build.tcl` prints "built NAME" and writes every view | an accepted dict that is not built, a survivor |
+| make check | `checks/invariant.tcl` passes | it reports violations, a survivor |
+| drc | every signoff drc item of the cell passes | an item fails, a survivor |
+| lvs | every signoff lvs item passes, or `checks/wirecell.tcl` on a bare ring | an item or the stand-in fails, a survivor |
+
+A survivor is a dict that the rules accept and that is then not built or fails a check, drc or lvs.
+Each survivor is listed by name with its stage and the first line of its failure. signoff judges the
+built cells in batches of 25 with `--only drc,lvs`, each cell with the port order of its schematic.
+The run is a score, so survivors leave the exit status at 0. It exits 1 only where a step could not
+run: a missing tool or kit, no signoff report, a report that is no JSON or has no drc or lvs items,
+an item that signoff could not judge, a built cell without an item, or a check that ends without a
+pass or a count of violations. `tests/fuzz.test` plants each of these with a stand-in signoff on
+PATH (`tests/cases/fuzz/signoff`) or a planted fault, among them
+`tests/faults/dict_no_dummy_rule.patch`, which serves that test alone.
+
+`make fuzz SEED=7321 COUNT=200` at commit 96dc8ec took 6 min 34 s of wall time on our shared 8-core
+machine and gave no survivor.
+
+| primitive | drawn | refused | built | make check passed, failed | drc passed, failed | lvs passed, failed | survivors |
+|---|---|---|---|---|---|---|---|
+| ccpair | 72 | 30 | 42 | 42, 0 | 42, 0 | 42, 0 | 0 |
+| mirror | 52 | 19 | 33 | 33, 0 | 33, 0 | 33, 0 | 0 |
+| idac | 22 | 0 | 22 | 22, 0 | 22, 0 | 22, 0 | 0 |
+| caparray | 36 | 13 | 23 | 23, 0 | 23, 0 | 23, 0 | 0 |
+| ring | 18 | 0 | 18 | 18, 0 | 18, 0 | 18, 0 | 0 |
+| all | 200 | 62 | 138 | 138, 0 | 138, 0 | 138, 0 | 0 |
+
+Every refusal was of a dict drawn to be refused. The first draw of the new fuzz, at commit 7bb5f9c,
+left three survivors, all pairs with separate sources that shared no net. `fuzz7321_47` and
+`fuzz7321_136` failed the centroid check ("no matched group to compare"), and `fuzz7321_142`, in two
+rows, failed it and drc too (met1.2 at three places in the channel between its rows). In scratch
+runs of `signoff run --only drc,lvs`, a pair with a shared gate and separate sources failed drc the
+same way in two rows (`bad_ccp_rows_sources`) and passed in one row (`ccp_n_sources_row`). The dict
+rules now refuse a pair whose devices share no net, whose devices have the same gate and diffusion
+nets, and whose sources differ over more than one row. These dicts and the three survivors are tests
+in `tests/dict.test`.
 
 ## Figures
 
