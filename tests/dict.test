@@ -4,6 +4,7 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tiles dict.tcl]
+source [file join $here .. tiles grid.tcl]
 set cases [file join $here cases]
 
 # LEAF STUBS
@@ -328,6 +329,82 @@ foreach {name message} [list \
 ] {
     test dict-bad-$name "$name fails in one line" -body {
         build $name
+    } -returnCodes error -match exact -result $message
+}
+
+# DEVICES THAT THE LAYOUT CHECKS WOULD COUNT AS DUMMIES
+foreach {name message} {
+    bad_ccp_gate_vss
+        "key nets, value {A {D DA G VSS S S} B {D DB G GB S S}}: the gate of device A is on the supply VSS, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_gate_vdd
+        "key nets, value {A {D DA G VDD S S} B {D DB G GB S S}}: the gate of device A is on the supply VDD, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_drain_source
+        "key nets, value {A {D DA G GA S S} B {D S G GB S S}}: device B has its drain and source on one net S, and the layout checks take such a device for a dummy"
+    bad_ccp_gate_key
+        "key nets, value {A {D DA G GA S S} B {D DB G VSS_PAIR S S}}: the gate of device B is on the supply VSS_PAIR, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_gate_inside
+        "key nets, value {A {D DA G VDD S S} B {D DB G VDD S S}}: the gate of device A is on the supply VDD, and the layout checks take a device gated on its supply for a dummy"
+    bad_ccp_gate_inside_key
+        "key nets, value {A {D DA G VSS_IN S S} B {D DB G GB S S}}: the gate of device A is on the supply VSS_IN, and the layout checks take a device gated on its supply for a dummy"
+    bad_mir_supply_vdd
+        "key nets, value {A {D VDD G VDD S S} B {D DB G VDD S S}}: net VDD is the ring's supply, which only bodies and dummies take"
+    bad_mir_supply_inside
+        "key nets, value {A {D GM G GM S VSS_MIR} B {D OUT G GM S VSS_MIR}}: net VSS_MIR is the ring's supply, which only bodies and dummies take"
+    bad_cap_bottom_supply
+        "key bottom, value {B0 B1 VSS_CAP B3}: net VSS_CAP is used twice among top, bottom and supply"
+} {
+    test dict-dummy-$name "$name fails in one line" -body {
+        build $name
+    } -returnCodes error -match exact -result $message
+}
+
+# A source or drain on the supply, a gate on another rail or on the other device's drain, and a
+# gate on the source leave a device that conducts.
+foreach {name supply} {
+    ccp_n_source_vss  VSS
+    ccp_p_source_vdd  VDD
+    ccp_n_drain_vss   VSS
+    ccp_n_gate_other  VSS_PAIR
+    ccp_n_diode       VSS
+    ccp_n_gate_source VSS
+} {
+    test dict-active-$name "$name passes with supply $supply" -body {
+        dict get [build $name] supply
+    } -result $supply
+}
+
+# PAIRS THAT THE LAYOUT CHECKS CAN COMPARE, AND THAT THE CHANNELS CAN CARRY
+foreach {name message} {
+    bad_ccp_swapped
+        "key nets, value {A {D X G Y S Z} B {D Z G Y S X}}: devices A and B have the same gate and diffusion nets, so the layout checks see one device with no partner to compare"
+    bad_ccp_parallel
+        "key nets, value {A {D X G Y S Z} B {D X G Y S Z}}: devices A and B have the same gate and diffusion nets, so the layout checks see one device with no partner to compare"
+    bad_ccp_rows_sources
+        "key nets, value {A {D DA G X S VSS} B {D DB G X S SB}}: devices A and B must have one source net in a pattern of more than one row, because each channel between rows carries one source track for both"
+} {
+    test dict-pair-$name "$name fails in one line" -body {
+        build $name
+    } -returnCodes error -match exact -result $message
+}
+
+foreach name {ccp_n_sources_row ccp_n_swapped_gate} {
+    test dict-pair-$name "$name passes" -body {
+        dict get [build $name] supply
+    } -result VSS
+}
+
+# Survivors of make fuzz SEED=7321 COUNT=200 at commit 7bb5f9c, refused since. Their leaves are
+# the library's own.
+foreach {name message} {
+    fuzz7321_47
+        "key nets, value {A {D TAIL1 G IN3 S X5} B {D N2 G X4 S TAIL6}}: devices A and B share no net, and the layout checks compare two devices only through a net that they share"
+    fuzz7321_136
+        "key nets, value {A {D IN1 G X3 S X5} B {D N2 G IN4 S BIAS6}}: devices A and B share no net, and the layout checks compare two devices only through a net that they share"
+    fuzz7321_142
+        "key nets, value {A {D BIAS1 G OUT3 S TAIL5} B {D BIAS2 G N4 S X6}}: devices A and B share no net, and the layout checks compare two devices only through a net that they share"
+} {
+    test dict-fuzz-$name "$name fails in one line" -body {
+        build $name tiles::grid::unit
     } -returnCodes error -match exact -result $message
 }
 

@@ -179,6 +179,38 @@ proc tiles::dict::Ccpair {raw leafcmd} {
 
     lassign [Enclosure $raw $leaf] inside supply
 
+    # devices that the layout checks would count as dummies
+    foreach letter $devices {
+        set drain [dict get $nets $letter D]
+        if {[dict get $nets $letter G] eq $supply} {
+            Fail nets $nets "the gate of device $letter is on the supply $supply, and the layout checks\
+                take a device gated on its supply for a dummy"
+        }
+        if {$drain eq [dict get $nets $letter S]} {
+            Fail nets $nets "device $letter has its drain and source on one net $drain, and the layout\
+                checks take such a device for a dummy"
+        }
+    }
+
+    # devices that the layout checks can compare
+    set a [dict get $nets A]
+    set b [dict get $nets B]
+    if {![llength [lmap net [dict values $a] {expr {$net in [dict values $b] ? $net : [continue]}}]]} {
+        Fail nets $nets "devices A and B share no net, and the layout checks compare two devices only\
+            through a net that they share"
+    }
+    if {[dict get $a G] eq [dict get $b G] && [lsort [list [dict get $a D] [dict get $a S]]] eq
+            [lsort [list [dict get $b D] [dict get $b S]]]} {
+        Fail nets $nets "devices A and B have the same gate and diffusion nets, so the layout checks\
+            see one device with no partner to compare"
+    }
+
+    # one source track between rows
+    if {[llength [tiles::pattern::rows $pattern]] > 1 && [dict get $a S] ne [dict get $b S]} {
+        Fail nets $nets "devices A and B must have one source net in a pattern of more than one row,\
+            because each channel between rows carries one source track for both"
+    }
+
     dict replace $raw fingers $fingers dummies $dummies ratio $ratio centroid $centroid \
         inside $inside supply $supply
 }
