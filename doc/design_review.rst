@@ -278,6 +278,80 @@ cell and the core's sizes, and they join this table with the issues that build t
        ss 0 C and ff 70 C with 95 mV of slack. A gain-boosted fold cascode aims at 0.2 %, and an
        ideal booster gave 0.15 to 0.17 %.
      - Not covered yet: issue 11 (THD split, gm_thd at every corner).
+   * - 30
+     - The kit's tech file has no irouter style for Magic's maze router, and a minimal style of
+       our own found no route and crashed Magic. Hand-typed route points shorted two ports in
+       the study's compacted variant.
+     - M
+     - Block wires are route lists generated from the net list and a track assignment, with a
+       spacing check before anything is painted.
+     - Not covered yet: signoff's lvs and drc of each block cell, with the block's layout (no
+       issue filed yet).
+   * - 31
+     - Two inside pairs at one height in one ring, one inner dummy deleted, passed the dummy
+       check, because rows were keyed by ring and y span only.
+     - S
+     - Rows are taken per primitive instance and split at any gap wider than an empty site.
+     - Item 1 of "Review of the library (issue 18)" below, with its tests in
+       ``tests/checks.test``. Not covered yet: ``make check`` on the block.
+   * - 32
+     - A pair and its tail mirror of one model and size share the tail node, and the centroid
+       check failed the study's cell on "DA and S lie 14.8 um apart".
+     - S
+     - Groups are taken within the innermost primitive instance (finding 34 corrects the first
+       fix, which took the top cell's instances).
+     - Item 2 of "Review of the library (issue 18)" below, with its tests in
+       ``tests/checks.test``. Not covered yet: ``make check`` on gm_core with a planted fault.
+   * - 33
+     - With ``ring none`` an array leaves its spur lane empty, so the DAC's middle rows of a
+       tall array in a shared ring lie more than 15 um from a tap.
+     - M
+     - The block draws spurs or tap rows tied to its own ring.
+     - Not covered yet: signoff's drc (LU.2) of gm_tune, with the block's layout (no issue filed
+       yet).
+   * - 34
+     - Inside gm_top a scope of the top cell's instances puts the 17 tiles of gm_core into one
+       scope. The M1 fingers of two tiles share leaf and gate INP on sources of their own, so
+       they form 136 matched pairs a tile pitch apart.
+     - S
+     - The build records the box of every primitive instance at any depth (a 235/4 boundary
+       from each cell's fixed box), and a gate belongs to the innermost box that holds it.
+     - ``tests/checks.test`` checks-scope-twice and checks-scope-twice-moved (a composite placed
+       twice, two levels deep). Not covered yet: ``make check`` on gm_top.
+   * - 35
+     - A fixed leg of 4.0/0.5 fingers held at the VGS of a 1.0/4.0 unit diode drifts against its
+       ratio at 27 C by -4.7 % at 0 C and +6.2 % at 70 C at 1 uA a unit, which moves trimmed gm
+       by +5.1 % at 70 C.
+     - S
+     - The trim DAC's fixed part is drawn from the DAC's own unit leaf, about 130 MOS more, and
+       the tuning cell's budget runs the same drift between master and core tiles.
+     - Not covered yet: issue 19 (gm_tune) and issue 20 (gm_trim at 0 and 70 C).
+   * - 36
+     - A 2,048-point THD record of a 900 MOS block costs at least 66 s a run, and the locked
+       thd and thd_mc rows on schematic and extraction make 24 to 35 core-minutes on top of
+       finding 26's 65.
+     - S
+     - gm_thd starts gm_top from an operating point with the clock held and records 8 periods of
+       64 points. The hand analysis counts every transient's points and runs against the
+       60 core-minutes.
+     - Not covered yet: issue 11 (``sizing.tcl``, gm_thd) and ``doc/ci-time.md`` per landing.
+   * - 37
+     - A tap row joined to the ring at both ends gives the ring two holes, and one tied through
+       metal alone has no hole, so both fail the ring check.
+     - M
+     - Spurs only, from one side of the ring into lanes that the placer reserves, each ending
+       short of the far side.
+     - The arrays' spurs in ``tiles/ring.tcl``, with ``make check`` passing ``idac_n5`` and the
+       planted fault ``idac_spur_loose`` caught. Not covered yet: ``make check`` and signoff's
+       drc of the block.
+   * - 38
+     - Two antiparallel MR halves with one gate fall into one group once the check sorts
+       diffusion nets, and the check finds no matched group.
+     - M
+     - MR is a ``ccpair`` of two series halves through a middle node, each of twice MR's W/L,
+       and gm_op sums the halves.
+     - Not covered yet: issue 11 (``sizes.tcl``, the gm_core schematic, gm_op) and ``make check``
+       on gm_core.
 
 Second review of the plan (issue 8)
 -----------------------------------
@@ -580,3 +654,118 @@ DA couples 0.61 fF to S and 0.94 fF to VSS while DB couples 0.86 and 0.69 fF (``
 of the layout of commit 8aecd08). The totals agree within 0.2 %, which is what pair_balance
 judges, and the coupling between A's and B's nets is equal (GA to DB 0.037 fF, GB to DA
 0.038 fF).
+
+Review of the library (issue 18)
+--------------------------------
+
+The library with its three arrays was tried as a new user would, on scratch copies: held-out
+pairs, mirrors, DACs and capacitor arrays of our own dicts, bad dicts, broken scripts, a random
+draw of 200 dicts and the layout checks on broken copies. Ten cases did not hold. Each is fixed at
+its cause and kept as a test, a planted fault or a named run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Two inside pairs (``ring none inside yes``) at one height in one ring, 2 um apart, with
+       the right dummy of the left pair deleted, passed as "1 row, a dummy at both ends of
+       each". Rows were keyed by ring and y span only.
+     - Every built cell carries a fixed box, which Magic writes as a 235/4 boundary, so the
+       GDS holds the box of each primitive instance at any depth and the leaves' site boxes.
+       A row is taken within the innermost instance and split at any gap wider than an empty
+       site. Cap rows and columns are split in the same way.
+     - ``tests/checks.test`` checks-scope-two-pairs and checks-scope-two-pairs-end (the row end
+       is named), checks-gap-one-site and checks-gap-past-site (an empty site and one 5 nm step
+       more), checks-gap_narrow_wide and checks-gap_wide_narrow (both orders), ``checks-grid_*``,
+       checks-cap-gap-one-site and checks-cap-gap-past-site.
+   * - 2
+     - A pair and its 1:2 tail mirror of one model and size in one ring, the pair's source on
+       the mirror's output drain, failed with "the centroids of DA and S lie 14.8405 um apart"
+       (6.8659 um in the test's own placement).
+     - Centroid groups are taken within the innermost primitive instance that holds each gate or
+       cap unit, at any depth. A gate in two boxes that do not nest, or in no site box, fails.
+     - ``tests/checks.test`` checks-scope-pair-tail, checks-scope-nested and
+       checks-scope-nested-order, checks-scope-twice and checks-scope-twice-moved (a composite of
+       the pair and the mirror placed twice in a top cell, two levels deep, with a unit moved by
+       one step failing by half a step), checks-scope-overlap, checks-scope-no-site and
+       checks-scope-no-boundary. Every cell of ``cells/`` and the seven planted faults keep
+       their results in ``make check`` and ``signoff run signoff/tiles.toml``.
+   * - 3
+     - ``prim ccpair name e9 dev nlvt_u ... nets {A {D DA G VSS S S} B {D DB G GB S S}}`` passed
+       drc and lvs and failed ``make check`` ("no matched group"), and so did its plvt twin with
+       ``G VDD``. The check takes a device gated on its supply, or with its drain on its source,
+       for a dummy.
+     - The ccpair dict refuses both on one line of key ``nets``, for rings ptap, ntap and none,
+       with the supply from the device type or the ``supply`` key. The mirror, the DAC and the
+       capacitor array already keep the rule.
+     - ``tests/dict.test`` ``dict-dummy-*`` (nine refusals, with mirror and caparray twins) and
+       ``dict-active-*`` (the nearest accepted pairs, a source on the supply among them).
+   * - 4
+     - ``make wirecell`` named VSS for every bare ring. An n-tap ``ring_box`` failed the target
+       ("VSS is not a port") while ``checks/wirecell.tcl`` passed it with VDD.
+     - The target runs the stand-in on every cell of ``cells/`` whose dict is a bare ring, each
+       with the supply of its validated dict (``checks/rings.tcl`` lists them). It checks every
+       ring before it fails, and fails on a dict that does not validate or on no bare ring.
+     - ``tests/make.test`` make-wirecell-ptap, -ntap, -supply (``supply VSSA``), -each (two
+       rings and a pair), -untied, -none, -bad-dict and -garbled-dict.
+   * - 5
+     - Only ``mirror_swap`` touched the arrays among the planted faults.
+     - ``idac_spur_loose`` leaves out the piece that joins the middle tap spur of ``idac_n5`` to
+       its ring, a loose tap strip that drc and lvs pass and the ring check names.
+       ``cap_unit_step`` exchanges a bit-1 unit of ``cap_b4`` with the bit-3 unit one site to its
+       right. A cap_b4 dummy cannot take part, because every dummy stands at a row or column end.
+     - ``signoff run signoff/tiles.toml``, faults 7 of 7. ``tests/checks.test``
+       checks-hand-cap-step, where the check reads 7.1750 um against the hand figure
+       11.48 / 2 + 11.48 / 8 um.
+   * - 6
+     - ``make fuzz`` drew 170 pairs and 30 rings in three wirings, so the dict of item 3 lay
+       outside the draw, and it called dicts that passed "survived".
+     - ``checks/fuzz.tcl`` draws every primitive with shared nets, a supply on each terminal and
+       a drain on another device's gate, counts refusals, builds and each stage's passes and
+       failures per primitive, lists each survivor (a dict accepted and then failed), and exits
+       1 only where a step could not run. Its first draw of seed 7321 left three pairs whose
+       devices share no net, and the one in two rows failed met1.2 as well. The dict now refuses
+       devices that share no net, devices with the same gate and diffusion nets, and separate
+       sources over more than one row.
+     - ``tests/fuzz.test`` (20 tests: arguments, tools, a seed-549 summary, each stage's failure
+       through a stand-in signoff or a planted patch) and ``tests/dict.test`` ``dict-fuzz-*`` (the
+       three survivors) and ``dict-pair-*``. ``make fuzz SEED=7321 COUNT=200`` at commit
+       96635fe: 200 drawn, 62 refused, 138 built, 138 passed make check, drc and lvs, no
+       survivor, 5 min 5 s.
+   * - 7
+     - The datasheet's drawing section gave ``mir_n_14``, ``mir_p_124`` and ``idac_n5`` figures
+       from scratch decks that were not committed, source voltages of 985 to 997 uV and a 0.5 %
+       figure from a scratch run of the kit's model.
+     - The decks are committed in ``design/review`` and ``make review`` runs every one of them,
+       the array decks on the netlists of ``signoff extract`` in ngspice's hsa mode, and
+       requires each deck's last figure. The datasheet names the run and takes its numbers:
+       bits at 984 to 1008 uV and the reference at 1023 uV.
+     - ``make review``, 2 min 12 s on the merged tree, outside CI. ``tests/review.test`` for the
+       target's judgement.
+   * - 8
+     - ``tests/hand.test`` ran the intended netlist again at OUT = 0.1 V, where every cell is in
+       triode, and called it a hand calculation. Only the DNL arithmetic was independent.
+     - The file is ``tests/idac_cells.test`` and the rerun is named a second simulation. A new
+       point takes one all-bits-on operating point of the extracted ``idac_n5`` at the bench's
+       1.0 V, ss and 0 C, sums the cell fingers by drain net, and compares the DNL with
+       ``idac_lin`` through ``signoff sim`` on the extraction: -0.002976 LSB both ways.
+     - ``tests/idac_cells.test`` resim-2.0, resim-3.0, resim-1.0 and resim-1.1 (the tolerance
+       just passed both ways, a factor of 2 and a swapped sign), hand-1.3 to hand-1.14.
+   * - 9
+     - ``benches/selftest/caparray.tcl`` computed its expected err_pct with a copy of the
+       bench's formula, so a wrong definition would pass both.
+     - The expected figures are constants worked by hand, with the arithmetic of the
+       just-past-limit and bit-0 cases beside them.
+     - ``benches/selftest/caparray.tcl``, 13 cases. A scratch copy of the bench without its
+       abs() failed four of them.
+   * - 10
+     - Centroid messages on ``idac_n5`` named anonymous nets such as ``a_2000_7546#``.
+     - Each inner net of an array (C0 to C4 of the DAC) carries a plain met2 label on its lowest
+       track, not a port, so the ports, the LEF and lvs are unchanged.
+     - ``tests/checks.test`` checks-idac-named (a bit-0 cell finger moved by one step is named
+       by C0).

@@ -17,7 +17,7 @@ The views in `mag/`, `spice/` and `lef/` are generated and committed; each names
 |---|---|
 | `make` | builds every view of every cell from source and updates `mag/`, `spice/` and `lef/` |
 | `make test` | runs the library's tests, the build and layout tests, the bench selftests and the second-path comparisons |
-| `make check` | runs the centroid, dummy and ring checks on the GDS of every cell |
+| `make check` | runs the centroid, dummy and ring checks on the GDS of every cell, each primitive instance on its own |
 | `make fuzz SEED=n COUNT=m` | draws m random dicts of every primitive and counts, per primitive, the refusals and the passes and failures of the build, the checks, drc and lvs |
 | `make help` | lists the other targets (`leaves`, `build`, `review`, `wirecell`, `signoff`, `clean`) |
 

@@ -78,6 +78,14 @@ at both ends of every row. An empty site (`.`) holds a dummy too. Dummies have g
 drain on the ring's supply. The intended netlist holds one instance a finger, dummies included. A
 ccpair has exactly the devices A and B.
 
+The dict refuses a pair that the layout checks could not judge. The checks take a device with its
+gate on the supply, or with its drain on its source, for a dummy, and they compare two devices only
+through a net that they share, so such pairs are refused, and so are two devices with the same gate
+and diffusion nets. A pattern of more than one row needs one source net for A and B, because each
+channel between rows carries a single source track for both. Pairs with sources of their own are
+drawn in one row. In two rows they failed met1.2 in the channel and the centroid check in a draw of
+`make fuzz`, and the drawing does not handle that case yet.
+
 | port | function |
 |---|---|
 | `DA`, `DB` | drains of A and B |
@@ -412,9 +420,11 @@ right, which parts the centroids by 1.50 / 2 + 1.50 / 8 = 0.9375 um, and the che
 
 ### Planted faults
 
-Each fault is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` applies to a copy of
-the project. The copy is rebuilt with `make -B build`, and `make check` must fail with the line
-given.
+Each fault below is a patch in `tests/faults/` that `signoff run signoff/tiles.toml` applies to a
+copy of the project. The copy is rebuilt with `make -B build`, and `make check` must fail with the
+line given. One more patch there, `dict_no_dummy_rule`, is planted by `tests/fuzz.test` alone: it
+takes the dummy rule out of the ccpair dict, and the draw must then report the pairs that it lets
+through.
 
 | fault | the patch | `make check` reports |
 |---|---|---|
@@ -486,7 +496,8 @@ PATH (`tests/cases/fuzz/signoff`) or a planted fault, among them
 `tests/faults/dict_no_dummy_rule.patch`, which serves that test alone.
 
 `make fuzz SEED=7321 COUNT=200` at commit 96dc8ec took 6 min 34 s of wall time on our shared 8-core
-machine and gave no survivor.
+machine and gave no survivor. The same draw at commit 96635fe, where the checks take each primitive
+instance on its own and the DAC's inner nets are labelled, gave the same counts in 5 min 5 s.
 
 | primitive | drawn | refused | built | make check passed, failed | drc passed, failed | lvs passed, failed | survivors |
 |---|---|---|---|---|---|---|---|
