@@ -120,17 +120,22 @@ set leaves {nmos {nlvt_u nlvt_l4 nlvt_w4 nnvt_u} pmos {plvt_u plvt_w4}}
 set taps {nmos ptap pmos ntap}
 set rails {nmos VSS pmos VDD}
 
-# A pair that the layout checks could not compare, a device gated on the supply or with its drain
-# on its source, and sources apart over more than one row are drawn to be refused. Without a ring
-# of its own a cell fails the ring check, so ring none is drawn only with a gate on the supply.
-proc draw_ccpair {name} {
+# A MOS leaf of either polarity with its ring, its rail, the supply that the dict may rename it to
+# ("" where it keeps the rail) and the supply net that results.
+proc device {} {
     global leaves taps rails
     set polarity [pick {nmos pmos}]
     set dev [pick [dict get $leaves $polarity]]
     set rail [dict get $rails $polarity]
-    set ring [dict get $taps $polarity]
     set supply [renamed $rail]
-    set power [expr {$supply eq "" ? $rail : $supply}]
+    list $dev $rail [dict get $taps $polarity] $supply [expr {$supply eq "" ? $rail : $supply}]
+}
+
+# A pair that the layout checks could not compare, a device gated on the supply or with its drain
+# on its source, and sources apart over more than one row are drawn to be refused. Without a ring
+# of its own a cell fails the ring check, so ring none is drawn only with a gate on the supply.
+proc draw_ccpair {name} {
+    lassign [device] dev rail ring supply power
 
     # pattern
     set fingers [between 1 6]
@@ -204,13 +209,7 @@ proc draw_ccpair {name} {
 # Every terminal of a mirror but the bodies must stay off the supply, and every output must be
 # a net of its own.
 proc draw_mirror {name} {
-    global leaves taps rails
-    set polarity [pick {nmos pmos}]
-    set dev [pick [dict get $leaves $polarity]]
-    set rail [dict get $rails $polarity]
-    set ring [dict get $taps $polarity]
-    set supply [renamed $rail]
-    set power [expr {$supply eq "" ? $rail : $supply}]
+    lassign [device] dev rail ring supply power
 
     # ratio and pattern
     set devices [between 2 5]

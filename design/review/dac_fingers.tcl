@@ -1,5 +1,24 @@
 namespace eval dacfingers {}
 
+# The element lines of one subcircuit of a netlist.
+proc dacfingers::body {path cell} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            return $lines
+        } elseif {$inside} {
+            lappend lines $line
+        }
+    }
+    error "$path: no subcircuit $cell"
+}
+
 # Reference and cell fingers of a current DAC, intended or extracted. A cell finger has its gate
 # on G, one diffusion on S and the other on its cell net, and the net takes its bit from the on
 # switch (gate Bk) that meets it. Cell nets are never known by name, because an extraction may
@@ -7,29 +26,15 @@ namespace eval dacfingers {}
 # "reference" and each bit mapped to fingers {name model drain source sign}, with sign -1 for a
 # finger written source first.
 proc dacfingers::find {path cell} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # DEVICES OF THE SUBCIRCUIT
-    set inside 0
     set devices {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            set inside 2
-            break
-        } elseif {$inside && [regexp -nocase {^x} $line]} {
+    foreach line [dacfingers::body $path $cell] {
+        if {[regexp -nocase {^x} $line]} {
             lassign $line name first gate second body model
             if {![string match sky130_fd_pr__* $model]} {
                 error "$path: $name has no kit model after four nodes: $line"
             }
             lappend devices [list $name $model $first $gate $second]
         }
-    }
-    if {$inside != 2} {
-        error "$path: no subcircuit $cell"
     }
 
     # FINGERS ON G AND S, AND ON SWITCHES
@@ -104,17 +109,9 @@ proc dacfingers::find {path cell} {
 
 # Every piece of net S of an extracted netlist but the pin node itself.
 proc dacfingers::source_pieces {path cell} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set inside 0
     set pieces {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            break
-        } elseif {$inside && [regexp -nocase {^([rcx])} $line -> kind]} {
+    foreach line [dacfingers::body $path $cell] {
+        if {[regexp -nocase {^([rcx])} $line -> kind]} {
             set count [expr {[string equal -nocase $kind x] ? 4 : 2}]
             foreach node [lrange $line 1 $count] {
                 if {[regexp -nocase {^S__} $node]} {
