@@ -1,32 +1,34 @@
 # CI time
 
-We measured `.ci/run` on a fresh clone of main at commit eba0bd0 (the remaining leaves, the mirror,
-current-DAC and capacitor-array cells with their benches) with an empty HOME and PDK_ROOT set,
-pinned to two cores with `taskset -c 0,1` on the development machine. The whole run took 5 min
-19 s, against the budget of 60 minutes on a 2-core machine.
+We measured `.ci/run` on a fresh clone of main at commit 8df8c95 (the library's repairs: checks per
+primitive instance, the fuzz of every primitive, seven planted faults) with an empty HOME and
+PDK_ROOT set, pinned to two cores with `taskset -c 0,1` on the development machine. The whole run
+took 7 min 3 s, against the budget of 60 minutes on a 2-core machine.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
 | packages | apt-get update and install of tcl8.6, tcllib, make and git | 3 s |
 | leaves | `make leaves`, eleven leaves redrawn and compared with leaf/ | 13 s |
-| build | `make build`, eight cells through Magic | 4 s |
-| test | `make test`, 588 tests and bench selftests | 165 s |
-| check | `make check` on the eight cells | 6 s |
-| wirecell | `make wirecell` on ring_box | 1 s |
-| signoff-tiles | `signoff run signoff/tiles.toml`, the five planted faults included (43 s) | 127 s |
+| build | `make build`, eight cells through Magic | 5 s |
+| test | `make test`, 603 tests and 78 bench selftest cases | 249 s |
+| check | `make check` on the eight cells | 5 s |
+| wirecell | `make wirecell` on each bare ring of cells/ (ring_box) | 1 s |
+| signoff-tiles | `signoff run signoff/tiles.toml`, the seven planted faults included (65 s) | 147 s |
 
-The times of single test files here were taken alone on earlier trees and not in this run. On main
+The test step grew by 84 s over the run at commit eba0bd0. Taken alone on the development machine
+without pinning, `tests/checks.test` took 62 s (71 tests, among them 16 cells built in a scratch
+copy and composed with `tests/gdsedit.py`), and `tests/idac_cells.test` took about 28 s (it adds
+one `signoff extract`, one `signoff sim` on the extraction at ss and 0 C, and one ngspice run of
+the extracted DAC). The times of the other test files were taken alone on earlier trees. On main
 before the arrays, `tests/crosscheck.test` took about 35 s (two `signoff sim` runs, two ngspice
 runs of pair_balance that load the kit's models, and one threshold run), `tests/layout.test` about
-21 s (eleven cells built, extracted and checked in a scratch copy), `tests/fuzz.test` about 11 s
-(four random dicts through the check and signoff's drc and lvs) and `tests/wirecell.test` about
-8 s. With the capacitor array, `tests/checks.test` took about 28 s (six more runs of the check, on a
-cell of 35 MIM units) and `tests/caparray.test` about 10 s (one Magic extraction of the leaf, two
-cells built by make and checked in a scratch copy, one `signoff extract` and one `signoff sim` at
-tt). `tests/hand.test` took 7.6 s (one `signoff sim` run of idac_lin on the intended netlist and
-one ngspice run that loads the kit's models). That file is now `tests/idac_cells.test`. With its
-point on the extraction (one `signoff extract`, one more `signoff sim` run and one more ngspice
-run) it took about 28 s alone.
+21 s (eleven cells built, extracted and checked in a scratch copy) and `tests/wirecell.test` about
+8 s. With the capacitor array, `tests/caparray.test` took about 10 s (one Magic extraction of the
+leaf, two cells built by make and checked in a scratch copy, one `signoff extract` and one
+`signoff sim` at tt).
+
+`make review` (2 min 12 s) and `make fuzz` (5 min 5 s for `SEED=7321 COUNT=200`) are not part of
+CI.
 
 ## Simulation runs
 
