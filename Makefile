@@ -140,8 +140,7 @@ review:
 	    ln -s $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $$dir/sky130.lib.spice; \
 	done
 	@printf '* written by make review\nset num_threads=1\n' > build/review/.spiceinit
-	@printf '* written by make review\nset num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' \
-	    > build/review/arrays/.spiceinit
+	@cp design/review/hsa.spiceinit build/review/arrays/.spiceinit
 	@$(call review_decks,build/review,$(PLAN))
 	@if signoff extract -j 1 --out build/review/signoff --to build/review/arrays/extracted \
 	        signoff/tiles.toml $(REVIEWED) > build/review/extract.out 2>&1; then \

@@ -131,9 +131,7 @@ test hand-1.14 {the review deck's include averages each group's source nodes and
 proc start_file {folder} {
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-    close $channel
+    file copy [file join $::root design review hsa.spiceinit] [file join $folder .spiceinit]
 }
 
 # A value of the bench's .param line as written, such as 5u

@@ -16,7 +16,7 @@ proc project {case decks} {
     file delete -force $dir
     file mkdir [file join $dir design review]
     file copy [file join $root Makefile] [file join $root spice] $dir
-    foreach name {stack_headroom.cir arrays.cir} {
+    foreach name {stack_headroom.cir arrays.cir hsa.spiceinit} {
         file copy [file join $root design review $name] [file join $dir design review]
     }
     foreach {name lines ending} $decks {
